@@ -1,0 +1,29 @@
+CONFIG ?= signoff/timephase.toml
+BENCH ?= ac
+CORNER ?= tt
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim unit signoff test clean
+
+all:
+	signoff sim $(CONFIG) ac --corner tt
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+test:
+	@echo "signoff/pending:"; cat signoff/pending; echo
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

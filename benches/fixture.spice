@@ -1,0 +1,22 @@
+xdut vdd 0 in out ibias code3 code2 code1 code0 timephase
+
+* signal source, a cascoded current output
+rsource in 0 100meg
+csource in 0 30f
+
+* ibias drawn by the host
+ibias ibias 0 1.3u
+rbias ibias 0 10meg
+
+* code pins through 1 kohm
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+rcode3 code3_drive code3 1k
+
+* next stage, a copy of the follower
+vmeas out load 0
+iload vdd load 1.3u
+xload load vdd vdd 0 follower
+
+.option method=gear reltol=1e-4

@@ -1,0 +1,47 @@
+* timephase gain-cell servo loop gain at codes 0 and 15
+.include cells/gain_loop.spice
+.include benches/static_code.spice
+
+* the blocks of the top level, with the servo gate opened for injection
+xdac vdd 0 ibias code3 code2 code1 code0 ib1 ib2 isense bias_dac
+xptat vdd 0 iptat ipull ptat_source
+xloop vdd 0 ib1 ib2 iptat io isense ipull servo gain_loop
+xcore vdd 0 in out io allpass_core
+vinject servo ib2 dc 0 ac 1
+
+vsupply vdd 0 {vdd}
+rsource in 0 100meg
+csource in 0 30f
+ibias ibias 0 1.3u
+rbias ibias 0 10meg
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+rcode3 code3_drive code3 1k
+vmeas out load 0
+iload vdd load 1.3u
+xload load vdd vdd 0 follower
+
+.option method=gear reltol=1e-4
+
+.control
+save v(ib2) v(servo) @q.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xcore.xintegrator.xq3b.qnpn13g2[ic]
+set wr_singlescale
+set wr_vecnames
+
+foreach code 0 15
+  alterparam code=$code
+  reset
+  op
+  let io_ua = 1e6*(@q.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xcore.xintegrator.xq3b.qnpn13g2[ic])
+  echo "io_code{$code}_ua = $&io_ua"
+  if io_ua < 0.15
+    echo "integrator bias is down at code $code"
+    quit 1
+  end
+  ac dec 50 1k 1g
+  let t = -v(ib2)/v(servo)
+  wrdata loop_{$code}.txt t
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+* timephase start-up from a 10 us supply ramp, code 5
+.include cells/timephase.spice
+.include benches/fixture.spice
+.include benches/static_code.spice
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+iin 0 in dc 0
+
+.control
+save @q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic]
+tran 10n 40u 0 20n uic
+let io = (@q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic])
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt io
+.endc
+.end

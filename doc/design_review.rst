@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. They worked each case by hand and with the kit's model parameters, and no circuit was simulated for the review itself. A second reading of the plan added cases 10 and 11. Each fix below is in the circuit or the benches, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At tt and code 5 with R = 41 kOhm, the 90 degree crossing sits 6 to 11 % below the ideal pole (common delays, source leak, junctions on X, base currents), so f_o lands at 1.79 to 1.88 MHz against the 1.90 MHz floor.
+     - serious
+     - R is trimmed on the whole circuit for a measured crossing of 2.00 MHz at tt.
+     - ``ac`` at tt, row main_typical
+   * - 2
+     - A 10 MOhm source from a 0.65 V input pin draws 65 nA, 5 % of Io at code 5 and 10 % at code 0, which moves the code-0 pole and the drift.
+     - serious
+     - The bench source is a cascoded current output, 100 MOhm and 30 fF, leaking 0.5 %.
+     - ``tuning`` and ``drift``
+   * - 3
+     - Above f_o the gain is near +1, so ripple on any bias net that feeds both the follower bias and the DC source reaches the output twice. The plan's nets summed to 3.4 to 6 uA/V against 3 uA/V.
+     - serious
+     - The bias-mirror and PTAT mirror gates are decoupled to vdd by about 1 pF, C_BC of Q1 and Q2 faces a ground-referred node, and a weighted budget of 20 fF keeps 5 fF for wire.
+     - ``ripple`` at every corner, row supply_ripple
+   * - 4
+     - At fast_hot the pole is near 2.45 MHz and the PMOS are slowest. A direct mirror at L = 0.8 um and the Miller term of C_BC put the phase at 2 f_o at 48.6 to 49.9 degrees against 49.
+     - serious
+     - The delay budget is set at fast_hot, with short mirrors, a common-gate stage under Q1 and Q2, and a direct path no slower than the integrator path.
+     - ``ac`` at fast_hot, row phase_2fo
+   * - 5
+     - A transient at the deck's own f_o reads 90 degrees whatever f_o is, so a 33 % error of R at one corner passed every corner row.
+     - serious
+     - The ``tran`` bench runs at a fixed 2.0 MHz carrier, and its phase must lie within 65 to 115 degrees.
+     - ``tran`` at every corner, row main_corners
+   * - 6
+     - With ibias open the servo turns off and I_PTAT flows into the base of Q4g, which then asks for about 1 mA. The PMOS copies saturate near 0.3 mA from the supply shared with the decimator.
+     - serious
+     - A bias-present clamp holds B3 at vss while IB2 is missing, and is off in operation.
+     - ``bias_fault``, rows bias_open and bias_half
+   * - 7
+     - VBE was taken as 0.80 V, where the kit gives 0.72 V at slow_cold and 0.58 V at fast_hot for 1.3 uA.
+     - minor
+     - Pin levels and headroom use the kit's values.
+     - operating point in ``ac``
+   * - 8
+     - With a signed maximum, a drift of -5 % passes a limit of 4 %.
+     - minor
+     - drift_pct is the largest absolute deviation from the 27 C value.
+     - measurement tests with a negative deviation, ``drift``
+   * - 9
+     - The mismatch estimate left out the PMOS mirrors, which add 3.7 % each at W L = 1.2 um2.
+     - minor
+     - The estimate includes them. gain_flatness_mismatch is still predicted unmet and stays on the pending list with its figure.
+     - ``ac`` with 30 samples, row gain_flatness_mismatch
+   * - 10
+     - With the PTAT mirror's diode on the 1-unit side, a 1 % rise of the current in the 8-unit device raises the base by VT (1 + ln 8) / 100 and the 1-unit current by 3.1 %, so the loop gain is +3.1 and the operating point cannot hold, although .op finds it.
+     - serious
+     - The PMOS diode sits on the collector of the 8-unit device with R, and the 1-unit device is diode-connected and drives the common base, which gives a loop gain near 0.32.
+     - ``startup`` at every corner
+   * - 11
+     - Codes 0, 5 and 15 read the same IB1 with code[0] and code[2], or code[1] and code[3], swapped, so a wrongly wired DAC passes every locked row.
+     - serious
+     - The ``tuning`` bench also holds f_o at codes 1, 2, 4 and 8 to 0.5 + 0.1 code times f_o at code 5. A planted swap of code[0] and code[1] must fail it.
+     - ``tuning``, rows tuning_code1 to tuning_code8, and the planted code-swap fault

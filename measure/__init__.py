@@ -1,0 +1,3 @@
+from .records import MeasureError
+
+__all__ = ["MeasureError"]

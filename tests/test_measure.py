@@ -1,0 +1,279 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.__main__ import main
+from measure.records import read_record, read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = np.logspace(4, 9, 251)
+
+
+def write_ac(path, values, frequency=FREQUENCY, name="i(vmeas)"):
+    lines = [f" frequency  {name}  {name}"]
+    lines += [f" {f:.8e}  {v.real:.8e}  {v.imag:.8e}" for f, v in zip(frequency, values)]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def write_tran(path, time, **vectors):
+    lines = [" time  " + "  ".join(vectors)]
+    for i, t in enumerate(time):
+        lines.append(" " + "  ".join(f"{x:.10e}" for x in [t] + [v[i] for v in vectors.values()]))
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def allpass(fo, frequency=FREQUENCY):
+    s, w = 2j * np.pi * frequency, 2 * np.pi * fo
+    return (s - w) / (s + w)
+
+
+def ragged_time(stop, count, seed=1):
+    # ngspice steps are not uniform
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
+
+
+def figures(capsys, argv):
+    assert main(argv) == 0, capsys.readouterr().err
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def fails(capsys, argv, reason=""):
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure: ") and reason in captured.err
+
+
+# ac
+
+def test_ideal_allpass(tmp_path, capsys):
+    result = figures(capsys, ["ac", write_ac(tmp_path / "ac.txt", allpass(2e6))])
+    assert result["fo_mhz"] == pytest.approx(2.0, rel=0.002)
+    assert result["gain_error_db"] < 1e-4
+    assert result["phase_2fo_deg"] == pytest.approx(53.13, abs=0.2)
+
+
+def test_committed_allpass_with_bias(capsys):
+    result = figures(capsys, ["ac", str(CASES / "allpass.txt"), "--op", str(CASES / "op.txt")])
+    assert list(result) == ["io_ua", "fo_mhz", "gain_error_db", "phase_2fo_deg"]
+    assert result["io_ua"] == 1.25
+    assert result["fo_mhz"] == pytest.approx(2.0, rel=0.002)
+
+
+@pytest.mark.parametrize("bump_db", [0.5, -0.5])
+def test_gain_bump(tmp_path, capsys, bump_db):
+    # a larger bump outside f_o/20 to 5 f_o must be ignored
+    log_f = np.log10(FREQUENCY)
+    shape = bump_db * np.exp(-(((log_f - np.log10(3e6)) / 0.1) ** 2)) + 3.0 * np.exp(-(((log_f - 4.3) / 0.05) ** 2))
+    values = allpass(2e6) * 10 ** (shape / 20)
+    result = figures(capsys, ["ac", write_ac(tmp_path / "ac.txt", values)])
+    assert result["gain_error_db"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_ac_range_not_covered(tmp_path, capsys):
+    frequency = np.logspace(5.5, 9, 100)
+    fails(capsys, ["ac", write_ac(tmp_path / "ac.txt", allpass(2e6, frequency), frequency)], "cover")
+
+
+def test_ac_no_crossing(tmp_path, capsys):
+    fails(capsys, ["ac", write_ac(tmp_path / "ac.txt", -np.ones(FREQUENCY.size, complex))], "90 deg")
+
+
+# drift and tuning
+
+def drift_args(tmp_path, fo_by_temperature):
+    return [write_ac(tmp_path / f"t{t}.txt", allpass(fo)) + f"@{t}" for t, fo in fo_by_temperature.items()]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_drift_worst_is_largest_magnitude(tmp_path, capsys, reverse):
+    args = drift_args(tmp_path, {"-40": 2.06e6, "27": 2.0e6, "85": 1.9e6})
+    result = figures(capsys, ["drift", *(args[::-1] if reverse else args), "--reference", "27"])
+    assert result["fo_m40c_mhz"] == pytest.approx(2.06, rel=0.002)
+    assert result["drift_pct"] == pytest.approx(5.0, abs=0.05)
+    assert result["drift_worst_c"] == 85
+
+
+def test_drift_needs_reference(tmp_path, capsys):
+    args = drift_args(tmp_path, {"0": 2.06e6, "85": 1.9e6})
+    fails(capsys, ["drift", *args, "--reference", "27"], "reference")
+    fails(capsys, ["drift", args[0], "--reference", "0"], "two")
+
+
+def test_tuning_signed_errors(tmp_path, capsys):
+    codes = {0: 1.0e6 * 1.05, 5: 2.0e6, 15: 4.0e6 * 0.97}
+    args = [write_ac(tmp_path / f"c{c}.txt", allpass(fo)) + f"@{c}" for c, fo in codes.items()]
+    result = figures(capsys, ["tuning", *args, "--reference", "5"])
+    assert result["fo_code5_mhz"] == pytest.approx(2.0, rel=0.002)
+    assert result["code0_error_pct"] == pytest.approx(5.0, abs=0.1)
+    assert result["code15_error_pct"] == pytest.approx(-3.0, abs=0.1)
+    fails(capsys, ["tuning", *args, "--reference", "7"], "reference")
+
+
+# loop
+
+def loop_gain(gain, pole1, pole2):
+    s = 1j * FREQUENCY
+    return gain / (1 + s / pole1) / (1 + s / pole2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_loop_margin(tmp_path, capsys, reverse):
+    # |T| = 1 where A^2 = (1 + u^2)(1 + v^2), u = f/p1, v = f/p2, and PM = 180 - atan(u) - atan(v)
+    # A = 1000, p1 = 1 kHz, p2 = 1 MHz: f = 0.78615 MHz, PM = 51.900 deg
+    # A = 100, p1 = 10 kHz, p2 = 3 MHz: f = 0.95301 MHz, PM = 72.978 deg
+    slow = write_ac(tmp_path / "slow.txt", loop_gain(1000, 1e3, 1e6)) + "@code0"
+    fast = write_ac(tmp_path / "fast.txt", loop_gain(100, 1e4, 3e6)) + "@code15"
+    result = figures(capsys, ["loop", *([fast, slow] if reverse else [slow, fast])])
+    assert result["phase_margin_code0_deg"] == pytest.approx(51.900, abs=0.2)
+    assert result["unity_code0_mhz"] == pytest.approx(0.78615, rel=0.005)
+    assert result["phase_margin_code15_deg"] == pytest.approx(72.978, abs=0.2)
+    assert result["phase_margin_deg"] == pytest.approx(51.900, abs=0.2)
+
+
+def test_loop_unwraps_past_180(tmp_path, capsys):
+    # A = 1000, p1 = 1 kHz, p2 = p3 = 100 kHz: |T| = 1 at 200 kHz, PM = 180 - atan(200) - 2 atan(2) = -36.58 deg
+    path = write_ac(tmp_path / "t.txt", loop_gain(1000, 1e3, 1e5) / (1 + 1j * FREQUENCY / 1e5))
+    result = figures(capsys, ["loop", path + "@ring"])
+    assert result["phase_margin_ring_deg"] == pytest.approx(-36.58, abs=0.2)
+    assert result["unity_ring_mhz"] == pytest.approx(0.2, rel=0.005)
+
+
+def test_loop_starts_below_unity(tmp_path, capsys):
+    fails(capsys, ["loop", write_ac(tmp_path / "t.txt", loop_gain(0.5, 1e3, 1e6)) + "@x"], "below 1")
+
+
+# transient
+
+def sine_pair(tmp_path):
+    f = 2e6
+    time = ragged_time(20 / f, 6000)
+    phase = 2 * np.pi * f * time
+    # a disturbance in the first half must be skipped
+    early = np.where(time < 9.5 / f, 0.3e-7 * np.cos(3 * phase) + 0.2e-7, 0.0)
+    path = write_tran(tmp_path / "tran.txt", time, **{"i(vin)": 1e-7 * np.sin(phase) + 3e-6,
+                                                      "i(vout)": 0.5e-7 * np.sin(phase + np.radians(30)) + early})
+    return ["tran", path, "--freq", str(f)]
+
+
+def test_tran_phase_and_gain(tmp_path, capsys):
+    args = sine_pair(tmp_path)
+    result = figures(capsys, args + ["--input", "i(vin)", "--output", "i(vout)"])
+    assert result["phase_deg"] == pytest.approx(30.0, abs=0.1)
+    assert result["gain_db"] == pytest.approx(-6.0206, abs=0.01)
+    swapped = figures(capsys, args + ["--input", "i(vout)", "--output", "i(vin)"])
+    assert swapped["phase_deg"] == pytest.approx(-30.0, abs=0.1)
+    assert swapped["gain_db"] == pytest.approx(6.0206, abs=0.01)
+
+
+def test_tran_too_few_periods(tmp_path, capsys):
+    args = sine_pair(tmp_path) + ["--input", "i(vin)", "--output", "i(vout)"]
+    fails(capsys, args + ["--skip", str(18 / 2e6)], "whole periods")
+    fails(capsys, args[:4] + ["--input", "i(vin)", "--output", "i(nope)"], "no vector")
+
+
+def test_thd(tmp_path, capsys):
+    f = 2e6
+    time = ragged_time(16 / f, 16000)
+    phase = 2 * np.pi * f * time
+    output = np.sin(phase) + 0.02 * np.sin(2 * phase + 0.3) + 0.01 * np.cos(3 * phase)
+    path = write_tran(tmp_path / "thd.txt", time, **{"i(vout)": 1e-7 * output})
+    for source in (["--freq", "2e6"], ["--freq-value", "fo_hz", "--op", str(CASES / "op.txt")]):
+        result = figures(capsys, ["thd", path, "--output", "i(vout)", *source])
+        assert result["thd_pct"] == pytest.approx(math.sqrt(5), abs=0.01)
+        assert result["hd2_pct"] == pytest.approx(2.0, abs=0.01)
+        assert result["hd3_pct"] == pytest.approx(1.0, abs=0.01)
+    # eight samples a period leave only three harmonics below the Nyquist rate
+    coarse = np.arange(0, 16 / f, 1 / (8 * f))
+    path = write_tran(tmp_path / "coarse.txt", coarse, **{"i(vout)": np.sin(2 * np.pi * f * coarse)})
+    fails(capsys, ["thd", path, "--output", "i(vout)", "--freq", "2e6"], "Nyquist")
+
+
+def test_settle(tmp_path, capsys):
+    # 1 - exp(-t/tau) enters a 2 % band after tau ln 50
+    tau, start = 1e-6, 2e-6
+    time = ragged_time(40e-6, 8000)
+    signal = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / tau))
+    path = write_tran(tmp_path / "settle.txt", time, **{"i(vbias)": signal})
+    result = figures(capsys, ["settle", path, "--signal", "i(vbias)", "--tolerance", "0.02", "--start", str(start)])
+    assert result["settle_us"] == pytest.approx(math.log(50), rel=0.005)
+    late = write_tran(tmp_path / "late.txt", time, **{"i(vbias)": time / time[-1] + 0.1})
+    fails(capsys, ["settle", late, "--signal", "i(vbias)", "--start", "0"], "band")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_power_windows(tmp_path, capsys, reverse):
+    # each window starts with a spike that the second-half mean must ignore
+    levels = np.array([20e-6, 55e-6, 40e-6, 10e-6])[:: -1 if reverse else 1]
+    step = 1e-6
+    time = np.linspace(0, 4 * step, 4001)
+    # levels change just after each window edge, so the ramp between samples stays out of the window
+    code = np.clip(np.floor(time / step - 0.01).astype(int), 0, 3)
+    spike = np.where(time / step - code < 0.2, 100e-6, 0.0)
+    path = write_tran(tmp_path / "power.txt", time, **{"i(vdd)": -(levels[code] + spike)})
+    result = figures(capsys, ["power", path, "--current", "i(vdd)", "--vdd", "1.2",
+                              "--step", str(step), "--count", "4"])
+    assert result["power_code0_uw"] == pytest.approx(1.2 * levels[0] * 1e6, rel=1e-4)
+    assert result["power_max_uw"] == pytest.approx(66.0, rel=1e-4)
+    assert result["power_max_code"] == (2 if reverse else 1)
+    fails(capsys, ["power", path, "--current", "i(vdd)", "--vdd", "1.2", "--step", str(step), "--count", "5"],
+          "cover")
+
+
+# records and failures
+
+@pytest.mark.parametrize("name, reason", [
+    ("header_only.txt", "fewer than two"),
+    ("cut_row.txt", "fields"),
+    ("garbled_field.txt", "not a number"),
+    ("missing_column.txt", "fields"),
+    ("no_such_record.txt", "no such file"),
+])
+def test_broken_records(capsys, name, reason):
+    with pytest.raises(MeasureError, match=reason):
+        read_record(str(CASES / name), "frequency")
+    fails(capsys, ["ac", str(CASES / name)], reason)
+
+
+def test_bad_rows(tmp_path, capsys):
+    lines = (CASES / "allpass.txt").read_text().splitlines()
+    (tmp_path / "nan.txt").write_text("\n".join(lines[:50] + [" 1e6 nan 0"] + lines[50:]))
+    fails(capsys, ["ac", str(tmp_path / "nan.txt")], "not finite")
+    (tmp_path / "order.txt").write_text("\n".join(lines[:50] + lines[49:]))
+    fails(capsys, ["ac", str(tmp_path / "order.txt")], "increasing")
+    (tmp_path / "empty.txt").write_text("")
+    fails(capsys, ["ac", str(tmp_path / "empty.txt")], "empty")
+    fails(capsys, ["tran", str(CASES / "allpass.txt"), "--freq", "1", "--input", "a", "--output", "b"], "scale")
+
+
+def test_values(tmp_path, capsys):
+    ops = str(CASES / "op.txt")
+    assert read_values(ops, ["fo_hz", "io_ua"]) == {"fo_hz": 2e6, "io_ua": 1.25}
+    fails(capsys, ["ac", str(CASES / "allpass.txt"), "--op", ops, "--bias-name", "io_hot_ua"], "no value")
+    fails(capsys, ["ac", str(CASES / "allpass.txt"), "--op", ops, "--bias-name", "io_cold_ua"], "below")
+    twice = tmp_path / "twice.txt"
+    twice.write_text("io_ua = 1.0\nio_ua = 1.0\nfo_hz = 1\nfo_hz = 2\n")
+    assert read_values(str(twice), ["io_ua"]) == {"io_ua": 1.0}
+    with pytest.raises(MeasureError, match="twice"):
+        read_values(str(twice), ["fo_hz"])
+
+
+def test_cli_process_and_signoff_dir():
+    env = dict(os.environ, SIGNOFF_DIR=str(CASES), PYTHONPATH=str(ROOT))
+    good = subprocess.run([sys.executable, "-m", "measure", "ac", "allpass.txt"],
+                          capture_output=True, text=True, env=env, cwd="/")
+    assert good.returncode == 0 and good.stdout.startswith("fo_mhz = 2.00")
+    bad = subprocess.run([sys.executable, "-m", "measure", "ac", "cut_row.txt", "--op", "op.txt"],
+                         capture_output=True, text=True, env=env, cwd="/")
+    assert bad.returncode == 1 and bad.stdout == "" and bad.stderr.startswith("measure: ")
