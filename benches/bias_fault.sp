@@ -1,4 +1,4 @@
-* timephase supply current with ibias open, low and high
+* timephase supply current at 0.5 and 2 times IB2, and with ibias open
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
@@ -9,39 +9,35 @@ iin 0 in dc 0
 .control
 save i(vsupply)
 
-alter ibias dc=1.3u
-tran 10n 10u 0 20n
+* host current stepped from 1.3 to 0.65 to 2.6 uA
+alter @ibias[pwl] = [ 0 1.3u 10u 1.3u 10.1u 0.65u 20u 0.65u 20.1u 2.6u 30u 2.6u ]
+tran 10n 30u 0 20n
 meas tran nominal avg i(vsupply) from=5u to=10u
+meas tran half avg i(vsupply) from=15u to=20u
+meas tran double avg i(vsupply) from=25u to=30u
 set nominal_value = "$&nominal"
-
-alter ibias dc=0
-tran 10n 10u 0 20n
-meas tran open avg i(vsupply) from=5u to=10u
-set open_value = "$&open"
-
-alter ibias dc=0.65u
-tran 10n 10u 0 20n
-meas tran half avg i(vsupply) from=5u to=10u
 set half_value = "$&half"
-
-alter ibias dc=2.6u
-tran 10n 10u 0 20n
-meas tran double avg i(vsupply) from=5u to=10u
 set double_value = "$&double"
 
+* the pin opened during operation, since a dead operating point does not converge cold
+alter rbias = 1e12
+alter @ibias[pwl] = [ 0 1.3u 5u 1.3u 6u 0 ]
+tran 10n 20u 0 20n
+meas tran open avg i(vsupply) from=15u to=20u
+
 let idd_nominal_ua = -1e6*$nominal_value
-let idd_open_ua = -1e6*$open_value
 let idd_half_ua = -1e6*$half_value
-let idd_double_ua = -1e6*double
-let open_ratio = $open_value/$nominal_value
+let idd_double_ua = -1e6*$double_value
+let idd_open_ua = -1e6*open
 let half_ratio = $half_value/$nominal_value
-let double_ratio = double/$nominal_value
+let double_ratio = $double_value/$nominal_value
+let open_ratio = open/$nominal_value
 echo "idd_nominal_ua = $&idd_nominal_ua"
-echo "idd_open_ua = $&idd_open_ua"
 echo "idd_half_ua = $&idd_half_ua"
 echo "idd_double_ua = $&idd_double_ua"
-echo "open_ratio = $&open_ratio"
+echo "idd_open_ua = $&idd_open_ua"
 echo "half_ratio = $&half_ratio"
 echo "double_ratio = $&double_ratio"
+echo "open_ratio = $&open_ratio"
 .endc
 .end

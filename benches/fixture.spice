@@ -5,7 +5,7 @@ rsource in 0 100meg
 csource in 0 30f
 
 * ibias drawn by the host
-ibias ibias 0 1.3u
+ibias ibias 0 dc 1.3u pwl(0 1.3u 1 1.3u)
 rbias ibias 0 10meg
 
 * code pins through 1 kohm

@@ -4,10 +4,16 @@
 
 * the blocks of the top level, with the servo gate opened for injection
 xdac vdd 0 ibias code3 code2 code1 code0 ib1 ib2 isense bias_dac
-xptat vdd 0 iptat ipull ptat_source
+xptat vdd 0 iptat ipull ptat_source lres=36.8u
 xloop vdd 0 ib1 ib2 iptat io isense ipull servo gain_loop
 xcore vdd 0 in out io allpass_core
 vinject servo ib2 dc 0 ac 1
+xwire_ib1 ib1 0 cparasitic c=5f
+xwire_ib2 ib2 0 cparasitic c=5f
+xwire_iptat iptat 0 cparasitic c=5f
+xwire_io io 0 cparasitic c=5f
+xwire_isense isense 0 cparasitic c=3f
+xwire_ipull ipull 0 cparasitic c=3f
 
 vsupply vdd 0 {vdd}
 rsource in 0 100meg

@@ -1,14 +1,18 @@
-* timephase start-up from a 10 us supply ramp, code 5
+* timephase start-up from a 10 us supply ramp starting at 1 us, code 5
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
 
-vsupply vdd 0 pwl(0 0 10u {vdd})
+vsupply vdd 0 pwl(0 0 1u 0 11u {vdd})
 iin 0 in dc 0
+
+* a tight truncation check, because the default one steps over the moment the chain turns on
+* and the load transistor then stalls with timestep too small
+.option trtol=1
 
 .control
 save @q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic]
-tran 10n 40u 0 20n uic
+tran 10n 41u 0 20n uic
 let io = (@q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic])
 set wr_singlescale
 set wr_vecnames

@@ -1,8 +1,17 @@
 .subckt timephase vdd vss in out ibias code3 code2 code1 code0
 
 xdac vdd vss ibias code3 code2 code1 code0 ib1 ib2 isense bias_dac
-xptat vdd vss iptat ipull ptat_source
+* lres trimmed for a measured 90 degree crossing of 2.00 mhz at tt, code 5
+xptat vdd vss iptat ipull ptat_source lres=36.8u
 xgain vdd vss ib1 ib2 iptat io isense ipull gain_cell
 xcore vdd vss in out io allpass_core
+
+* routes between the blocks
+xwire_ib1 ib1 vss cparasitic c=5f
+xwire_ib2 ib2 vss cparasitic c=5f
+xwire_iptat iptat vss cparasitic c=5f
+xwire_io io vss cparasitic c=5f
+xwire_isense isense vss cparasitic c=3f
+xwire_ipull ipull vss cparasitic c=3f
 
 .ends timephase

@@ -1,0 +1,64 @@
+.include follower.spice
+.include integrator.spice
+.include pmos_mirror.spice
+
+.subckt allpass_core vdd vss in out bias
+
+* bias mirror, follower bias into in and dc source into out
+* l = 0.4 um for matching, vsg stays 0.49 v at 1.14 v and 0 c
+xbias vdd bias in cascode pmos_mirror wm=2u lm=0.4u
+xdc vdd bias cascode out pmos_branch wm=2u lm=0.4u
+xdecouple bias vdd cap_cmim w=25.8u l=25.8u
+
+* common-gate bias stack
+* the stack leaves about 0.1 v at 1.14 v and 0 c, so this source is not cascoded.
+* its current reaches ncg and the replica only through logarithms.
+xmgatebias ncg bias vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8 um wide for a low vgs, which keeps xmgatebias near saturation
+xmgate ncg ncg nb vss sg13_lv_nmos w=8u l=0.4u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xqba nb nb vss vss npn13G2
+xqbb nb nb vss vss npn13G2
+xqbc nb nb vss vss npn13G2
+xqbd nb nb vss vss npn13G2
+xwncg ncg vss cparasitic c=2f
+
+* cascode bias replica
+xqsa cascode nb vss vss npn13G2
+xqsb cascode nb vss vss npn13G2
+xqsc cascode nb vss vss npn13G2
+xqsd cascode nb vss vss npn13G2
+* w/l = 0.3 sets the main devices at vsd = 0.15 v in slow_cold
+xmreplica cascode cascode vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* decoupled to vdd because the replica alone followed vdd to 30 % at 5 mhz
+xcascodecap cascode vdd cap_cmim w=18.3u l=18.3u
+xwcascode cascode vss cparasitic c=3f
+
+* follower and common-gate stages
+* the collectors face ncg, a ground-referred node, which cut supply ripple from 2.0 to 0.7 ua/v.
+* l = 0.2 um keeps the source pole near 0.1 ns.
+xfollower in c1 c2 vss follower
+xmcg1 feed ncg c1 vss sg13_lv_nmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcg2 direct ncg c2 vss sg13_lv_nmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* feed mirror, its delay only moves f_o
+xfeed vdd feed x cascode pmos_mirror wm=2u lm=0.4u
+
+* direct mirror, l = 0.2 um because its delay costs phase at 2 f_o
+xdirect vdd direct out cascode pmos_mirror wm=2u lm=0.2u
+
+xintegrator x out vss integrator
+
+* wire loads
+xwin in vss cparasitic c=5f
+xwout out vss cparasitic c=5f
+xwx x vss cparasitic c=3f
+xwbias bias vss cparasitic c=3f
+xwfeed feed vss cparasitic c=1f
+xwdirect direct vss cparasitic c=1f
+
+.ends allpass_core

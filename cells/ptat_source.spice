@@ -1,0 +1,51 @@
+.subckt ptat_source vdd vss iptat ipull lres=36u
+
+* self-cascoded 1:1 mirror, diode on the Qb side
+* the diode sits on Qb, since on the Qa side the loop gain around the cell is +3.1 and the bias point is unstable
+xm1l d1 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ long for matching, triode under the upper device
+xm1u gate gate d1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 8x the lower w/l, keeps vsg near 0.52 V at 1.4 uA
+xm2l d2 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ same as xm1l
+xm2u base gate d2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same as xm1u
+
+* gate decoupling
+xcgate vdd gate cap_cmim w=37u l=37u $ 2 pF, gate ripple is set by about 40 fF of Qb collector load to vss
+
+* delta-vbe pair, Qb units around Qa
+xqa base base vss vss npn13G2 Nx=1
+xqb1 gate base eb vss npn13G2 Nx=1
+xqb2 gate base eb vss npn13G2 Nx=1
+xqb3 gate base eb vss npn13G2 Nx=1
+xqb4 gate base eb vss npn13G2 Nx=1
+xqb5 gate base eb vss npn13G2 Nx=1
+xqb6 gate base eb vss npn13G2 Nx=1
+xqb7 gate base eb vss npn13G2 Nx=1
+xqb8 gate base eb vss npn13G2 Nx=1
+xr eb vss vss rppd w=1u l={lres} b=3 $ 37.6 kohm at lres = 36 um, 4 legs of lres
+
+* copy to the gain cell
+xm3l d3 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ same as xm1l
+xm3u iptat gate d3 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same as xm1u
+
+* clamp pull-up, about 40 nA
+xm4l d4 gate vdd vdd sg13_lv_pmos w=0.2u l=10u ng=1 as=0.06p ad=0.06p ps=1u pd=1u $ narrow and long, current only needs to exist
+xm4u ipull gate d4 vdd sg13_lv_pmos w=0.2u l=1u ng=1 as=0.06p ad=0.06p ps=1u pd=1u $ 10x the lower w/l
+
+* start-up
+* a weak copy of the cell current releases the kick, because the common base sits near 0.45 V
+* in the dead state and cannot tell it from operation
+xm5l d5 gate vdd vdd sg13_lv_pmos w=0.2u l=10u ng=1 as=0.06p ad=0.06p ps=1u pd=1u $ as xm4l
+xm5u sense gate d5 vdd sg13_lv_pmos w=0.2u l=1u ng=1 as=0.06p ad=0.06p ps=1u pd=1u $ as xm4u
+xms1 sense sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ sense diode
+xms2 kick sense vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 8x the diode, outruns the pull-up once current flows
+
+* the pull-up gates go to vss, because a long gate on the common base couples vdd into it
+xms3a kick vss pull vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weakest practical pull-up, two in series
+xms3b pull vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ as xms3a
+xms4 gate kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ kick, pulls the mirror gate down
+
+* array wiring
+xwgate gate vss cparasitic c=3f
+xweb eb vss cparasitic c=3f
+xwbase base vss cparasitic c=2f
+
+.ends ptat_source

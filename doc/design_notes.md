@@ -1,0 +1,51 @@
+# Design notes
+
+Each entry is a failure met on the way to the first transistor cut, with its cause and its fix. Figures are from the schematic, run with `signoff sim` at the corner named. The attempts on a limit that stays missed are at the end.
+
+## PTAT source
+
+| failure | cause | fix |
+|---|---|---|
+| start-up took over 40 us and was released only by a kick | the first start-up sensed the common base, which sits at 0.45 V in the dead state, above the NMOS threshold | the start-up is released by a weak copy of the mirror current into an NMOS ratio against its pull-up |
+| supply ripple to Io of 2.45 uA/V at 20 MHz | a long start-up PMOS gate on the common base coupled about 50 fF from vdd, the 1 pF mirror gate capacitor lost against about 40 fF of Qb collector load to vss, and nothing shunted B1 and B3 | start-up pull-up gates moved to vss, gate capacitor raised to 2 pF, 1 pF on B1 and B3 |
+| in the whole circuit at tt, Io stayed near 1e-18 A after the supply ramp | the same start-up fault as above, seen before the fix landed | start-up released by the mirror copy, settle time now 9.3 us from the start of the ramp |
+
+## Gain cell
+
+| failure | cause | fix |
+|---|---|---|
+| Io read 1.69 uA at code 5 with the servo gate at 1.1 V | the servo NMOS (0.3/2 um) could not carry IB2 + I_PTAT at VDS = 55 mV, so Q2g saturated | servo widened to 0.4/1 um, gate now 0.64 V at tt |
+| Q2g collector 0.23 V below its base | the next servo NMOS (1/1 um) was too strong | 0.4/1 um, now within 0.12 V |
+| operating point failed with ibias open at slow_cold | HBT self-heating does not converge with the DAC and loop at zero current | the open case is reached inside a transient, by opening the pin during operation |
+| the loop-gain bench could not find the loop subcircuit | signoff supplies only the listed cells that a deck instantiates, so a subcircuit defined beside gain_cell was missing when the deck used it alone | the loop moved to cells/gain_loop.spice, which gain_cell and the loop bench both include |
+
+## Allpass core
+
+| failure | cause | fix |
+|---|---|---|
+| supply ripple of 10.2 uA/V | the cascode gate was held only by the replica diode (about 110 kOhm) and followed vdd to 30 % at 5 MHz | 0.5 pF from the cascode gate to vdd |
+| main mirror devices at VSD = 0.06 V | the first replica sink was an NMOS whose source sat on the npn diode, so it ran in triode | the replica sink is an npn copy of that diode |
+| the gate stack source delivered 1.0 uA instead of 1.3 uA at slow_cold | a cascoded PMOS source, an NMOS diode and an npn diode need about 1.3 V there | a single PMOS source and an 8 um NMOS diode, whose error reaches ncg and the replica only through logarithms |
+| phase at 2 f_o of 50.8 deg at fast_hot with two units per follower device | the input node delayed the direct path by 1.54 ns, with C_BC of Q1 and Q2 multiplied by about 2.8 at the common-gate source | one unit per follower device, for 51.2 deg. The integrator keeps two and four units because its mismatch weight is the largest |
+| supply ripple of 1.05 uA/V with 2 um cascodes | their drain junctions to vdd sit on in and out | cascodes back to 1 um (0.77 uA/V with the ideal Io of the block bench) |
+| supply ripple of 1.99 uA/V at fast_hot without the common-gate stages | C_BC of Q1 and Q2 then faces the vdd-referred mirror diodes | the common-gate stages stay, with their gates on the ground-referred node ncg |
+
+## Whole circuit and testbenches
+
+| failure | cause | fix |
+|---|---|---|
+| f_o of 2.042 MHz at tt with R at 37.6 kOhm | delays, junctions and base currents move the measured crossing from the pole less than the budget assumed | lres trimmed from 36 um to 36.8 um, f_o 1.999 MHz |
+| startup bench stopped with timestep too small at tt and fast_hot | the default truncation check stepped over the moment the chain turns on, and the load transistor then stalled | `.option trtol=1` in the startup bench |
+| the planted 1:1 integrator fault aimed at phase_2fo was not caught | the allpass measurement refuses to print figures when the phase never falls through 90 deg, and signoff does not count a missing figure as a catch | the fault is aimed at main_corners, whose fixed 2.0 MHz carrier reads 45 deg on the highpass |
+| the code swap of code[0] and code[1] passed tuning_code1 | the swap also turns code 5 into code 6, so the reference moves with it and code 1 reads 6.7 % | the fault is aimed at tuning_code2, which reads -21.5 % |
+| the ibias-open case drew 21.6 uA of 25.6 uA | the bench kept the host's 10 MOhm, which still drew 87 nA, and the translinear loop keeps Io at full value for any IB2 above the clamp threshold | the open case now removes the host resistance as well, and draws 8.3 uA |
+
+## Attempts on unmet limits
+
+gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every one of 30 samples within 0.8 dB).
+
+| attempt | design | worst of 30 samples | run |
+|---|---|---|---|
+| 1 | first cut: one unit per follower device, Q3 two units, Q4 four, 1:1 LV-cascoded mirrors at W L = 0.8 um2 | 5.71 dB at tt (28 of 30 outside) | `signoff run signoff/timephase.toml`, schematic |
+
+The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units, against the 9 % that 0.8 dB allows.
