@@ -1,4 +1,4 @@
-* timephase supply current at 0.5 and 2 times IB2, and with ibias open
+* timephase supply current at 0.5 and 2 times IB2, with the host sink off and with ibias open
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
@@ -19,25 +19,34 @@ set nominal_value = "$&nominal"
 set half_value = "$&half"
 set double_value = "$&double"
 
+* host sink switched off with its 10 Mohm left on the pin
+alter @ibias[pwl] = [ 0 1.3u 5u 1.3u 6u 0 ]
+tran 10n 20u 0 20n
+meas tran leak avg i(vsupply) from=15u to=20u
+set leak_value = "$&leak"
+
 * the pin opened during operation, since a dead operating point does not converge cold
 alter rbias = 1e12
-alter @ibias[pwl] = [ 0 1.3u 5u 1.3u 6u 0 ]
 tran 10n 20u 0 20n
 meas tran open avg i(vsupply) from=15u to=20u
 
 let idd_nominal_ua = -1e6*$nominal_value
 let idd_half_ua = -1e6*$half_value
 let idd_double_ua = -1e6*$double_value
+let idd_leak_ua = -1e6*$leak_value
 let idd_open_ua = -1e6*open
 let half_ratio = $half_value/$nominal_value
 let double_ratio = $double_value/$nominal_value
+let leak_ratio = $leak_value/$nominal_value
 let open_ratio = open/$nominal_value
 echo "idd_nominal_ua = $&idd_nominal_ua"
 echo "idd_half_ua = $&idd_half_ua"
 echo "idd_double_ua = $&idd_double_ua"
+echo "idd_leak_ua = $&idd_leak_ua"
 echo "idd_open_ua = $&idd_open_ua"
 echo "half_ratio = $&half_ratio"
 echo "double_ratio = $&double_ratio"
+echo "leak_ratio = $&leak_ratio"
 echo "open_ratio = $&open_ratio"
 .endc
 .end

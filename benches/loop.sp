@@ -4,7 +4,7 @@
 
 * the blocks of the top level, with the servo gate opened for injection
 xdac vdd 0 ibias code3 code2 code1 code0 ib1 ib2 isense bias_dac
-xptat vdd 0 iptat ipull ptat_source lres=36.8u
+xptat vdd 0 iptat ipull ptat_source
 xloop vdd 0 ib1 ib2 iptat io isense ipull servo gain_loop
 xcore vdd 0 in out io allpass_core
 vinject servo ib2 dc 0 ac 1

@@ -6,13 +6,13 @@
 vsupply vdd 0 pwl(0 0 1u 0 11u {vdd})
 iin 0 in dc 0
 
-* a tight truncation check, because the default one steps over the moment the chain turns on
-* and the load transistor then stalls with timestep too small
+* a tight truncation check and a 5 ns step, because the core snaps on near 9 us of the ramp
+* and with coarser steps the load transistor stalls with timestep too small
 .option trtol=1
 
 .control
 save @q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic]
-tran 10n 41u 0 20n uic
+tran 2n 41u 0 5n uic
 let io = (@q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic])
 set wr_singlescale
 set wr_vecnames

@@ -33,7 +33,7 @@ xcb3 iptat vss cap_cmim w=26u l=26u $ 1 pF, shunts ptat copy ripple above 9 MHz
 * bias-present clamp
 * B3 is grounded while the sense current is missing
 xmsense isense isense vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ diode for the 0.1 IB2 sense
-xmcompare ipull isense vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 8x the diode against the ptat pull-up
+xmcompare ipull isense vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 2x the diode, so the clamp trips near 0.1 to 0.2 IB2, above a 10 Mohm host leak
 xmclamp iptat ipull vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sinks all of I_PTAT with B3 below 0.1 V
 
 * array wiring

@@ -1,8 +1,7 @@
 .subckt timephase vdd vss in out ibias code3 code2 code1 code0
 
 xdac vdd vss ibias code3 code2 code1 code0 ib1 ib2 isense bias_dac
-* lres trimmed for a measured 90 degree crossing of 2.00 mhz at tt, code 5
-xptat vdd vss iptat ipull ptat_source lres=36.8u
+xptat vdd vss iptat ipull ptat_source
 xgain vdd vss ib1 ib2 iptat io isense ipull gain_cell
 xcore vdd vss in out io allpass_core
 

@@ -1,7 +1,11 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked each case by hand and with the kit's model parameters, and no circuit was simulated for the review itself. A second reading of the plan added cases 10 and 11. Each fix below is in the circuit or the benches, and no limit was eased.
+The plan was read against the specification by reviewers who had no part in it. They worked each case by hand and with the kit's model parameters, and no circuit was simulated for the review itself. A second reading of the plan added cases 10 and 11.
+
+The first transistor cut changed the plan in five places: the PTAT mirror's diode side (case 10), self-cascoded PMOS branches in the PTAT source and the DAC in place of LV cascodes with a separate bias, a start-up released by a copy of the mirror current, a clamp that compares a DAC sense current with a PTAT pull-up, and the core's common-gate stages, cascode replica and follower sizing. A reviewer who had no part in the cut read the specification, the changed plan and the cells, and ran every testbench on the schematic at tt, slow_cold, fast_hot and eight crossing corners (ss at 1.14 V and 85 C, ff at 1.26 V and 0 C, ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss with bcs passives, ff with wcs passives, sf and fs at 1.14 V and 0 C). Cases 12 to 15 come from that review. No serious fault was found, and no locked row failed at any of those corners.
+
+Each fix below is in the circuit or the benches, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +71,23 @@ The plan was read against the specification by reviewers who had no part in it. 
      - serious
      - The ``tuning`` bench also holds f_o at codes 1, 2, 4 and 8 to 0.5 + 0.1 code times f_o at code 5. A planted swap of code[0] and code[1] must fail it.
      - ``tuning``, rows tuning_code1 to tuning_code8, and the planted code-swap fault
+   * - 12
+     - At slow_cold and code 15 the startup bench stopped with timestep too small near 9.8 us. While vdd is below about 1.0 V, Q4g saturates and holds the core's bias node at 7 mV, and the core then snaps on within 0.1 us. The locked start-up row runs code 5 only, so the case was not seen.
+     - minor
+     - A 5 ns step in the startup bench. A project row holds codes 0 and 15 as well.
+     - ``startup``, rows startup and startup_code_ends
+   * - 13
+     - With the host sink off and its 10 MOhm left on ibias, 59 to 102 nA still flow, while the clamp released at 30 to 60 nA. Io stayed at 99.8 % and the shifter drew 0.84 of its current in operation.
+     - minor
+     - The clamp's compare device is 2x the sense diode instead of 8x, which puts the threshold near 0.1 to 0.2 IB2 and keeps a margin of 2.6 at 0.5 IB2.
+     - ``bias_fault``, row bias_leak
+   * - 14
+     - The loop bench built ptat_source without the top-level trim of R, so Io was 2.2 % high in the circuit whose margin was judged. A model bench that runs the blocks alone would inherit a 1 degree error at 2 f_o.
+     - minor
+     - The trimmed length is the default of the subcircuit, and no instance overrides it.
+     - ``loop``
+   * - 15
+     - With one unit per follower device, the phase at 2 f_o at fast_hot was 51.1 degrees and the worst mismatch sample 5.71 dB. Two units gave 50.7 degrees and 4.32 dB in the review's run, against a 49 degree floor.
+     - minor
+     - Two units per follower device, as the plan has it, kept as the second recorded attempt on gain_flatness_mismatch.
+     - ``ac`` at fast_hot and the 30-sample run

@@ -24,24 +24,34 @@ The figures below come from `signoff run signoff/timephase.toml` on the schemati
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| f_o at code 5 (main_typical) | 1.90 to 2.10 MHz | 1.999 MHz | tt | met |
+| f_o at code 5 (main_typical) | 1.90 to 2.10 MHz | 2.000 MHz | tt | met |
 | f_o drift at code 5, 0 to 85 C | at most 4 % | 1.45 % | slow_cold | met |
-| gain from f_o/20 to 5 f_o | at most 0.8 dB | 0.20 dB | slow_cold | met |
-| gain, 30 mismatch samples | at most 0.8 dB | 5.71 dB | tt | missed, pending |
-| phase at 2 f_o | 49 to 57 deg | 51.1 deg | fast_hot | met |
-| supply ripple to output, 10 kHz to 20 MHz | at most 3 uA/V | 0.95 uA/V | slow_cold | met |
-| THD at f_o, 0.1 uA peak | at most 3 % | 2.04 % | slow_cold | met |
-| f_o at code 0 against half of code 5 | within 8 % | +0.78 % | tt | met |
-| f_o at code 15 against twice code 5 | within 8 % | -1.39 % | tt | met |
-| power over codes 0 to 15 | at most 80 uW | 46.9 uW | tt | met |
-| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 78.1 to 102.5 deg | slow_cold, fast_hot | met |
+| gain from f_o/20 to 5 f_o | at most 0.8 dB | 0.21 dB | slow_cold | met |
+| gain, 30 mismatch samples | at most 0.8 dB | 4.05 dB | tt | missed, pending |
+| phase at 2 f_o | 49 to 57 deg | 50.7 deg | fast_hot | met |
+| supply ripple to output, 10 kHz to 20 MHz | at most 3 uA/V | 1.05 uA/V | slow_cold | met |
+| THD at f_o, 0.1 uA peak | at most 3 % | 2.06 % | slow_cold | met |
+| f_o at code 0 against half of code 5 | within 8 % | +0.81 % | tt | met |
+| f_o at code 15 against twice code 5 | within 8 % | -1.43 % | tt | met |
+| power over codes 0 to 15 | at most 80 uW | 47.2 uW | tt | met |
+| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 78.0 to 102.5 deg | slow_cold, fast_hot | met |
 | servo phase margin, codes 0 and 15 | at least 45 deg | 82.1 deg | tt | met |
-| start-up, Io within 2 % from the start of a 10 us ramp | at most 20 us | 11.5 us | slow_cold | met |
+| start-up, Io within 2 % from the start of a 10 us ramp | at most 20 us | 11.4 us | slow_cold | met |
 | model against transistors, phase at 2 f_o | at most 3 deg | | | not built, pending |
 | drift, stretch | at most 2 % | 1.45 % | slow_cold | met |
-| THD, stretch | at most 2 % | 2.04 % | slow_cold | missed, pending |
+| THD, stretch | at most 2 % | 2.06 % | slow_cold | missed, pending |
 
-The project's own rows hold f_o at codes 1, 2, 4 and 8 within 8 % of (0.5 + 0.1 code) times f_o at code 5 at tt (worst +0.60 % at code 1), and the supply current with ibias open below that in operation (worst 0.34 of it, at slow_cold) and at 0.5 IB2 (worst 0.94).
+The project's own rows, from the same run, are in the table below.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +0.63 % at code 1 | tt | met |
+| start-up at codes 0 and 15 | at most 20 us | 14.0 us at code 0 | slow_cold | met |
+| supply current with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.35 | slow_cold | met |
+| supply current with ibias open, over that in operation | at most 1 | 0.34 | slow_cold | met |
+| supply current at 0.5 IB2, over that in operation | at most 1 | 0.93 | fast_hot | met |
+
+The supply current at 2 IB2 is printed (1.18 times that in operation at slow_cold) and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
 
 ## Pins
 
@@ -59,12 +69,12 @@ The project's own rows hold f_o at codes 1, 2, 4 and 8 within 8 % of (0.5 + 0.1 
 | cell | file | contents |
 |---|---|---|
 | ptat_source | cells/ptat_source.spice | Qa (1 unit, diode-connected, driving the common base) and Qb (8 units around Qa) with rppd R of about 38 kOhm in Qb's emitter, a self-cascoded 1:1 PMOS mirror with its diode on Qb's collector and its gate decoupled to vdd by 2 pF, a start-up released by a weak copy of the mirror current, and the I_PTAT copies |
-| gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (1 unit), Q2g (8), Q3g (8) and Q4g (1), an NMOS servo on the shared emitter node compensated at Q2g's collector, and the bias-present clamp on B3 |
+| gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (1 unit), Q2g (8), Q3g (8) and Q4g (1), an NMOS servo on the shared emitter node compensated at Q2g's collector, and the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2 |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense |
-| allpass_core | cells/allpass_core.spice | follower (one unit per device), integrator (Q3 two units, Q4 four, cap_cmim of 4 pF), LV-cascoded PMOS feed, direct and bias mirrors (cells/pmos_mirror.spice), DC source, NMOS common-gate stages under Q1 and Q2, and the cascode bias replica |
+| allpass_core | cells/allpass_core.spice | follower (two units per device), integrator (Q3 two units, Q4 four, cap_cmim of 4 pF), LV-cascoded PMOS feed, direct and bias mirrors (cells/pmos_mirror.spice), DC source, NMOS common-gate stages under Q1 and Q2, and the cascode bias replica |
 | timephase | cells/timephase.spice | top-level wiring and the wire loads between the blocks, included by the testbenches |
 
-The PTAT mirror has its diode on the 8-unit side, because with the diode on the 1-unit side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is trimmed by the top-level parameter lres for a measured 90 degree crossing of 2.00 MHz at tt. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md.
+The PTAT mirror has its diode on the 8-unit side, because with the diode on the 1-unit side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is trimmed by the default of the parameter lres for a measured 90 degree crossing of 2.00 MHz at tt. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md.
 
 ## Testbenches
 
@@ -80,8 +90,8 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | tuning | f_o at codes 0, 1, 2, 4, 5, 8 and 15, and each code's error against the ideal ratio |
 | power | power at each code and power_max_uw, over a transient through codes 0 to 15 |
 | loop | servo phase margin at codes 0 and 15, by voltage injection at the servo gate |
-| startup | settle_us from the start of a 10 us supply ramp |
-| bias_fault | supply current at 0.5 and 2 times IB2 and with ibias open |
+| startup | settle_us from the start of a 10 us supply ramp, at code 5 and, in a project row, at codes 0 and 15 |
+| bias_fault | supply current at 0.5 and 2 times IB2, with the host sink off and with ibias open |
 | blocks/chain, blocks/core_ac | the bias chain and the core alone, for design work only |
 
 ## Commands

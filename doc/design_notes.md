@@ -17,6 +17,7 @@ Each entry is a failure met on the way to the first transistor cut, with its cau
 | Io read 1.69 uA at code 5 with the servo gate at 1.1 V | the servo NMOS (0.3/2 um) could not carry IB2 + I_PTAT at VDS = 55 mV, so Q2g saturated | servo widened to 0.4/1 um, gate now 0.64 V at tt |
 | Q2g collector 0.23 V below its base | the next servo NMOS (1/1 um) was too strong | 0.4/1 um, now within 0.12 V |
 | operating point failed with ibias open at slow_cold | HBT self-heating does not converge with the DAC and loop at zero current | the open case is reached inside a transient, by opening the pin during operation |
+| with the host sink switched off and its 10 MOhm left on ibias, Io stayed at its full value and the shifter drew 0.84 of its current in operation | the clamp compared the sense current against the PTAT pull-up with an 8x mirror, so it released at 30 to 60 nA of IB2, below the 59 to 102 nA that the host resistance still draws | the compare device is 2x the sense diode, which puts the threshold near 0.1 to 0.2 IB2. That case now draws 0.35 of the current in operation |
 | the loop-gain bench could not find the loop subcircuit | signoff supplies only the listed cells that a deck instantiates, so a subcircuit defined beside gain_cell was missing when the deck used it alone | the loop moved to cells/gain_loop.spice, which gain_cell and the loop bench both include |
 
 ## Allpass core
@@ -35,7 +36,10 @@ Each entry is a failure met on the way to the first transistor cut, with its cau
 | failure | cause | fix |
 |---|---|---|
 | f_o of 2.042 MHz at tt with R at 37.6 kOhm | delays, junctions and base currents move the measured crossing from the pole less than the budget assumed | lres trimmed from 36 um to 36.8 um, f_o 1.999 MHz |
+| f_o of 1.987 MHz at tt with two units per follower device | the second units add capacitance at the input node | lres trimmed to 36.55 um (38.2 kOhm), f_o 2.000 MHz |
 | startup bench stopped with timestep too small at tt and fast_hot | the default truncation check stepped over the moment the chain turns on, and the load transistor then stalled | `.option trtol=1` in the startup bench |
+| startup bench stopped with timestep too small at slow_cold and code 15 | while vdd is below about 1.0 V, Q4g saturates and holds the core's bias node near vss, and the core then snaps on within 0.1 us | a 5 ns step in the startup bench, and a project row that runs codes 0 and 15 as well (14.0 us worst, slow_cold and code 0) |
+| the loop bench built ptat_source with its default R, 2.2 % off the product | R was trimmed by a parameter on the top-level instance, which the bench that opens the loop did not repeat | the trimmed length is the subcircuit default, and no instance overrides it |
 | the planted 1:1 integrator fault aimed at phase_2fo was not caught | the allpass measurement refuses to print figures when the phase never falls through 90 deg, and signoff does not count a missing figure as a catch | the fault is aimed at main_corners, whose fixed 2.0 MHz carrier reads 45 deg on the highpass |
 | the code swap of code[0] and code[1] passed tuning_code1 | the swap also turns code 5 into code 6, so the reference moves with it and code 1 reads 6.7 % | the fault is aimed at tuning_code2, which reads -21.5 % |
 | the ibias-open case drew 21.6 uA of 25.6 uA | the bench kept the host's 10 MOhm, which still drew 87 nA, and the translinear loop keeps Io at full value for any IB2 above the clamp threshold | the open case now removes the host resistance as well, and draws 8.3 uA |
@@ -47,5 +51,9 @@ gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every
 | attempt | design | worst of 30 samples | run |
 |---|---|---|---|
 | 1 | first cut: one unit per follower device, Q3 two units, Q4 four, 1:1 LV-cascoded mirrors at W L = 0.8 um2 | 5.71 dB at tt (28 of 30 outside) | `signoff run signoff/timephase.toml`, schematic |
+| 2 | two units per follower device, as the plan has it | 4.05 dB at tt (25 of 30 outside), phase at 2 f_o 50.7 deg at fast_hot | `signoff run signoff/timephase.toml`, schematic |
+| 3 | as 2, with Q3 four units and Q4 eight | 3.74 dB at tt (26 of 30 outside), phase at 2 f_o 50.5 deg at fast_hot | `signoff sim signoff/timephase.toml ac` at tt and fast_hot, schematic |
 
-The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units, against the 9 % that 0.8 dB allows.
+Attempt 2 is the design. Attempt 3 gained 0.3 dB on the worst sample at a cost of 0.3 deg of phase margin at fast_hot, and it was reverted. Note that added instances change the random draws, so a comparison of single samples is indicative only.
+
+The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units and near 25 % with two, against the 9 % that 0.8 dB allows in every one of 30 samples. Even infinite npn arrays leave the PMOS mirror terms near 8 %, so the row stays out of reach for this architecture, as the plan's analysis predicted.
