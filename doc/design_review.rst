@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. They worked each case by hand and with the kit's model parameters, and no circuit was simulated for the review itself. A second reading of the plan added cases 10 and 11.
+The timephase architecture was read against the timephase specification by reviewers who had no part in it. They worked each case by hand and with the kit's model parameters, and no circuit was simulated for the review itself. A second reading of the architecture added cases 10 and 11.
 
-The first transistor cut changed the plan in five places: the PTAT mirror's diode side (case 10), self-cascoded PMOS branches in the PTAT source and the DAC in place of LV cascodes with a separate bias, a start-up released by a copy of the mirror current, a clamp that compares a DAC sense current with a PTAT pull-up, and the core's common-gate stages, cascode replica and follower sizing. A reviewer who had no part in the cut read the specification, the changed plan and the cells, and ran every testbench on the schematic at tt, slow_cold, fast_hot and eight crossing corners (ss at 1.14 V and 85 C, ff at 1.26 V and 0 C, ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss with bcs passives, ff with wcs passives, sf and fs at 1.14 V and 0 C). Cases 12 to 15 come from that review. No serious fault was found, and no locked row failed at any of those corners.
+The first transistor cut changed the architecture in five places: the PTAT mirror's diode side (case 10), self-cascoded PMOS branches in the PTAT source and the DAC in place of LV cascodes with a separate bias, a start-up released by a copy of the mirror current, a clamp that compares a DAC sense current with a PTAT pull-up, and the core's common-gate stages, cascode replica and follower sizing. A reviewer who had no part in the cut read the specification, the changed architecture and the cells, and ran every testbench on the schematic at tt, slow_cold, fast_hot and eight crossing corners (ss at 1.14 V and 85 C, ff at 1.26 V and 0 C, ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss with bcs passives, ff with wcs passives, sf and fs at 1.14 V and 0 C). Cases 12 to 15 come from that review. No serious fault was found, and no locked row failed at any of those corners.
 
 Each fix below is in the circuit or the benches, and no limit was eased.
 
@@ -27,7 +27,7 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - The bench source is a cascoded current output, 100 MOhm and 30 fF, leaking 0.5 %.
      - ``tuning`` and ``drift``
    * - 3
-     - Above f_o the gain is near +1, so ripple on any bias net that feeds both the follower bias and the DC source reaches the output twice. The plan's nets summed to 3.4 to 6 uA/V against 3 uA/V.
+     - Above f_o the gain is near +1, so ripple on any bias net that feeds both the follower bias and the DC source reaches the output twice. The planned bias nets summed to 3.4 to 6 uA/V against 3 uA/V.
      - serious
      - The bias-mirror and PTAT mirror gates are decoupled to vdd by about 1 pF, C_BC of Q1 and Q2 faces a ground-referred node, and a weighted budget of 20 fF keeps 5 fF for wire.
      - ``ripple`` at every corner, row supply_ripple
@@ -89,5 +89,5 @@ Each fix below is in the circuit or the benches, and no limit was eased.
    * - 15
      - With one unit per follower device, the phase at 2 f_o at fast_hot was 51.1 degrees and the worst mismatch sample 5.71 dB. Two units gave 50.7 degrees and 4.32 dB in the review's run, against a 49 degree floor.
      - minor
-     - Two units per follower device, as the plan has it, kept as the second recorded attempt on gain_flatness_mismatch.
+     - Two units per follower device, as the architecture has it, kept as the second recorded attempt on gain_flatness_mismatch.
      - ``ac`` at fast_hot and the 30-sample run

@@ -51,9 +51,9 @@ gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every
 | attempt | design | worst of 30 samples | run |
 |---|---|---|---|
 | 1 | first cut: one unit per follower device, Q3 two units, Q4 four, 1:1 LV-cascoded mirrors at W L = 0.8 um2 | 5.71 dB at tt (28 of 30 outside) | `signoff run signoff/timephase.toml`, schematic |
-| 2 | two units per follower device, as the plan has it | 4.05 dB at tt (25 of 30 outside), phase at 2 f_o 50.7 deg at fast_hot | `signoff run signoff/timephase.toml`, schematic |
+| 2 | two units per follower device, as in the timephase architecture (section Budgets, Mismatch) | 4.05 dB at tt (25 of 30 outside), phase at 2 f_o 50.7 deg at fast_hot | `signoff run signoff/timephase.toml`, schematic |
 | 3 | as 2, with Q3 four units and Q4 eight | 3.74 dB at tt (26 of 30 outside), phase at 2 f_o 50.5 deg at fast_hot | `signoff sim signoff/timephase.toml ac` at tt and fast_hot, schematic |
 
 Attempt 2 is the design. Attempt 3 gained 0.3 dB on the worst sample at a cost of 0.3 deg of phase margin at fast_hot, and it was reverted. Note that added instances change the random draws, so a comparison of single samples is indicative only.
 
-The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units and near 25 % with two, against the 9 % that 0.8 dB allows in every one of 30 samples. Even infinite npn arrays leave the PMOS mirror terms near 8 %, so the row stays out of reach for this architecture, as the plan's analysis predicted.
+The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units and near 25 % with two, against the 9 % that 0.8 dB allows in every one of 30 samples. Even infinite npn arrays leave the PMOS mirror terms near 8 %, so the row stays out of reach for this architecture, as the mismatch budget of the timephase architecture predicted.
