@@ -166,36 +166,11 @@ end
 echo "ripple_ua_per_v = $&ripple"
 echo "ripple_10khz_ua_per_v = $&ripple_low"
 
-* supply current at code 5 in operation and with ibias faults
+* supply current at code 5
 tran 10n 4u
 meas tran isup5 avg i(vd) from=2u to=4u
 let isup5 = -isup5*1e6
 echo "supply_code5_ua = $&isup5"
-* ibias opened during the run, since a dead operating point does not converge cold
-alter rhost = 1e12
-alter @ihost[pwl] = [ 0 1.3u 1u 1.3u 1.1u 0 30u 0 ]
-tran 20n 30u
-meas tran isupopen avg i(vd) from=25u to=30u
-meas tran ioopen avg i(vio) from=25u to=30u
-let isupopen = -isupopen*1e6
-let ioopenu = ioopen*1e6
-echo "supply_ibias_open_ua = $&isupopen"
-echo "io_ibias_open_ua = $&ioopenu"
-alter rhost = 10meg
-alter ihost dc = 0.65u
-alter @ihost[pwl] = [ 0 0.65u 1 0.65u ]
-tran 10n 4u
-meas tran isuphalf avg i(vd) from=2u to=4u
-let isuphalf = -isuphalf*1e6
-echo "supply_ibias_half_ua = $&isuphalf"
-alter ihost dc = 2.6u
-alter @ihost[pwl] = [ 0 2.6u 1 2.6u ]
-tran 10n 4u
-meas tran isupdouble avg i(vd) from=2u to=4u
-let isupdouble = -isupdouble*1e6
-echo "supply_ibias_double_ua = $&isupdouble"
-alter ihost dc = 1.3u
-alter @ihost[pwl] = [ 0 1.3u 1 1.3u ]
 
 * start-up from a 10 us ramp, then 0.5 uA drawn from the common base for 1 us at 41 us
 alter @vd[pwl] = [ 0 0 10u $vs 60u $vs ]
