@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all sim unit signoff test clean
 
 all:
-	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) ac --corner tt --samples 0
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

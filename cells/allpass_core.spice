@@ -15,9 +15,9 @@ xdecouple bias vdd cap_cmim w=25.8u l=25.8u
 * its current reaches ncg and the replica only through logarithms.
 xmgatebias ncg bias vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 8 um wide for a low vgs, which keeps xmgatebias near saturation
-xmgate ncg ncg nb vss sg13_lv_nmos w=8u l=0.4u ng=1
-+ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 32 um wide for a low vgs, so xmgatebias keeps 0.2 v at 1.14 v and 0 c
+xmgate ncg ncg nb vss sg13_lv_nmos w=32u l=0.4u ng=1
++ as=10.9p ad=10.9p ps=64.7u pd=64.7u
 xqba nb nb vss vss npn13G2
 xqbb nb nb vss vss npn13G2
 xqbc nb nb vss vss npn13G2
@@ -29,8 +29,8 @@ xqsa cascode nb vss vss npn13G2
 xqsb cascode nb vss vss npn13G2
 xqsc cascode nb vss vss npn13G2
 xqsd cascode nb vss vss npn13G2
-* w/l = 0.3 sets the main devices at vsd = 0.15 v in slow_cold
-xmreplica cascode cascode vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
+* l = 0.5 um, since a long replica followed the cascode's threshold poorly and overdrove the main devices at fast_hot
+xmreplica cascode cascode vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * decoupled to vdd because the replica alone followed vdd to 30 % at 5 mhz
 xcascodecap cascode vdd cap_cmim w=18.3u l=18.3u

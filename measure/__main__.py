@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import ac, sine, transient
+from . import ac, headroom, sine, transient
 from .records import MeasureError, read_record, read_values, split_tagged
 
 
@@ -122,6 +122,13 @@ def run_power(args):
     return figures + [("power_max_uw", powers[worst]), ("power_max_code", worst)]
 
 
+def run_headroom(args):
+    figures, devices = headroom.figures(args.record, args.codes)
+    for line in devices:
+        print(f"worst device at {line}", file=sys.stderr)
+    return figures
+
+
 def build_parser():
     parser = Parser(prog="measure", description="Figures from the timephase ngspice records.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -172,6 +179,11 @@ def build_parser():
     command.add_argument("--tolerance", type=float, default=0.02)
     command.add_argument("--start", type=float, required=True, metavar="T0")
     command.set_defaults(run=run_settle)
+
+    command = commands.add_parser("headroom", help="smallest vds - vdsat at each code")
+    command.add_argument("record")
+    command.add_argument("--codes", nargs="+", required=True, metavar="CODE")
+    command.set_defaults(run=run_headroom)
 
     command = commands.add_parser("power", help="mean supply power in code windows")
     command.add_argument("record")

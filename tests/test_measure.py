@@ -231,6 +231,58 @@ def test_power_windows(tmp_path, capsys, reverse):
           "cover")
 
 
+# headroom
+
+HEADROOM = [
+    ("0", "xcore.xbias.xmain", 0.180, 0.130),
+    ("0", "xcore.xdc.xmain", 0.150, 0.140),
+    ("5", "xcore.xbias.xmain", 0.200, 0.130),
+    ("5", "xcore.xdirect.xcasc", 0.120, 0.160),
+    ("15", "xdac.xmib2u", 0.400, 0.120),
+]
+
+
+def write_headroom(path, rows):
+    lines = ["* code device vds vdsat"] + [f"{code} {device} {vds} {vdsat}" for code, device, vds, vdsat in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_headroom_worst_per_code(tmp_path, capsys, reverse):
+    rows = HEADROOM[::-1] if reverse else HEADROOM
+    result = figures(capsys, ["headroom", write_headroom(tmp_path / "h.txt", rows), "--codes", "0", "5", "15"])
+    assert result["margin_code0_mv"] == pytest.approx(10.0)
+    assert result["margin_code5_mv"] == pytest.approx(-40.0)
+    assert result["margin_code15_mv"] == pytest.approx(280.0)
+    assert result["margin_min_mv"] == pytest.approx(-40.0)
+
+
+def test_headroom_names_the_device(tmp_path, capsys):
+    assert main(["headroom", write_headroom(tmp_path / "h.txt", HEADROOM), "--codes", "0", "5", "15"]) == 0
+    assert "code 5: xcore.xdirect.xcasc at -40.0 mV" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(
+    "rows, codes, reason",
+    [
+        (HEADROOM, ["0", "5", "15", "8"], "no device at code 8"),
+        (HEADROOM, ["0", "5"], "not among the expected"),
+        (HEADROOM + [HEADROOM[0]], ["0", "5", "15"], "given twice"),
+        (HEADROOM[:1] + [("5", "xcore.xfeed.xmain", "0.2", "nan")], ["0", "5"], "not finite"),
+        (HEADROOM[:1] + [("5", "xcore.xfeed.xmain", "0.2", "0")], ["0", "5"], "not a saturation voltage"),
+        (HEADROOM[:1] + [("5", "xcore.xfeed.xmain", "0.2", "")], ["0", "5"], "expected code, device"),
+        ([], ["0"], "no device margins"),
+    ],
+)
+def test_headroom_bad_records(tmp_path, capsys, rows, codes, reason):
+    fails(capsys, ["headroom", write_headroom(tmp_path / "h.txt", rows), "--codes", *codes], reason)
+
+
+def test_headroom_missing_record(tmp_path, capsys):
+    fails(capsys, ["headroom", str(tmp_path / "none.txt"), "--codes", "0"], "no such file")
+
+
 # records and failures
 
 @pytest.mark.parametrize("name, reason", [

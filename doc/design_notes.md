@@ -46,14 +46,24 @@ Each entry is a failure met on the way to the first transistor cut, with its cau
 
 ## Attempts on unmet limits
 
+headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and 15, at least 50 mV at every corner). VDSAT is the PSP model's vdss.
+
+| attempt | design | worst margin | run |
+|---|---|---|---|
+| 1 | first cut: replica PMOS 0.3/1 um, gate-stack NMOS 8/0.4 um, cascodes 1/0.2 um | -121 mV, fast_hot, code 15, diode-side cascode of the direct mirror. slow_cold: xmgatebias at -60 mV, code 15 | `signoff sim signoff/timephase.toml headroom`, each corner, schematic |
+| 2 | replica 0.3/0.5 um, gate-stack NMOS 32/0.4 um | -36 mV, fast_hot, code 0, diode-side main device of the direct mirror | as above |
+| 3 | as 2 with replica 0.3/0.3 um, cascodes 8/0.2 um in four fingers and the direct mirror at L = 0.4 um | +1 mV (core alone with a bench bias), but supply ripple rose to 2.0 to 2.2 uA/V and the phase at 2 f_o at fast_hot fell to 50.0 deg | core bench with the bias from a bench current, each corner, schematic |
+
+Attempt 2 is the design. Attempt 3 spent half the ripple margin and most of the phase margin on a project row, and it was reverted. On the diode side of an LV-cascoded mirror the main device and the cascode share the main device's VSG, so both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV. At fast_hot the sg13_lv_pmos mirrors give VSG = 0.31 V at code 0 against VDSAT of 0.145 V and 0.14 to 0.16 V, a window of -75 to -95 mV. Raising VSG by a lower W/L takes the diode nodes below the common-gate stages' headroom at slow_cold, where VSG already reaches 0.53 V at code 15. The row stays on the pending list with its best figure.
+
 gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every one of 30 samples within 0.8 dB).
 
 | attempt | design | worst of 30 samples | run |
 |---|---|---|---|
-| 1 | first cut: one unit per follower device, Q3 two units, Q4 four, 1:1 LV-cascoded mirrors at W L = 0.8 um2 | 5.71 dB at tt (28 of 30 outside) | `signoff run signoff/timephase.toml`, schematic |
-| 2 | two units per follower device, as in the timephase architecture (section Budgets, Mismatch) | 4.05 dB at tt (25 of 30 outside), phase at 2 f_o 50.7 deg at fast_hot | `signoff run signoff/timephase.toml`, schematic |
-| 3 | as 2, with Q3 four units and Q4 eight | 3.74 dB at tt (26 of 30 outside), phase at 2 f_o 50.5 deg at fast_hot | `signoff sim signoff/timephase.toml ac` at tt and fast_hot, schematic |
+| 1 | one unit per follower device, Q3 two units, Q4 four, 1:1 LV-cascoded mirrors at W L = 0.8 um2 | 5.71 dB at tt in the first cut, 7.63 dB in the rerun (28 of 30 outside) | `signoff sim signoff/timephase.toml ac --corner tt`, schematic |
+| 2 | two units per follower device, as in the timephase architecture (section Budgets, Mismatch) | 4.05 dB in the first cut, 3.85 dB in the rerun (24 of 30 outside) | as above |
+| 3 | as 2, with Q3 four units and Q4 eight | 3.74 dB in the first cut, 3.72 dB in the rerun (24 of 30 outside), phase at 2 f_o 0.2 deg lower | as above |
 
-Attempt 2 is the design. Attempt 3 gained 0.3 dB on the worst sample at a cost of 0.3 deg of phase margin at fast_hot, and it was reverted. Note that added instances change the random draws, so a comparison of single samples is indicative only.
+Attempt 2 is the design. Each attempt is kept in doc/attempts/ with its design, its command and the 30 values of the rerun, which was made on the circuit with the replica of headroom attempt 2. Note that added instances change the random draws, so a comparison of single samples is indicative only.
 
 The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units and near 25 % with two, against the 9 % that 0.8 dB allows in every one of 30 samples. Even infinite npn arrays leave the PMOS mirror terms near 8 %, so the row stays out of reach for this architecture, as the mismatch budget of the timephase architecture predicted.
