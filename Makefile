@@ -2,9 +2,11 @@ CONFIG ?= signoff/timephase.toml
 BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+GDS ?= build/gds/allpass_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim unit signoff test clean
+.PHONY: all sim unit rules signoff test clean
 
 all:
 	signoff sim $(CONFIG) ac --corner tt
@@ -14,6 +16,9 @@ sim:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+rules:
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
