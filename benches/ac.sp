@@ -15,6 +15,8 @@ if io_ua < 0.3
   echo "integrator bias is down"
   quit 1
 end
+let iout_dc_na = 1e9*i(vmeas)
+echo "iout_dc_na = $&iout_dc_na"
 
 ac dec 100 10k 100meg
 set wr_singlescale
