@@ -6,7 +6,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS ?= build/gds/allpass_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim unit rules signoff test clean
+CROSSINGS := benches/blocks/crossings.toml
+CROSSING_BENCHES := ptat dac gain core_ac
+CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c
+
+.PHONY: all sim unit rules signoff test crossings clean
 
 all:
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -29,6 +33,14 @@ test:
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory signoff
+
+crossings:
+	@mkdir -p build/crossings; status=0; for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+			head -n -1 build/crossings/$$bench.$$corner.log; \
+		done; \
+	done; exit $$status
 
 clean:
 	rm -rf build
