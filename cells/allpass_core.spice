@@ -22,7 +22,6 @@ xqba nb nb vss vss npn13G2
 xqbb nb nb vss vss npn13G2
 xqbc nb nb vss vss npn13G2
 xqbd nb nb vss vss npn13G2
-xwncg ncg vss cparasitic c=2f
 
 * cascode bias replica
 xqsa cascode nb vss vss npn13G2
@@ -34,7 +33,6 @@ xmreplica cascode cascode vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * decoupled to vdd because the replica alone followed vdd to 30 % at 5 mhz
 xcascodecap cascode vdd cap_cmim w=18.3u l=18.3u
-xwcascode cascode vss cparasitic c=3f
 
 * follower and common-gate stages
 * the collectors face ncg, a ground-referred node, which cut supply ripple from 2.0 to 0.7 ua/v.
@@ -52,13 +50,5 @@ xfeed vdd feed x cascode pmos_mirror wm=2u lm=0.4u
 xdirect vdd direct out cascode pmos_mirror wm=2u lm=0.2u
 
 xintegrator x out vss integrator
-
-* wire loads
-xwin in vss cparasitic c=5f
-xwout out vss cparasitic c=5f
-xwx x vss cparasitic c=3f
-xwbias bias vss cparasitic c=3f
-xwfeed feed vss cparasitic c=1f
-xwdirect direct vss cparasitic c=1f
 
 .ends allpass_core

@@ -1,0 +1,449 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/allpass_core.tcl
+# writes build/gds/allpass_core.gds, run from the project root
+
+# device sizes in um, as in cells/allpass_core.spice and the cells it includes
+# a mirror main device is drawn as two halves, its cascode too, for interdigitation
+array set size {
+    main_w 2        main_l 0.4
+    direct_w 2      direct_l 0.2
+    cascode_w 1     cascode_l 0.2
+    gatebias_w 2    gatebias_l 0.4
+    replica_w 0.3   replica_l 0.5
+    cg_w 1          cg_l 0.2
+    gate_w 32       gate_l 0.4      gate_parts 8
+    c_integrator 51.6
+    c_bias 25.8
+    c_cascode 18.3
+}
+
+# npn13G2 unit arrays: D dummy, d diode (collector on base), o output
+set follower_units {D d o1 o2 o2 o1 d D}
+set integrator_units {D o d o o d o D}
+set stack_units {o o o o d d d d}
+
+set pitch 5.8
+set out_file build/gds/allpass_core.gds
+
+drc off
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+cellname create allpass_core
+load allpass_core
+
+# drawing helpers
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias from metal $from up to metal $to, metal 6 is TopMetal1
+proc stack {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        switch $level {
+            5 { if {$to == 6} { square m5 $x $y 0.31 } else { square m5 $x $y 0.15 } }
+            6 { square m6 $x $y 0.82 }
+            1 { square m1 $x $y 0.15 }
+            default { square m$level $x $y 0.2 }
+        }
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} { square via5 $x $y 0.31 } else { square via$level $x $y 0.1 }
+    }
+}
+
+proc place {cell x y {orientation ""}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+}
+
+set generated [dict create]
+proc device {type w l x y} {
+    global generated
+    set key "$type $w $l"
+    if {![dict exists $generated $key]} {
+        set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf 1 m 1 guard 0 \
+            topc 1 botc 0 viagate 0]
+        dict set generated $key $cell
+        load allpass_core
+    }
+    place [dict get $generated $key] $x $y
+}
+
+# terminal geometry of a generated MOS with its gate contact on top
+# the drain strip is on the left, the source strip on the right, both Metal2
+proc drain_x {l} { return [expr {-($l / 2.0 + 0.19)}] }
+proc source_x {l} { return [expr {$l / 2.0 + 0.19}] }
+proc gate_y {w} { return [expr {$w / 2.0 + 0.125}] }
+proc gate_half {l} { return [expr {max($l / 2.0 - 0.02, 0.13)}] }
+set strip_y -0.095
+
+proc cap {side x y} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side \
+        wmax 75 lmax 75 doports 0]
+    load allpass_core
+    place $cell $x $y
+}
+
+# npn13G2 arrays
+# the kit cell is placed at a pitch where neighbouring substrate rings coincide,
+# and the outer ring of the array gets contacts and Metal1 on vss
+
+proc ring_part {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
+proc npn_array {x0 y0 flip units} {
+    global pitch
+    set s [expr {$flip ? -1 : 1}]
+    set n [llength $units]
+    set left [expr {$x0 - 3.15}]
+    set right [expr {$x0 + $pitch * ($n - 1) + 3.15}]
+    set bottom [expr {$y0 + $s * -3.13}]
+    set top [expr {$y0 + $s * 3.58}]
+
+    for {set i 0} {$i < $n} {incr i} {
+        place npn13G2 [expr {$x0 + $pitch * $i}] $y0 [expr {$flip ? "v" : ""}]
+    }
+
+    ring_part $left $bottom $right [expr {$y0 + $s * -2.63}]
+    ring_part $left [expr {$y0 + $s * 3.08}] $right $top
+    ring_part $left $bottom [expr {$left + 0.5}] $top
+    ring_part [expr {$right - 0.5}] $bottom $right $top
+
+    # emitters on a Metal2 bar, tied to the ring at both ends
+    rect m2 [expr {$left + 0.05}] [expr {$y0 + $s * -0.785}] [expr {$right - 0.05}] [expr {$y0 + $s * 0.77}]
+    square via1 [expr {$left + 0.25}] $y0 0.1
+    square via1 [expr {$right - 0.25}] $y0 0.1
+
+    # bases
+    set first [lsearch -not $units D]
+    set last [expr {$n - 1 - [lsearch -not [lreverse $units] D]}]
+    rect m1 [expr {$x0 + $pitch * $first - 0.975}] [expr {$y0 + $s * -1.26}] \
+        [expr {$x0 + $pitch * $last + 0.975}] [expr {$y0 + $s * -1.02}]
+
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + $pitch * $i}]
+        set unit [lindex $units $i]
+        if {$unit eq "d" || $unit eq "D"} {
+            rect m1 [expr {$x - 0.925}] [expr {$y0 + $s * -1.26}] [expr {$x - 0.725}] [expr {$y0 + $s * 1.25}]
+        }
+        # a dummy has collector, base and emitter on vss
+        if {$unit eq "D"} {
+            rect m1 [expr {$x - 0.35}] [expr {$y0 + $s * -1.02}] [expr {$x + 0.35}] [expr {$y0 + $s * -0.785}]
+        }
+    }
+}
+
+proc unit_x {x0 i} { global pitch; return [expr {$x0 + $pitch * $i}] }
+
+# collector contact, Metal2 leaving away from the emitter bar to $y_end
+proc collector {x y0 flip y_end} {
+    set s [expr {$flip ? -1 : 1}]
+    rect via1 [expr {$x - 0.1}] [expr {$y0 + $s * 1.04}] [expr {$x + 0.1}] [expr {$y0 + $s * 1.24}]
+    rect m2 [expr {$x - 0.15}] [expr {$y0 + $s * 1.04}] [expr {$x + 0.15}] $y_end
+}
+
+proc label_at {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+# rows, um
+set y_follower 0
+set y_stack -5.76
+set y_integrator 17.4
+set y_cg 5.0
+set y_main 8.1
+set y_cascode 10.8
+set y_ncg [expr {$y_cg + [gate_y $size(cg_w)]}]
+set y_rail 6.65
+set y_main_gate [expr {$y_main + [gate_y [expr {$size(main_w) / 2.0}]]}]
+set y_cascode_gate [expr {$y_cascode + [gate_y [expr {$size(cascode_w) / 2.0}]]}]
+set track_y {9.155 9.655 10.155}
+set output_y {11.605 12.105 12.605}
+set y_c2 4.0
+set y_c1 4.7
+set y_out 13.15
+set y_queue -10.0
+set y_nb -4.63
+
+# npn arrays
+npn_array 0 $y_follower 0 $follower_units
+npn_array 0 $y_stack 1 $stack_units
+npn_array 0 $y_integrator 1 $integrator_units
+
+# pmos mirror columns
+# each column is a main half with its cascode half above it, and the cascode is shifted left
+# so that its source strip continues the main drain strip
+
+proc column {x role l_main w_main tracks outputs} {
+    global size y_main y_cascode y_rail y_ncg strip_y
+    set main_half [expr {$w_main / 2.0}]
+    set cascode_half [expr {$size(cascode_w) / 2.0}]
+    set dx [expr {$x + [drain_x $l_main]}]
+    set sx [expr {$x + [source_x $l_main]}]
+    device sg13_lv_pmos $main_half $l_main $x $y_main
+    rect m2 [expr {$sx - 0.1}] [expr {$y_main + $strip_y}] [expr {$sx + 0.1}] $y_rail
+    stack $sx $y_rail 1 2
+
+    if {$role eq "G"} {
+        rect m2 [expr {$dx - 0.1}] [expr {$y_main + $strip_y}] [expr {$dx + 0.1}] $y_ncg
+        stack $dx $y_ncg 1 2
+        return
+    }
+
+    set shift [expr {[drain_x $l_main] - [source_x $size(cascode_l)]}]
+    set cascode_x [expr {$x + $shift}]
+    device sg13_lv_pmos $cascode_half $size(cascode_l) $cascode_x $y_cascode
+    rect m2 [expr {$dx - 0.1}] [expr {$y_main + $strip_y}] [expr {$dx + 0.1}] [expr {$y_cascode + $strip_y}]
+    square via1 $dx [dict get $tracks $role] 0.1
+
+    set ox [expr {$cascode_x + [drain_x $size(cascode_l)]}]
+    set oy [dict get $outputs $role]
+    rect m2 [expr {$ox - 0.1}] [expr {$y_cascode + $strip_y}] [expr {$ox + 0.1}] [expr {$oy + 0.15}]
+    square via1 $ox $oy 0.1
+}
+
+proc track {y x1 x2} {
+    rect m1 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+}
+
+proc mirror_group {x0 roles l_main w_main tracks outputs} {
+    global y_main y_main_gate y_cascode y_cascode_gate size
+    set k 0
+    set extent [dict create]
+    foreach role $roles {
+        set x [expr {$x0 + 1.4 * $k}]
+        column $x $role $l_main $w_main $tracks $outputs
+        if {$role ne "G"} {
+            set dx [expr {$x + [drain_x $l_main]}]
+            set ox [expr {$x + [drain_x $l_main] - [source_x $size(cascode_l)] + [drain_x $size(cascode_l)]}]
+            dict lappend extent track$role $dx
+            dict lappend extent output$role $ox
+        }
+        incr k
+    }
+    foreach {key xs} $extent {
+        set role [string index $key end]
+        if {[string match track* $key]} {
+            track [dict get $tracks $role] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+    }
+    set x_last [expr {$x0 + 1.4 * ($k - 1)}]
+    set half [gate_half $l_main]
+    rect m1 [expr {$x0 - $half}] [expr {$y_main_gate - 0.08}] [expr {$x_last + $half}] [expr {$y_main_gate + 0.08}]
+    return $extent
+}
+
+proc output {extent role y x_end} {
+    set xs [dict get $extent output$role]
+    track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs $x_end]
+}
+
+# bias mirror: G gate bias source, C dc source, A diode, B follower bias
+set tracks [dict create A [lindex $track_y 0] B [lindex $track_y 1] C [lindex $track_y 2]]
+set outputs [dict create A [lindex $output_y 0] B [lindex $output_y 1] C [lindex $output_y 2]]
+set bias_x0 1.0
+set bias_link [expr {$bias_x0 + 1.4 * 7 + 1.0}]
+set bias_extent [mirror_group $bias_x0 {G C A B B A C G} $size(main_l) $size(main_w) $tracks $outputs]
+output $bias_extent A [lindex $output_y 0] $bias_link
+output $bias_extent B [lindex $output_y 1] [lindex [dict get $bias_extent outputB] end]
+output $bias_extent C [lindex $output_y 2] $bias_link
+
+# diode link of the bias mirror
+rect m2 [expr {$bias_link - 0.1}] $y_main_gate [expr {$bias_link + 0.1}] [lindex $output_y 0]
+stack $bias_link $y_main_gate 1 2
+stack $bias_link [lindex $output_y 0] 1 2
+rect m1 [expr {$bias_x0 - 3.35}] [expr {$y_main_gate - 0.08}] $bias_link [expr {$y_main_gate + 0.08}]
+
+# direct mirror
+set direct_x0 14.0
+set direct_link [expr {$direct_x0 + 1.4 * 3 + 1.0}]
+set direct_out [expr {$direct_link + 0.7}]
+set extent [mirror_group $direct_x0 {A B B A} $size(direct_l) $size(direct_w) $tracks $outputs]
+output $extent A [lindex $output_y 0] $direct_link
+output $extent B [lindex $output_y 1] $direct_out
+
+# feed mirror
+set feed_x0 23.0
+set feed_link [expr {$feed_x0 + 1.4 * 3 + 1.0}]
+set extent [mirror_group $feed_x0 {A B B A} $size(main_l) $size(main_w) $tracks $outputs]
+output $extent A [lindex $output_y 0] $feed_link
+output $extent B [lindex $output_y 1] [unit_x 0 5]
+
+# common-gate stages, their drains are the diode nodes of the feed and direct mirrors
+foreach link [list $direct_link $feed_link] {
+    set x [expr {$link - [drain_x $size(cg_l)]}]
+    device sg13_lv_nmos $size(cg_w) $size(cg_l) $x $y_cg
+    rect m2 [expr {$link - 0.1}] [expr {$y_cg + $strip_y}] [expr {$link + 0.1}] [lindex $output_y 0]
+    stack $link $y_main_gate 1 2
+    stack $link [lindex $output_y 0] 1 2
+    rect m1 [expr {$link - 1.0}] [expr {$y_main_gate - 0.08}] $link [expr {$y_main_gate + 0.08}]
+}
+set cg2_source [expr {$direct_link - [drain_x $size(cg_l)] + [source_x $size(cg_l)]}]
+set cg1_source [expr {$feed_link - [drain_x $size(cg_l)] + [source_x $size(cg_l)]}]
+
+# follower collectors to the common-gate sources
+# c2 on Metal2 between the inner units, c1 on Metal3 over it
+foreach i {3 4} { collector [unit_x 0 $i] $y_follower 0 [expr {$y_c2 + 0.15}] }
+rect m2 [expr {[unit_x 0 3] - 0.15}] [expr {$y_c2 - 0.15}] [expr {[unit_x 0 4] + 0.15}] [expr {$y_c2 + 0.15}]
+rect m2 [expr {$cg2_source - 0.1}] [expr {$y_c2 - 0.15}] [expr {$cg2_source + 0.1}] [expr {$y_cg + $strip_y}]
+collector [unit_x 0 2] $y_follower 0 [expr {$y_c1 + 0.15}]
+collector [unit_x 0 5] $y_follower 0 [expr {$y_c1 + 0.15}]
+rect m2 [expr {$cg1_source - 0.1}] [expr {$y_c1 - 0.2}] [expr {[unit_x 0 5] + 0.15}] [expr {$y_cg + $strip_y}]
+stack [unit_x 0 2] $y_c1 2 3
+stack [unit_x 0 5] $y_c1 2 3
+rect m3 [expr {[unit_x 0 2] - 0.15}] [expr {$y_c1 - 0.15}] [expr {[unit_x 0 5] + 0.15}] [expr {$y_c1 + 0.15}]
+
+# ncg, gates of the common-gate stages
+set gate_x0 45.5
+set gate_parts $size(gate_parts)
+set gate_w [expr {$size(gate_w) / $gate_parts}]
+set gate_end [expr {$gate_x0 + 1.4 * ($gate_parts - 1) + 0.7}]
+rect m1 [expr {$bias_x0 - 0.6}] [expr {$y_ncg - 0.08}] $gate_end [expr {$y_ncg + 0.08}]
+
+# replica, a diode on the cascode gate
+set replica_x 31.8
+device sg13_lv_pmos $size(replica_w) $size(replica_l) $replica_x $y_main
+set sx [expr {$replica_x + [source_x $size(replica_l)]}]
+rect m2 [expr {$sx - 0.1}] [expr {$y_main + $strip_y}] [expr {$sx + 0.1}] $y_rail
+stack $sx $y_rail 1 2
+set dx [expr {$replica_x + [drain_x $size(replica_l)]}]
+rect m2 [expr {$dx - 0.1}] [expr {$y_main + $strip_y}] [expr {$dx + 0.1}] [expr {$y_cascode_gate + 0.15}]
+square via1 $dx $y_cascode_gate 0.1
+foreach x [list $dx $sx] { rect m1 [expr {$x - 0.15}] [expr {$y_main - 0.35}] [expr {$x + 0.15}] [expr {$y_main + 0.01}] }
+rect m1 [expr {$dx - 0.15}] [expr {$y_main + [gate_y $size(replica_w)] - 0.08}] \
+    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_cascode_gate + 0.15}]
+
+# cascode gate bus
+set cascode_x -1.2
+rect m1 [expr {$cascode_x - 0.15}] [expr {$y_cascode_gate - 0.08}] \
+    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_cascode_gate + 0.08}]
+stack $cascode_x $y_cascode_gate 1 3
+
+# well and its tap on vdd
+rect nwell -0.9 6.1 33.2 11.4
+rect nsd -0.6 6.4 32.9 6.9
+rect m1 -0.55 6.45 32.85 6.85
+rect nsc -0.45 6.55 32.75 6.75
+
+
+# in, from the follower bias output down to a q0 collector on Metal3
+set in_x [tcl::mathfunc::max {*}[dict get $bias_extent outputB]]
+stack $in_x [lindex $output_y 1] 2 3
+rect m3 [expr {$in_x - 0.15}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.15}] [expr {[lindex $output_y 1] + 0.15}]
+rect via1 [expr {$in_x - 0.1}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.1}] [expr {$y_follower + 1.24}]
+rect m2 [expr {$in_x - 0.2}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.2}] [expr {$y_follower + 1.49}]
+rect via2 [expr {$in_x - 0.1}] [expr {$y_follower + 1.09}] [expr {$in_x + 0.1}] [expr {$y_follower + 1.29}]
+
+# out: q4 collectors, the direct mirror and the dc source on a Metal3 bar
+foreach i {1 3 4 6} {
+    collector [unit_x 0 $i] $y_integrator 1 [expr {$y_out - 0.15}]
+    stack [unit_x 0 $i] $y_out 2 3
+}
+rect m3 [expr {[unit_x 0 1] - 0.15}] [expr {$y_out - 0.15}] [expr {[unit_x 0 6] + 0.15}] [expr {$y_out + 0.15}]
+foreach {x y} [list $bias_link [lindex $output_y 2] $direct_out [lindex $output_y 1]] {
+    stack $x $y 1 3
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_out
+}
+
+# x: feed mirror output into a q3 collector
+set x_unit [unit_x 0 5]
+collector $x_unit $y_integrator 1 [expr {[lindex $output_y 1] - 0.15}]
+square via1 $x_unit [lindex $output_y 1] 0.1
+
+# integrator capacitor, top plate on x from the middle of the base bar
+set c_side [expr {$size(c_integrator) + 1.2}]
+set c_x 21.5
+set c_y [expr {22.0 + $c_side / 2.0}]
+cap $size(c_integrator) $c_x $c_y
+set x_base [expr {$y_integrator + 1.14}]
+set x_stack [expr {$y_integrator + 1.6}]
+square via1 20.3 $x_base 0.1
+rect m2 20.15 [expr {$x_base - 0.105}] 20.45 [expr {$x_stack + 0.15}]
+stack 20.3 $x_stack 2 6
+rect m6 19.48 $x_stack 21.12 23.0
+
+# integrator ring joined to the follower ring on both sides
+foreach x [list -2.9 [expr {[unit_x 0 7] + 2.9}]] {
+    rect m2 [expr {$x - 0.2}] [expr {$y_follower + 2.8}] [expr {$x + 0.2}] [expr {$y_integrator - 2.8}]
+    square via1 $x [expr {$y_follower + 3.0}] 0.1
+    square via1 $x [expr {$y_integrator - 3.0}] 0.1
+}
+
+# bottom plate to the integrator ring on vss
+foreach x {2.0 38.6} {
+    set y [expr {$y_integrator + 2.88}]
+    stack $x $y 1 5
+    rect m5 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] 22.05
+}
+
+# bias decoupling capacitor, left of the follower
+set side [expr {$size(c_bias) + 1.2}]
+set d_x [expr {-3.6 - $side / 2.0}]
+cap $size(c_bias) $d_x 4.0
+stack -2.2 $y_main_gate 1 6
+rect m6 [expr {-3.6 - 1.0}] [expr {$y_main_gate - 0.82}] -2.2 [expr {$y_main_gate + 0.82}]
+rect m1 -3.95 [expr {$y_rail - 0.2}] -0.55 [expr {$y_rail + 0.2}]
+stack -3.8 $y_rail 1 5
+
+# cascode decoupling capacitor, left of the integrator capacitor
+set side [expr {$size(c_cascode) + 1.2}]
+cap $size(c_cascode) [expr {-5.5 - $side / 2.0}] [expr {18.55 + $side / 2.0}]
+rect m5 -20.0 [expr {4.0 + ($size(c_bias) + 1.2) / 2.0 - 0.1}] -10.0 18.85
+stack $cascode_x 20.2 3 6
+rect m6 [expr {-5.5 - 1.0}] [expr {20.2 - 0.82}] $cascode_x [expr {20.2 + 0.82}]
+rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {$cascode_x + 0.15}] 20.2
+
+# cascode replica sinks, q s collectors of the stack
+foreach i {0 1 2 3} {
+    collector [unit_x 0 $i] $y_stack 1 [expr {$y_queue + 0.15}]
+    stack [unit_x 0 $i] $y_queue 2 3
+}
+rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {[unit_x 0 3] + 0.15}] [expr {$y_queue + 0.15}]
+
+# gate stack diode, right of the follower
+set y_gate 1.0
+set gate_pad [expr {$y_gate + [gate_y $gate_w]}]
+for {set k 0} {$k < $gate_parts} {incr k} {
+    set x [expr {$gate_x0 + 1.4 * $k}]
+    device sg13_lv_nmos $gate_w $size(gate_l) $x $y_gate
+    set dx [expr {$x + [drain_x $size(gate_l)]}]
+    set sx [expr {$x + [source_x $size(gate_l)]}]
+    rect m2 [expr {$dx - 0.1}] [expr {$y_gate + $strip_y}] [expr {$dx + 0.1}] $y_ncg
+    stack $dx $y_ncg 1 2
+    rect m2 [expr {$sx - 0.1}] [expr {$y_gate + $strip_y}] [expr {$sx + 0.1}] [expr {$y_nb + 0.1}]
+}
+rect m1 [expr {$gate_x0 - [gate_half $size(gate_l)]}] [expr {$gate_pad - 0.08}] $gate_end [expr {$gate_pad + 0.08}]
+rect m1 [expr {$gate_end - 0.3}] [expr {$gate_pad - 0.08}] $gate_end [expr {$y_ncg + 0.08}]
+rect m2 [expr {[unit_x 0 7] - 0.15}] [expr {$y_nb - 0.1}] [expr {$gate_x0 + 1.4 * ($gate_parts - 1) + [source_x $size(gate_l)] + 0.1}] [expr {$y_nb + 0.1}]
+square via1 [unit_x 0 7] $y_nb 0.1
+
+# ports
+label_at vdd m1 15.0 $y_rail
+label_at vss m1 20.3 [expr {$y_follower + 3.33}]
+label_at in m1 20.3 [expr {$y_follower - 1.13}]
+label_at out m3 25.0 $y_out
+label_at bias m1 -0.5 $y_main_gate
+label_at x m1 14.5 $x_base
+
+select top cell
+file mkdir [file dirname $out_file]
+gds write $out_file
+for {set i 0} {$i < [feedback count]} {incr i} { puts "FB [feedback find $i]" }
+quit -noprompt
