@@ -14,18 +14,23 @@ iin 0 in dc 0 ac 1
 rsource in 0 100meg
 csource in 0 30f
 
-* next stage
+* next stage, whose follower cell the extracted core no longer brings along
+.include ../../cells/follower.spice
 vmeas out load 0
 iload vdd load dc 1.3u
 xload load vdd vdd 0 follower
 
+* integrator bias from the q3 and q0 diode voltages, which carry io and the follower bias with equal units.
+* device probes do not survive extraction, nets do.
+biobias iobias 0 v=1.43*{iscale}*(temper+273.15)/300.15*exp((v(xdut.x)-v(in))/(8.617333e-5*(temper+273.15)))
+
 .control
-save i(vmeas) @q.xdut.xintegrator.xq3a.qnpn13g2[ic] @q.xdut.xintegrator.xq3b.qnpn13g2[ic]
+save i(vmeas) v(iobias)
 
 * bias check
 * a failed operating point falls back to a transient one, so the bias is checked before any figure
 op
-let io_ua = 1e6*(@q.xdut.xintegrator.xq3a.qnpn13g2[ic] + @q.xdut.xintegrator.xq3b.qnpn13g2[ic])
+let io_ua = v(iobias)
 echo "io_ua = $&io_ua" > op.txt
 if io_ua < 0.5
   echo "error: integrator bias is not up"
