@@ -4,9 +4,11 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS ?= build/gds/allpass_core.gds
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim unit rules signoff test clean
+.PHONY: all sim unit layout plot rules signoff test clean
 
 all:
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -16,6 +18,16 @@ sim:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# magic returns 0 even when the script stops early, so the GDS is removed first and checked after
+layout:
+	@mkdir -p $(dir $(GDS))
+	@rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/allpass_core.tcl < /dev/null > $(GDS:.gds=.log) 2>&1
+	@test -s $(GDS) || { tail -n 20 $(GDS:.gds=.log); echo "layout: $(GDS) was not written"; exit 1; }
+
+plot: layout
+	$(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/allpass_core_layout.png -r layout/plot.py
 
 rules:
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
@@ -28,6 +40,7 @@ signoff:
 test:
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -445,5 +445,4 @@ label_at x m1 14.5 $x_base
 select top cell
 file mkdir [file dirname $out_file]
 gds write $out_file
-for {set i 0} {$i < [feedback count]} {incr i} { puts "FB [feedback find $i]" }
 quit -noprompt
