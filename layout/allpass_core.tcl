@@ -166,19 +166,19 @@ proc label_at {name layer x y} {
 # rows, um
 set y_follower 0
 set y_stack -5.76
-set y_integrator 17.4
+set y_integrator 19.2
 set y_cg 5.0
 set y_main 8.1
-set y_cascode 10.8
+set y_cascode 11.7
 set y_ncg [expr {$y_cg + [gate_y $size(cg_w)]}]
 set y_rail 6.65
 set y_main_gate [expr {$y_main + [gate_y [expr {$size(main_w) / 2.0}]]}]
 set y_cascode_gate [expr {$y_cascode + [gate_y [expr {$size(cascode_w) / 2.0}]]}]
-set track_y {9.155 9.655 10.155}
-set output_y {11.605 12.105 12.605}
+set track_y {9.3 10.1 10.9}
+set output_y {12.75 13.55 14.35}
 set y_c2 4.0
 set y_c1 4.7
-set y_out 13.15
+set y_out 15.0
 set y_queue -10.0
 set y_nb -4.63
 
@@ -187,9 +187,9 @@ npn_array 0 $y_follower 0 $follower_units
 npn_array 0 $y_stack 1 $stack_units
 npn_array 0 $y_integrator 1 $integrator_units
 
-# pmos mirror columns
-# each column is a main half with its cascode half above it, and the cascode is shifted left
-# so that its source strip continues the main drain strip
+# pmos mirrors, interdigitated A B B A from halves of each device
+# every cascode half sits above its main half, shifted left so that its source strip
+# continues the main drain strip
 
 proc column {x role l_main w_main tracks outputs} {
     global size y_main y_cascode y_rail y_ncg strip_y
@@ -337,16 +337,20 @@ rect m1 [expr {$cascode_x - 0.15}] [expr {$y_cascode_gate - 0.08}] \
 stack $cascode_x $y_cascode_gate 1 3
 
 # well and its tap on vdd
-rect nwell -0.9 6.1 33.2 11.4
+rect nwell -0.9 6.1 33.2 [expr {$y_cascode + 0.7}]
 rect nsd -0.6 6.4 32.9 6.9
 rect m1 -0.55 6.45 32.85 6.85
 rect nsc -0.45 6.55 32.75 6.75
 
 
-# in, from the follower bias output down to a q0 collector on Metal3
+set outputs [dict create B [lindex $output_y 1] C [lindex $output_y 2]]
 set in_x [tcl::mathfunc::max {*}[dict get $bias_extent outputB]]
-stack $in_x [lindex $output_y 1] 2 3
-rect m3 [expr {$in_x - 0.15}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.15}] [expr {[lindex $output_y 1] + 0.15}]
+set bias_out $bias_link
+
+# in, from the follower bias output down to a q0 collector on Metal3
+set y_in [dict get $outputs B]
+stack $in_x $y_in 1 3
+rect m3 [expr {$in_x - 0.15}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.15}] $y_in
 rect via1 [expr {$in_x - 0.1}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.1}] [expr {$y_follower + 1.24}]
 rect m2 [expr {$in_x - 0.2}] [expr {$y_follower + 1.04}] [expr {$in_x + 0.2}] [expr {$y_follower + 1.49}]
 rect via2 [expr {$in_x - 0.1}] [expr {$y_follower + 1.09}] [expr {$in_x + 0.1}] [expr {$y_follower + 1.29}]
@@ -357,27 +361,28 @@ foreach i {1 3 4 6} {
     stack [unit_x 0 $i] $y_out 2 3
 }
 rect m3 [expr {[unit_x 0 1] - 0.15}] [expr {$y_out - 0.15}] [expr {[unit_x 0 6] + 0.15}] [expr {$y_out + 0.15}]
-foreach {x y} [list $bias_link [lindex $output_y 2] $direct_out [lindex $output_y 1]] {
+foreach {x y} [list $bias_out [dict get $outputs C] $direct_out [dict get $outputs B]] {
     stack $x $y 1 3
     rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_out
 }
 
 # x: feed mirror output into a q3 collector
 set x_unit [unit_x 0 5]
-collector $x_unit $y_integrator 1 [expr {[lindex $output_y 1] - 0.15}]
-square via1 $x_unit [lindex $output_y 1] 0.1
+collector $x_unit $y_integrator 1 [expr {[dict get $outputs B] - 0.15}]
+square via1 $x_unit [dict get $outputs B] 0.1
 
 # integrator capacitor, top plate on x from the middle of the base bar
 set c_side [expr {$size(c_integrator) + 1.2}]
 set c_x 21.5
-set c_y [expr {22.0 + $c_side / 2.0}]
+set c_bottom [expr {$y_integrator + 4.6}]
+set c_y [expr {$c_bottom + $c_side / 2.0}]
 cap $size(c_integrator) $c_x $c_y
 set x_base [expr {$y_integrator + 1.14}]
 set x_stack [expr {$y_integrator + 1.6}]
 square via1 20.3 $x_base 0.1
 rect m2 20.15 [expr {$x_base - 0.105}] 20.45 [expr {$x_stack + 0.15}]
 stack 20.3 $x_stack 2 6
-rect m6 19.48 $x_stack 21.12 23.0
+rect m6 19.48 $x_stack 21.12 [expr {$c_bottom + 1.0}]
 
 # integrator ring joined to the follower ring on both sides
 foreach x [list -2.9 [expr {[unit_x 0 7] + 2.9}]] {
@@ -390,7 +395,7 @@ foreach x [list -2.9 [expr {[unit_x 0 7] + 2.9}]] {
 foreach x {2.0 38.6} {
     set y [expr {$y_integrator + 2.88}]
     stack $x $y 1 5
-    rect m5 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] 22.05
+    rect m5 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$c_bottom + 0.05}]
 }
 
 # bias decoupling capacitor, left of the follower
@@ -404,11 +409,13 @@ stack -3.8 $y_rail 1 5
 
 # cascode decoupling capacitor, left of the integrator capacitor
 set side [expr {$size(c_cascode) + 1.2}]
-cap $size(c_cascode) [expr {-5.5 - $side / 2.0}] [expr {18.55 + $side / 2.0}]
-rect m5 -20.0 [expr {4.0 + ($size(c_bias) + 1.2) / 2.0 - 0.1}] -10.0 18.85
-stack $cascode_x 20.2 3 6
-rect m6 [expr {-5.5 - 1.0}] [expr {20.2 - 0.82}] $cascode_x [expr {20.2 + 0.82}]
-rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {$cascode_x + 0.15}] 20.2
+set cascode_bottom [expr {$y_integrator + 1.15}]
+set y_tab [expr {$y_integrator + 2.8}]
+cap $size(c_cascode) [expr {-5.5 - $side / 2.0}] [expr {$cascode_bottom + $side / 2.0}]
+rect m5 -20.0 [expr {4.0 + ($size(c_bias) + 1.2) / 2.0 - 0.1}] -10.0 [expr {$cascode_bottom + 0.3}]
+stack $cascode_x $y_tab 3 6
+rect m6 [expr {-5.5 - 1.0}] [expr {$y_tab - 0.82}] $cascode_x [expr {$y_tab + 0.82}]
+rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {$cascode_x + 0.15}] $y_tab
 
 # cascode replica sinks, q s collectors of the stack
 foreach i {0 1 2 3} {
