@@ -408,13 +408,15 @@ rect m1 -3.95 [expr {$y_rail - 0.2}] -0.55 [expr {$y_rail + 0.2}]
 stack -3.8 $y_rail 1 5
 
 # cascode decoupling capacitor, left of the integrator capacitor
+# kept 6 um from its top plate, since 2 um of TopMetal1 side coupling put 1.6 fF from x onto cascode
 set side [expr {$size(c_cascode) + 1.2}]
+set cascode_right -9.5
 set cascode_bottom [expr {$y_integrator + 1.15}]
 set y_tab [expr {$y_integrator + 2.8}]
-cap $size(c_cascode) [expr {-5.5 - $side / 2.0}] [expr {$cascode_bottom + $side / 2.0}]
+cap $size(c_cascode) [expr {$cascode_right - $side / 2.0}] [expr {$cascode_bottom + $side / 2.0}]
 rect m5 -20.0 [expr {4.0 + ($size(c_bias) + 1.2) / 2.0 - 0.1}] -10.0 [expr {$cascode_bottom + 0.3}]
 stack $cascode_x $y_tab 3 6
-rect m6 [expr {-5.5 - 1.0}] [expr {$y_tab - 0.82}] $cascode_x [expr {$y_tab + 0.82}]
+rect m6 [expr {$cascode_right - 1.0}] [expr {$y_tab - 0.82}] $cascode_x [expr {$y_tab + 0.82}]
 rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {$cascode_x + 0.15}] $y_tab
 
 # cascode replica sinks, q s collectors of the stack
