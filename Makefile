@@ -4,13 +4,15 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS ?= build/gds/allpass_core.gds
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := benches/blocks/crossings.toml
 CROSSING_BENCHES := ptat dac gain core_ac
 CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c
 
-.PHONY: all sim unit rules signoff test crossings clean
+.PHONY: all sim unit layout plot rules signoff test crossings clean
 
 all:
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -20,6 +22,16 @@ sim:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# magic returns 0 even when the script stops early, so the GDS is removed first and checked after
+layout:
+	@mkdir -p $(dir $(GDS))
+	@rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/allpass_core.tcl < /dev/null > $(GDS:.gds=.log) 2>&1
+	@test -s $(GDS) || { tail -n 20 $(GDS:.gds=.log); echo "layout: $(GDS) was not written"; exit 1; }
+
+plot: layout
+	$(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/allpass_core_layout.png -r layout/plot.py
 
 rules:
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
@@ -32,6 +44,7 @@ signoff:
 test:
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory signoff
 
 crossings:
