@@ -123,7 +123,7 @@ def run_power(args):
 
 
 def run_headroom(args):
-    figures, devices = headroom.figures(args.record, args.codes)
+    figures, devices = headroom.figures(args.record, args.codes, args.min_current)
     for line in devices:
         print(f"worst device at {line}", file=sys.stderr)
     return figures
@@ -183,6 +183,7 @@ def build_parser():
     command = commands.add_parser("headroom", help="smallest vds - vdsat at each code")
     command.add_argument("record")
     command.add_argument("--codes", nargs="+", required=True, metavar="CODE")
+    command.add_argument("--min-current", type=float, default=0.0, metavar="AMPERE", help="leave out devices that carry less")
     command.set_defaults(run=run_headroom)
 
     command = commands.add_parser("power", help="mean supply power in code windows")

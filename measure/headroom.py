@@ -3,7 +3,7 @@ import math
 from .records import MeasureError, parse_number, read_lines, resolve
 
 
-def read_margins(path):
+def read_margins(path, min_current=0.0):
     where = resolve(path)
     margins = {}
     for number, line in enumerate(read_lines(path), start=1):
@@ -11,11 +11,14 @@ def read_margins(path):
         if not text or text.startswith("*"):
             continue
         fields = text.split()
-        if len(fields) != 4:
-            raise MeasureError(f"{where}: line {number} has {len(fields)} fields, expected code, device, vds and vdsat")
+        if len(fields) not in (4, 5):
+            raise MeasureError(f"{where}: line {number} has {len(fields)} fields, expected code, device, vds, vdsat and ids")
         code, device = fields[0], fields[1]
         vds = parse_number(fields[2], f"{where}: line {number}")
         vdsat = parse_number(fields[3], f"{where}: line {number}")
+        # a device that carries no current (a dummy, a switched-off bit) has nothing to saturate
+        if len(fields) == 5 and abs(parse_number(fields[4], f"{where}: line {number}")) < min_current:
+            continue
         if vdsat <= 0.0:
             raise MeasureError(f"{where}: line {number}: vdsat of {device} is {vdsat:g}, not a saturation voltage")
         key = (code, device)
@@ -41,8 +44,8 @@ def worst_margins(margins, codes):
     return result
 
 
-def figures(path, codes):
-    worst = worst_margins(read_margins(path), codes)
+def figures(path, codes, min_current=0.0):
+    worst = worst_margins(read_margins(path, min_current), codes)
     lines, devices = [], []
     for code in codes:
         margin, device = worst[code]

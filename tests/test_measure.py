@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, netlist
 from measure.__main__ import main
 from measure.records import read_record, read_values
 
@@ -243,7 +243,7 @@ HEADROOM = [
 
 
 def write_headroom(path, rows):
-    lines = ["* code device vds vdsat"] + [f"{code} {device} {vds} {vdsat}" for code, device, vds, vdsat in rows]
+    lines = ["* code device vds vdsat"] + [" ".join(str(field) for field in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return str(path)
 
@@ -279,8 +279,48 @@ def test_headroom_bad_records(tmp_path, capsys, rows, codes, reason):
     fails(capsys, ["headroom", write_headroom(tmp_path / "h.txt", rows), "--codes", *codes], reason)
 
 
+def test_headroom_leaves_out_idle_devices(tmp_path, capsys):
+    rows = [(code, device, vds, vdsat, "1e-06") for code, device, vds, vdsat in HEADROOM]
+    rows.append(("5", "xdac.xmb1u", "0", "0.17", "2e-12"))
+    path = write_headroom(tmp_path / "h.txt", rows)
+    result = figures(capsys, ["headroom", path, "--codes", "0", "5", "15", "--min-current", "1e-8"])
+    assert result["margin_code5_mv"] == pytest.approx(-40.0)
+    result = figures(capsys, ["headroom", path, "--codes", "0", "5", "15"])
+    assert result["margin_code5_mv"] == pytest.approx(-170.0)
+
+
 def test_headroom_missing_record(tmp_path, capsys):
     fails(capsys, ["headroom", str(tmp_path / "none.txt"), "--codes", "0"], "no such file")
+
+
+# netlist
+
+def test_netlist_devices_and_diodes():
+    found = netlist.subcircuits((CASES / "netlist_mirror.spice").read_text())
+    devices = netlist.mos_devices(found, "top", "xdut")
+    assert devices == [
+        ("xdut.xm.xdiode", "sg13_lv_pmos", True),
+        ("xdut.xm.xcopy.xmain", "sg13_lv_pmos", False),
+        ("xdut.xm.xcopy.xcasc", "sg13_lv_pmos", False),
+        ("xdut.xn", "sg13_lv_nmos", False),
+    ]
+    assert netlist.probe_name("xdut.xn", "sg13_lv_nmos") == "n.xdut.xn.nsg13_lv_nmos"
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        (".subckt a x\nxm x x 0 0 sg13_lv_nmos\n", "no .ends"),
+        (".subckt a x\n.subckt b y\n.ends\n.ends\n", "starts inside"),
+        (".ends\n", "outside a subcircuit"),
+        ("+ w=1u\n", "continuation"),
+        (".subckt a x\nxm x x 0 sg13_lv_nmos\n.ends\n", "drain, gate, source and bulk"),
+        (".subckt b x\n.ends\n", "no subcircuit a"),
+    ],
+)
+def test_netlist_garbled(text, reason):
+    with pytest.raises(MeasureError, match=reason):
+        netlist.mos_devices(netlist.subcircuits(text), "a", "xdut")
 
 
 # records and failures
