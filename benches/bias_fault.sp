@@ -1,10 +1,13 @@
-* timephase supply current at 0.5 and 2 times IB2, with the host sink off and with ibias open
+* timephase supply current at 0.5 and 2 times IB2, with the host sink off, during IB2 ramps from zero and with ibias open
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
 
 vsupply vdd 0 {vdd}
 iin 0 in dc 0
+
+* a tight truncation check, because the core snaps on as the clamp lets go and coarser steps stall
+.option trtol=1
 
 .control
 save i(vsupply)
@@ -25,6 +28,17 @@ tran 10n 20u 0 20n
 meas tran leak avg i(vsupply) from=15u to=20u
 set leak_value = "$&leak"
 
+* host sink off until the clamp holds, then ramped back from zero over 10 and 100 us
+* the peak window runs 10 us past the ramp, because a late clamp release would show there
+alter @ibias[pwl] = [ 0 1.3u 5u 1.3u 6u 0 30u 0 40u 1.3u 60u 1.3u ]
+tran 10n 60u 0 20n
+meas tran ramp10 min i(vsupply) from=30u to=50u
+set ramp10_value = "$&ramp10"
+alter @ibias[pwl] = [ 0 1.3u 5u 1.3u 6u 0 30u 0 130u 1.3u 150u 1.3u ]
+tran 10n 150u 0 20n
+meas tran ramp100 min i(vsupply) from=30u to=140u
+set ramp100_value = "$&ramp100"
+
 * the pin opened during operation, since a dead operating point does not converge cold
 alter rbias = 1e12
 tran 10n 20u 0 20n
@@ -39,6 +53,10 @@ let half_ratio = $half_value/$nominal_value
 let double_ratio = $double_value/$nominal_value
 let leak_ratio = $leak_value/$nominal_value
 let open_ratio = open/$nominal_value
+let idd_ramp10_peak_ua = -1e6*$ramp10_value
+let idd_ramp100_peak_ua = -1e6*$ramp100_value
+let ramp10_ratio = $ramp10_value/$nominal_value
+let ramp100_ratio = $ramp100_value/$nominal_value
 echo "idd_nominal_ua = $&idd_nominal_ua"
 echo "idd_half_ua = $&idd_half_ua"
 echo "idd_double_ua = $&idd_double_ua"
@@ -48,5 +66,9 @@ echo "half_ratio = $&half_ratio"
 echo "double_ratio = $&double_ratio"
 echo "leak_ratio = $&leak_ratio"
 echo "open_ratio = $&open_ratio"
+echo "idd_ramp10_peak_ua = $&idd_ramp10_peak_ua"
+echo "idd_ramp100_peak_ua = $&idd_ramp100_peak_ua"
+echo "ramp10_ratio = $&ramp10_ratio"
+echo "ramp100_ratio = $&ramp100_ratio"
 .endc
 .end

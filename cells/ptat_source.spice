@@ -1,4 +1,4 @@
-.subckt ptat_source vdd vss iptat ipull lres=36.55u
+.subckt ptat_source vdd vss iptat ipull lres=36.49u
 
 * self-cascoded 1:1 mirror, diode on the Qb side
 * the diode sits on Qb, since on the Qa side the loop gain around the cell is +3.1 and the bias point is unstable
@@ -8,19 +8,46 @@ xm2l d2 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.
 xm2u base gate d2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same as xm1u
 
 * gate decoupling
-xcgate vdd gate cap_cmim w=37u l=37u $ 2 pF, gate ripple is set by about 40 fF of Qb collector load to vss
+xcgate vdd gate cap_cmim w=52u l=52u $ 4 pF, gate ripple is set by about 100 fF of Qb collector load to vss
 
-* delta-vbe pair, Qb units around Qa
-xqa base base vss vss npn13G2 Nx=1
-xqb1 gate base eb vss npn13G2 Nx=1
-xqb2 gate base eb vss npn13G2 Nx=1
-xqb3 gate base eb vss npn13G2 Nx=1
-xqb4 gate base eb vss npn13G2 Nx=1
-xqb5 gate base eb vss npn13G2 Nx=1
-xqb6 gate base eb vss npn13G2 Nx=1
-xqb7 gate base eb vss npn13G2 Nx=1
-xqb8 gate base eb vss npn13G2 Nx=1
-xr eb vss vss rppd w=1u l={lres} b=3 $ 4 legs of lres, 38.2 kohm trimmed for a measured 90 degree crossing of 2.00 mhz at tt, code 5
+* delta-vbe pair, 4 : 32 in a 6 x 6 common-centroid array with Qa at the centre
+xqa_01 base base vss vss npn13G2 Nx=1
+xqa_02 base base vss vss npn13G2 Nx=1
+xqa_03 base base vss vss npn13G2 Nx=1
+xqa_04 base base vss vss npn13G2 Nx=1
+xqb_01 gate base eb vss npn13G2 Nx=1
+xqb_02 gate base eb vss npn13G2 Nx=1
+xqb_03 gate base eb vss npn13G2 Nx=1
+xqb_04 gate base eb vss npn13G2 Nx=1
+xqb_05 gate base eb vss npn13G2 Nx=1
+xqb_06 gate base eb vss npn13G2 Nx=1
+xqb_07 gate base eb vss npn13G2 Nx=1
+xqb_08 gate base eb vss npn13G2 Nx=1
+xqb_09 gate base eb vss npn13G2 Nx=1
+xqb_10 gate base eb vss npn13G2 Nx=1
+xqb_11 gate base eb vss npn13G2 Nx=1
+xqb_12 gate base eb vss npn13G2 Nx=1
+xqb_13 gate base eb vss npn13G2 Nx=1
+xqb_14 gate base eb vss npn13G2 Nx=1
+xqb_15 gate base eb vss npn13G2 Nx=1
+xqb_16 gate base eb vss npn13G2 Nx=1
+xqb_17 gate base eb vss npn13G2 Nx=1
+xqb_18 gate base eb vss npn13G2 Nx=1
+xqb_19 gate base eb vss npn13G2 Nx=1
+xqb_20 gate base eb vss npn13G2 Nx=1
+xqb_21 gate base eb vss npn13G2 Nx=1
+xqb_22 gate base eb vss npn13G2 Nx=1
+xqb_23 gate base eb vss npn13G2 Nx=1
+xqb_24 gate base eb vss npn13G2 Nx=1
+xqb_25 gate base eb vss npn13G2 Nx=1
+xqb_26 gate base eb vss npn13G2 Nx=1
+xqb_27 gate base eb vss npn13G2 Nx=1
+xqb_28 gate base eb vss npn13G2 Nx=1
+xqb_29 gate base eb vss npn13G2 Nx=1
+xqb_30 gate base eb vss npn13G2 Nx=1
+xqb_31 gate base eb vss npn13G2 Nx=1
+xqb_32 gate base eb vss npn13G2 Nx=1
+xr eb vss vss rppd w=1u l={lres} b=3 $ 4 legs of lres, 38.1 kohm trimmed for a measured 90 degree crossing of 2.00 mhz at tt, code 5
 
 * copy to the gain cell
 xm3l d3 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ same as xm1l
@@ -44,8 +71,8 @@ xms3b pull vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.
 xms4 gate kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ kick, pulls the mirror gate down
 
 * array wiring
-xwgate gate vss cparasitic c=3f
-xweb eb vss cparasitic c=3f
-xwbase base vss cparasitic c=2f
+xwgate gate vss cparasitic c=6f
+xweb eb vss cparasitic c=6f
+xwbase base vss cparasitic c=6f
 
 .ends ptat_source

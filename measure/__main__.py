@@ -80,12 +80,15 @@ def run_tuning(args):
 
 def run_loop(args):
     records = tagged(args.records, lambda text: (ac.parse_label(text), text))
-    figures, margins = [], []
+    figures, margins, gains = [], [], []
     for label, (path, _) in records.items():
+        gain = ac.loop_gain_db(path, args.gain_at)
         unity, margin = ac.loop_margin(path)
+        gains.append(gain)
         margins.append(margin)
-        figures += [(f"phase_margin_{label}_deg", margin), (f"unity_{label}_mhz", unity / 1e6)]
-    return figures + [("phase_margin_deg", min(margins))]
+        figures += [(f"gain_{label}_db", gain), (f"phase_margin_{label}_deg", margin),
+                    (f"unity_{label}_mhz", unity / 1e6)]
+    return figures + [("gain_db", min(gains)), ("phase_margin_deg", min(margins))]
 
 
 def run_tran(args):
@@ -143,8 +146,9 @@ def build_parser():
     add_op(command, repeatable=True)
     command.set_defaults(run=run_tuning)
 
-    command = commands.add_parser("loop", help="phase margin of loop return ratios")
+    command = commands.add_parser("loop", help="low-frequency gain and phase margin of loop return ratios")
     command.add_argument("records", nargs="+", metavar="REC@LABEL")
+    command.add_argument("--gain-at", type=float, default=1e3, metavar="HZ", help="frequency of the gain figures")
     command.set_defaults(run=run_loop)
 
     command = commands.add_parser("tran", help="phase and gain of the fundamental")

@@ -48,11 +48,19 @@ def allpass(path):
     return {"fo": fo, "gain_error_db": float(np.max(np.abs(band))), "phase_2fo_deg": phase_2fo}
 
 
+def loop_gain_db(path, frequency):
+    where, log_f, t = response(path)
+    if frequency <= 0.0:
+        raise MeasureError(f"{where}: loop gain frequency {frequency:g} Hz is not positive")
+    magnitude_db = 20.0 * np.log10(np.abs(t))
+    return interpolate(log_f, magnitude_db, np.log10(frequency), f"{where}: log10 of {frequency:g} Hz")
+
+
 def loop_margin(path):
     where, log_f, t = response(path)
     magnitude_db = 20.0 * np.log10(np.abs(t))
     if magnitude_db[0] < 0.0:
-        raise MeasureError(f"{where}: |T| starts below 1")
+        raise MeasureError(f"{where}: |T| starts below 1 ({magnitude_db[0]:.3g} dB)")
     log_unity = falling_crossing(log_f, magnitude_db, 0.0)
     if log_unity is None:
         raise MeasureError(f"{where}: |T| never falls through 1")

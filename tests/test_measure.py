@@ -133,25 +133,48 @@ def test_loop_margin(tmp_path, capsys, reverse):
     # |T| = 1 where A^2 = (1 + u^2)(1 + v^2), u = f/p1, v = f/p2, and PM = 180 - atan(u) - atan(v)
     # A = 1000, p1 = 1 kHz, p2 = 1 MHz: f = 0.78615 MHz, PM = 51.900 deg
     # A = 100, p1 = 10 kHz, p2 = 3 MHz: f = 0.95301 MHz, PM = 72.978 deg
+    # at 10 kHz, |T| is 1000 / sqrt(101) = 39.957 dB for the first and 100 / sqrt(2) = 36.990 dB for the second
     slow = write_ac(tmp_path / "slow.txt", loop_gain(1000, 1e3, 1e6)) + "@code0"
     fast = write_ac(tmp_path / "fast.txt", loop_gain(100, 1e4, 3e6)) + "@code15"
-    result = figures(capsys, ["loop", *([fast, slow] if reverse else [slow, fast])])
+    result = figures(capsys, ["loop", *([fast, slow] if reverse else [slow, fast]), "--gain-at", "1e4"])
     assert result["phase_margin_code0_deg"] == pytest.approx(51.900, abs=0.2)
     assert result["unity_code0_mhz"] == pytest.approx(0.78615, rel=0.005)
     assert result["phase_margin_code15_deg"] == pytest.approx(72.978, abs=0.2)
     assert result["phase_margin_deg"] == pytest.approx(51.900, abs=0.2)
+    assert result["gain_code0_db"] == pytest.approx(39.957, abs=0.02)
+    assert result["gain_code15_db"] == pytest.approx(36.990, abs=0.02)
+    assert result["gain_db"] == pytest.approx(36.990, abs=0.02)
+
+
+def test_loop_gain_between_points(tmp_path, capsys):
+    # A = 400 with one pole at 1 kHz, read at 3.3 kHz off the grid: 400 / sqrt(1 + 3.3^2) = 41.290 dB
+    frequency = np.logspace(2, 8, 61)
+    t = 400 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e7)
+    path = write_ac(tmp_path / "t.txt", t, frequency)
+    result = figures(capsys, ["loop", path + "@code0", "--gain-at", "3.3e3"])
+    assert result["gain_code0_db"] == pytest.approx(41.290, abs=0.05)
+    default = figures(capsys, ["loop", path + "@code0"])
+    assert default["gain_code0_db"] == pytest.approx(20 * math.log10(400 / math.sqrt(2)), abs=0.05)
 
 
 def test_loop_unwraps_past_180(tmp_path, capsys):
     # A = 1000, p1 = 1 kHz, p2 = p3 = 100 kHz: |T| = 1 at 200 kHz, PM = 180 - atan(200) - 2 atan(2) = -36.58 deg
     path = write_ac(tmp_path / "t.txt", loop_gain(1000, 1e3, 1e5) / (1 + 1j * FREQUENCY / 1e5))
-    result = figures(capsys, ["loop", path + "@ring"])
+    result = figures(capsys, ["loop", path + "@ring", "--gain-at", "1e4"])
     assert result["phase_margin_ring_deg"] == pytest.approx(-36.58, abs=0.2)
     assert result["unity_ring_mhz"] == pytest.approx(0.2, rel=0.005)
 
 
 def test_loop_starts_below_unity(tmp_path, capsys):
-    fails(capsys, ["loop", write_ac(tmp_path / "t.txt", loop_gain(0.5, 1e3, 1e6)) + "@x"], "below 1")
+    fails(capsys, ["loop", write_ac(tmp_path / "t.txt", loop_gain(0.5, 1e3, 1e6)) + "@x", "--gain-at", "1e4"],
+          "below 1")
+
+
+def test_loop_gain_outside_record(tmp_path, capsys):
+    # the record starts at 10 kHz, so the default 1 kHz cannot be read
+    path = write_ac(tmp_path / "t.txt", loop_gain(1000, 1e3, 1e6)) + "@code0"
+    fails(capsys, ["loop", path], "outside the record")
+    fails(capsys, ["loop", path, "--gain-at", "0"], "not positive")
 
 
 # transient
