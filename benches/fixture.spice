@@ -14,9 +14,12 @@ rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
 
-* next stage, a copy of the follower
+* next stage, a copy of the follower, whose cell the extracted core does not bring along
+.include cells/follower.spice
 vmeas out load 0
 iload vdd load 1.3u
 xload load vdd vdd 0 follower
 
-.option method=gear reltol=1e-4
+* 1 Tohm from every node to ground, since at fast_hot and code 15 the operating point otherwise fails
+* after a reset, and its 1 pA leaks are far below every bias current
+.option method=gear reltol=1e-4 rshunt=1e12

@@ -26,12 +26,13 @@ rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
 vmeas out load 0
 iload vdd load 1.3u
+.include cells/follower.spice
 xload load vdd vdd 0 follower
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save v(ib2) v(servo) @q.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xcore.xintegrator.xq3b.qnpn13g2[ic]
+save v(ib2) v(servo) @q.xloop.xq4_01.qnpn13g2[ic] @q.xloop.xq4_02.qnpn13g2[ic] @q.xloop.xq4_03.qnpn13g2[ic] @q.xloop.xq4_04.qnpn13g2[ic]
 set wr_singlescale
 set wr_vecnames
 
@@ -39,7 +40,7 @@ foreach code 0 15
   alterparam code=$code
   reset
   op
-  let io_ua = 1e6*(@q.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xcore.xintegrator.xq3b.qnpn13g2[ic])
+  let io_ua = 1e6*(@q.xloop.xq4_01.qnpn13g2[ic]+@q.xloop.xq4_02.qnpn13g2[ic]+@q.xloop.xq4_03.qnpn13g2[ic]+@q.xloop.xq4_04.qnpn13g2[ic])
   echo "io_code{$code}_ua = $&io_ua"
   if io_ua < 0.15
     echo "integrator bias is down at code $code"

@@ -7,9 +7,9 @@ vsupply vdd 0 dc {vdd} ac 1
 iin 0 in dc 0
 
 .control
-save i(vmeas) @q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic]
+save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
 op
-let io_ua = 1e6*(@q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic])
+let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
 echo "io_ua = $&io_ua"
 if io_ua < 0.3
   echo "integrator bias is down"

@@ -11,9 +11,9 @@ iin 0 in dc 0
 .option trtol=1
 
 .control
-save @q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic] @q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic]
+save @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
 tran 2n 41u 0 5n uic
-let io = (@q.xdut.xcore.xintegrator.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xintegrator.xq3b.qnpn13g2[ic])
+let io = (@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt io
