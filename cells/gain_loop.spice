@@ -97,7 +97,7 @@ xmclamp iptat ipull vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6
 * the servo gate is pulled to vdd while B3 is clamped, so that at release the loop starts from low Io.
 * the inverter on ipull has a weak pull-up, so the hold lets go at a lower ipull than the clamp
 xmholdn nhold ipull vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmholdu nhold ipull vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmholdu nhold ipull vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 xmhold servo nhold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * array wiring
