@@ -20,6 +20,7 @@ vmeas out load 0
 iload vdd load 1.3u
 xload load vdd vdd 0 follower
 
-* 1 Tohm from every node to ground, since at fast_hot and code 15 the operating point otherwise fails
-* after a reset, and its 1 pA leaks are far below every bias current
-.option method=gear reltol=1e-4 rshunt=1e12
+* a starting guess for the PTAT cell and B3, since at fast_hot the operating point after a reset
+* otherwise fails in the npn arrays at zero current
+.nodeset v(xdut.xptat.gate)={vdd-0.5} v(xdut.xptat.base)=0.6 v(xdut.iptat)=0.6
+.option method=gear reltol=1e-4

@@ -29,7 +29,8 @@ iload vdd load 1.3u
 .include cells/follower.spice
 xload load vdd vdd 0 follower
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.nodeset v(xptat.gate)={vdd-0.5} v(xptat.base)=0.6 v(iptat)=0.6
+.option method=gear reltol=1e-4
 
 .control
 save v(ib2) v(servo) @q.xloop.xq4_01.qnpn13g2[ic] @q.xloop.xq4_02.qnpn13g2[ic] @q.xloop.xq4_03.qnpn13g2[ic] @q.xloop.xq4_04.qnpn13g2[ic]

@@ -1,4 +1,4 @@
-.subckt ptat_source vdd vss iptat ipull lres=36.36u
+.subckt ptat_source vdd vss iptat ipull lres=36.35u
 
 * self-cascoded 1:1 mirror, diode on the Qb side
 * the diode sits on Qb, since on the Qa side the loop gain around the cell is +3.1 and the bias point is unstable
