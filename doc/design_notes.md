@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met on the way to the first transistor cut, with its cause and its fix. Figures are from the schematic, run with `signoff sim` at the corner named. The attempts on a limit that stays missed are at the end.
+Each entry is a failure met on the way, with its cause and its fix. Figures are from `signoff sim` at the corner named, on the schematic unless the entry says that the core was extracted. The attempts on a limit that stays missed are at the end.
 
 ## PTAT source
 
@@ -18,6 +18,11 @@ Each entry is a failure met on the way to the first transistor cut, with its cau
 | Q2g collector 0.23 V below its base | the next servo NMOS (1/1 um) was too strong | 0.4/1 um, now within 0.12 V |
 | operating point failed with ibias open at slow_cold | HBT self-heating does not converge with the DAC and loop at zero current | the open case is reached inside a transient, by opening the pin during operation |
 | with the host sink switched off and its 10 MOhm left on ibias, Io stayed at its full value and the shifter drew 0.84 of its current in operation | the clamp compared the sense current against the PTAT pull-up with an 8x mirror, so it released at 30 to 60 nA of IB2, below the 59 to 102 nA that the host resistance still draws | the compare device is 2x the sense diode, which puts the threshold near 0.1 to 0.2 IB2. That case now draws 0.35 of the current in operation |
+| an IB2 ramp from zero after the clamp had held drew 9 to 16 times the supply current of operation | the servo gate sat at its IB2-only level when the clamp released I_PTAT into node e | a servo hold pulls the servo gate to vdd while the clamp holds, so the loop leaves the clamp from low Io. The 10 us ramp now peaks at 1.09 to 1.28 times the current in operation, the 100 us ramp at 1.00 |
+| loop gain at 1 kHz of 5.3 dB at ss, 1.14 V and 85 C, and -0.45 dB with res bcs, with a code-0 tuning error of +3.2 and +5.7 % | the 0.4/1 um servo needed a 0.97 V gate and put the IB2 source into triode | servo 0.8/1 um, gate at most 0.65 V, loop gain 46 dB or more there |
+| f_o spread of 31 % (sigma) over 30 samples | single-unit Qa, Q1g and Q4g | Qa:Qb of 4:32 and a loop of 4, 32, 32 and 4 units in common centroid, chain Io sigma 7.4 % |
+| supply ripple of 1.54 to 1.84 uA/V after the arrays | about 100 fF of Qb collector load against the 2 pF gate capacitor | 4 pF on the PTAT mirror gate |
+| the servo hold drew 0.35 to 0.82 uA while clamped and let go before B3 at 0 C | its first pull-up was always on and close to the clamp in strength | an inverter on ipull with a 0.15/40 um pull-up, no static current |
 | the loop-gain bench could not find the loop subcircuit | signoff supplies only the listed cells that a deck instantiates, so a subcircuit defined beside gain_cell was missing when the deck used it alone | the loop moved to cells/gain_loop.spice, which gain_cell and the loop bench both include |
 
 ## Allpass core
@@ -30,6 +35,21 @@ Each entry is a failure met on the way to the first transistor cut, with its cau
 | phase at 2 f_o of 50.8 deg at fast_hot with two units per follower device | the input node delayed the direct path by 1.54 ns, with C_BC of Q1 and Q2 multiplied by about 2.8 at the common-gate source | one unit per follower device, for 51.2 deg. The integrator keeps two and four units because its mismatch weight is the largest |
 | supply ripple of 1.05 uA/V with 2 um cascodes | their drain junctions to vdd sit on in and out | cascodes back to 1 um (0.77 uA/V with the ideal Io of the block bench) |
 | supply ripple of 1.99 uA/V at fast_hot without the common-gate stages | C_BC of Q1 and Q2 then faces the vdd-referred mirror diodes | the common-gate stages stay, with their gates on the ground-referred node ncg |
+| xmgatebias at VSD = 0.08 V against VDSAT = 0.14 V at slow_cold, code 15 | the 8 um gate-stack NMOS put ncg near 1.07 V | gate-stack NMOS 32 um wide, xmgatebias now saturated there |
+
+## Layout of the allpass core
+
+| failure | cause | fix |
+|---|---|---|
+| LVS did not drop the dummy npn13G2 | the base to emitter link was drawn 10 nm short, because the kit cell's base subcell is mirrored | the cell geometry is read with its transform |
+| the integrator reached vss only through the substrate | its ring, emitters and capacitor bottom plate had no metal path to the follower ring | Metal2 straps join the two rings on both sides |
+| DRC on metal areas, end caps, a 0.035 um Metal2 space, a 0.195 um Metal3 notch and a TopMetal1 width | 0.3 um via pads, short strips, the c2 bar under a drain strip, a cap tab past the top plate | 0.4 um pads, patches and extensions, the c2 bar lowered, the cascode capacitor moved |
+| mirror halves drawn at the generator's minimum width | Tcl integer division of 1/2 | double() in the size arithmetic |
+| f_o of 2.245 MHz and a gain error of 0.70 dB at fast_hot with a B A B mirror | a 2 um diode between two 1 um halves differs from them in threshold | A B B A from equal 1 um halves |
+| feed and direct nets at 6.4 and 7.8 fF | tracks at 0.2 um spacing | 0.8 um track pitch, 4.8 and 4.6 fF |
+| x coupled 1.9 fF to the cascode net | the two capacitor top plates 2.2 um apart | cascode capacitor moved about 6 um away, 0.82 fF |
+
+The extracted wiring exceeds the schematic estimates on every signal net (in 7.2 fF, out 8.3 fF, x 19.2 fF of which about 11 fF is the capacitor's own plate fringe, bias 12.9 fF, feed 4.8 fF, direct 4.6 fF). The phase at 2 f_o of the whole circuit is still 50.5 deg at fast_hot.
 
 ## Whole circuit and testbenches
 
@@ -42,6 +62,12 @@ Each entry is a failure met on the way to the first transistor cut, with its cau
 | the loop bench built ptat_source with its default R, 2.2 % off the product | R was trimmed by a parameter on the top-level instance, which the bench that opens the loop did not repeat | the trimmed length is the subcircuit default, and no instance overrides it |
 | the planted 1:1 integrator fault aimed at phase_2fo was not caught | the allpass measurement refuses to print figures when the phase never falls through 90 deg, and signoff does not count a missing figure as a catch | the fault is aimed at main_corners, whose fixed 2.0 MHz carrier reads 45 deg on the highpass |
 | the code swap of code[0] and code[1] passed tuning_code1 | the swap also turns code 5 into code 6, so the reference moves with it and code 1 reads 6.7 % | the fault is aimed at tuning_code2, which reads -21.5 % |
+| every testbench lost its integrator-bias check on the extracted core | the npn units of the drawn core are renamed by the extraction | the benches read Io at the gain cell's Q4g units, which stay schematic |
+| the load follower was missing on the extracted core | the extraction brings only the core, not the follower subcircuit that the bench's load uses | the fixtures include the follower cell |
+| the planted 1:1 integrator was no longer caught once the core was extracted | the patch changed only the schematic, which the whole-circuit benches no longer simulate | the patch draws the outer Q4 units as dummies in the layout too, and the fault rebuilds the layout |
+| the headroom check could not name the devices of the extracted core | they are renumbered X0, X1 and so on | the check is a command testbench that reads every MOS from the netlist signoff supplies |
+| the operating point failed at fast_hot after a reset at some codes, in tuning, loop, headroom and bias_fault | the npn arrays of the PTAT cell and B3 start at zero current, and gmin and source stepping stall there. A 1 Tohm to 10 Gohm shunt only moved the failure between codes | a .nodeset on the PTAT mirror gate, the common base and B3 in the fixtures |
+| f_o of 1.993 MHz at tt with the core extracted | wiring capacitance on x and the mirror nets | lres retrimmed to 36.35 um (38.0 kOhm), f_o 2.000 MHz |
 | the ibias-open case drew 21.6 uA of 25.6 uA | the bench kept the host's 10 MOhm, which still drew 87 nA, and the translinear loop keeps Io at full value for any IB2 above the clamp threshold | the open case now removes the host resistance as well, and draws 8.3 uA |
 
 ## Attempts on unmet limits
@@ -51,10 +77,20 @@ headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and
 | attempt | design | worst margin | run |
 |---|---|---|---|
 | 1 | first cut: replica PMOS 0.3/1 um, gate-stack NMOS 8/0.4 um, cascodes 1/0.2 um | -121 mV, fast_hot, code 15, diode-side cascode of the direct mirror. slow_cold: xmgatebias at -60 mV, code 15 | `signoff sim signoff/timephase.toml headroom`, each corner, schematic |
-| 2 | replica 0.3/0.5 um, gate-stack NMOS 32/0.4 um | -36 mV, fast_hot, code 0, diode-side main device of the direct mirror | as above |
+| 2 | replica 0.3/0.5 um, gate-stack NMOS 32/0.4 um | -36 mV, fast_hot, code 0, diode-side main device of the direct mirror. With the bias-chain arrays and the core extracted, -45.5 mV at slow_cold, code 15 | as above, and `signoff run signoff/timephase.toml` |
 | 3 | as 2 with replica 0.3/0.3 um, cascodes 8/0.2 um in four fingers and the direct mirror at L = 0.4 um | +1 mV (core alone with a bench bias), but supply ripple rose to 2.0 to 2.2 uA/V and the phase at 2 f_o at fast_hot fell to 50.0 deg | core bench with the bias from a bench current, each corner, schematic |
 
 Attempt 2 is the design. Attempt 3 spent half the ripple margin and most of the phase margin on a project row, and it was reverted. On the diode side of an LV-cascoded mirror the main device and the cascode share the main device's VSG, so both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV. At fast_hot the sg13_lv_pmos mirrors give VSG = 0.31 V at code 0 against VDSAT of 0.145 V and 0.14 to 0.16 V, a window of -75 to -95 mV. Raising VSG by a lower W/L takes the diode nodes below the common-gate stages' headroom at slow_cold, where VSG already reaches 0.53 V at code 15. The row stays on the pending list with its best figure.
+
+main_mismatch (phase at the 2.0 MHz carrier within 65 to 115 deg in every one of 30 samples at tt).
+
+| attempt | design | 30 samples | run |
+|---|---|---|---|
+| 1 | unit arrays in the bias chain (chain Io sigma 7.4 %) | 62.7 to 138.4 deg, 3 outside | `signoff sim signoff/timephase.toml tran --corner tt`, schematic core with wire loads |
+| 2 | as 1, with the core extracted | 62.6 to 113.4 deg, 2 outside | `signoff run signoff/timephase.toml`, extracted core |
+| 3 | as 1, with the bias, DC and feed mirrors at 4/0.8 um (four times the area) | 60.6 to 110.1 deg, 1 outside, against 62.1 to 123.5 deg and 3 outside for the same bench with the committed mirrors | tran on the core schematic without wire loads |
+
+Attempt 2 is the design. Attempt 3 raised the nominal gain error at tt from 0.09 to 0.41 dB, because the larger feed mirror delays the integrator path, and it was not kept. The spread comes from the same path-gain mismatch as gain_flatness_mismatch: a gain error 2 delta between the paths moves the 90 deg crossing by about delta, and with the chain ideal about 3 % of samples still fall outside. The row stays on the pending list with its figure.
 
 gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every one of 30 samples within 0.8 dB).
 
