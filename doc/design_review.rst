@@ -5,6 +5,8 @@ The timephase architecture was read against the timephase specification by revie
 
 The first transistor cut changed the architecture in five places: the PTAT mirror's diode side (case 10), self-cascoded PMOS branches in the PTAT source and the DAC in place of LV cascodes with a separate bias, a start-up released by a copy of the mirror current, a clamp that compares a DAC sense current with a PTAT pull-up, and the core's common-gate stages, cascode replica and follower sizing. A reviewer who had no part in the cut read the specification, the changed architecture and the cells, and ran every testbench on the schematic at tt, slow_cold, fast_hot and eight crossing corners (ss at 1.14 V and 85 C, ff at 1.26 V and 0 C, ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss with bcs passives, ff with wcs passives, sf and fs at 1.14 V and 0 C). Cases 12 to 15 come from that review. No serious fault was found, and no locked row failed at any of those corners.
 
+A second review of the first cut read the cells and testbenches and ran them at the three corners and at crossings. Its cases 16 to 21 each became a repair with a project row, and the servo hold and servo compliance changed the architecture, so they were reviewed again (cases 22 onward).
+
 Each fix below is in the circuit or the benches, and no limit was eased.
 
 .. list-table::
@@ -91,3 +93,34 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - minor
      - Two units per follower device, as the architecture has it, kept as the second recorded attempt on gain_flatness_mismatch.
      - ``ac`` at fast_hot and the 30-sample run
+   * - 16
+     - With the host sink removed the clamp holds B3 at 2 mV. When IB2 then ramps from 0 to 1.3 uA over 100 us, the clamp lets go at 0.10 to 0.15 IB2 while the servo gate is near 0.38 V. Q4g conducts 34 to 63 uA and the supply peaks at 244 uA (slow_cold) and 410 uA (tt) against 22 to 25 uA in operation.
+     - serious
+     - A servo hold (an inverter on the clamp's pull-up net and a PMOS on the servo gate) pulls the servo gate to vdd while the clamp holds, so the loop leaves the clamp from low Io. The 10 us ramp peaks at 1.09 to 1.28 times the current in operation and the 100 us ramp at 1.00.
+     - ``bias_fault``, rows bias_ramp_fast and bias_ramp_slow
+   * - 17
+     - At ss, 1.14 V and 85 C, code 0, the 0.4/1 um servo needs a 0.97 V gate to carry 3.17 uA at 45 mV, and the IB2 source falls into triode. The loop gain at 1 kHz drops to 5.3 dB with typical passives and -0.6 dB with res bcs, and the code 0 tuning error reaches +3.2 and +5.7 %.
+     - serious
+     - Servo 0.8/1 um. Its gate stays at 0.39 to 0.65 V, the IB2 source keeps 0.49 V, and the loop gain at 1 kHz is 46 dB or more at that crossing.
+     - ``loop``, rows loop_gain and loop_gain_hot
+   * - 18
+     - Over 30 samples at tt, f_o at code 5 spans 1.16 to 3.66 MHz, the phase at the 2.0 MHz carrier 59 to 123 deg with 5 samples outside 65 to 115 deg, and the DC output current -864 to +745 nA.
+     - serious
+     - Qa:Qb of 4:32 and a loop of 4, 32, 32 and 4 units in common centroid, which cut the chain's share of Io to a sigma of 7.4 %. The core's own path-gain mismatch still leaves 2 of 30 samples outside, so the row stays pending with three attempts. The DC output spread is stated in the README.
+     - ``tran`` with 30 samples, row main_mismatch, and iout_dc_na of ``ac``
+   * - 19
+     - At fast_hot the diode-side cascodes of the core's mirrors run in triode (0.118 V against a VDSAT of 0.178 V at code 5), and at slow_cold the gate-stack source xmgatebias does (0.107 V against 0.120 V at code 5, -17 % of current at code 15).
+     - minor
+     - Replica 0.3/0.5 um and gate-stack NMOS 32/0.4 um, which put xmgatebias in saturation and raise the worst margin from -121 to -45 mV. A margin of 50 mV is out of reach on the diode side, where the main device and its cascode share one VSG of 0.31 V at fast_hot against VDSAT of 0.145 and 0.14 V. The row stays pending with three attempts.
+     - ``headroom``, row headroom
+   * - 20
+     - ``make`` on a fresh clone ended in an error, because the ac run included the pending 30-sample row.
+     - minor
+     - The main job runs the ac testbench at tt without the mismatch run.
+     - ``make`` from a fresh clone
+   * - 21
+     - Codes 0 to 15 span 0.82 to 3.22 MHz at slow_cold and 1.25 to 4.89 MHz at fast_hot, as the RC product moves by -18 and +24 %.
+     - moderate
+     - None in the circuit, because the ratio law of the code is specified. The range at each corner is stated in the README.
+     - ``tuning`` at every corner, stretch rows tuning_range_low and tuning_range_high
+

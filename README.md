@@ -20,38 +20,53 @@ so the phase falls from 180 degrees through 90 degrees at f_o to 0 degrees, with
 
 ## Results
 
-The figures below come from `signoff run signoff/timephase.toml` on the schematic (with junction areas and estimated wire loads), as CI runs it. No block is drawn yet, so no figure comes from an extracted layout. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs).
+The figures below come from `signoff run signoff/timephase.toml` as CI runs it, on the whole circuit with the allpass core simulated from its extracted layout and the PTAT source, gain cell and DAC from their schematics with junction areas and estimated wire loads. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. This configuration ends in SIGNOFF OPEN, with every open item in signoff/pending, and signoff/allpass_core.toml ends in SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | f_o at code 5 (main_typical) | 1.90 to 2.10 MHz | 2.000 MHz | tt | met |
-| f_o drift at code 5, 0 to 85 C | at most 4 % | 1.45 % | slow_cold | met |
-| gain from f_o/20 to 5 f_o | at most 0.8 dB | 0.21 dB | slow_cold | met |
-| gain, 30 mismatch samples | at most 0.8 dB | 4.05 dB | tt | missed, pending |
-| phase at 2 f_o | 49 to 57 deg | 50.7 deg | fast_hot | met |
-| supply ripple to output, 10 kHz to 20 MHz | at most 3 uA/V | 1.05 uA/V | slow_cold | met |
-| THD at f_o, 0.1 uA peak | at most 3 % | 2.06 % | slow_cold | met |
-| f_o at code 0 against half of code 5 | within 8 % | +0.81 % | tt | met |
-| f_o at code 15 against twice code 5 | within 8 % | -1.43 % | tt | met |
-| power over codes 0 to 15 | at most 80 uW | 47.2 uW | tt | met |
-| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 78.0 to 102.5 deg | slow_cold, fast_hot | met |
-| servo phase margin, codes 0 and 15 | at least 45 deg | 82.1 deg | tt | met |
-| start-up, Io within 2 % from the start of a 10 us ramp | at most 20 us | 11.4 us | slow_cold | met |
+| f_o drift at code 5, 0 to 85 C | at most 4 % | 1.20 % | slow_cold | met |
+| gain from f_o/20 to 5 f_o | at most 0.8 dB | 0.28 dB | slow_cold | met |
+| gain, 30 mismatch samples | at most 0.8 dB | 5.01 dB (25 outside) | tt | out of reach, pending |
+| phase at 2 f_o | 49 to 57 deg | 50.48 deg | fast_hot | met |
+| supply ripple to output, 10 kHz to 20 MHz | at most 3 uA/V | 1.60 uA/V | fast_hot | met |
+| THD at f_o, 0.1 uA peak (schematic core) | at most 3 % | 2.02 % | slow_cold | met |
+| f_o at code 0 against half of code 5 | within 8 % | +1.20 % | tt | met |
+| f_o at code 15 against twice code 5 | within 8 % | -1.84 % | tt | met |
+| power over codes 0 to 15 | at most 80 uW | 47.7 uW | tt | met |
+| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.6 to 102.5 deg | slow_cold, fast_hot | met |
+| servo phase margin, codes 0 and 15 | at least 45 deg | 76.8 deg | fast_hot | met |
+| start-up, Io within 2 % from the start of a 10 us ramp | at most 20 us | 10.1 us | slow_cold | met |
 | model against transistors, phase at 2 f_o | at most 3 deg | | | not built, pending |
-| drift, stretch | at most 2 % | 1.45 % | slow_cold | met |
-| THD, stretch | at most 2 % | 2.06 % | slow_cold | missed, pending |
+| drift, stretch | at most 2 % | 1.20 % | slow_cold | met |
+| THD, stretch | at most 2 % | 2.02 % | slow_cold | missed, pending |
+
+The THD row of the specification is judged on the schematic. Here it runs with the core extracted as well, which is the stricter case.
 
 The project's own rows, from the same run, are in the table below.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +0.63 % at code 1 | tt | met |
-| start-up at codes 0 and 15 | at most 20 us | 14.0 us at code 0 | slow_cold | met |
-| supply current with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.35 | slow_cold | met |
+| f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +0.94 % at code 1 | tt | met |
+| start-up at codes 0 and 15 | at most 20 us | 10.1 us at code 0 | slow_cold | met |
+| supply current with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.37 | slow_cold | met |
 | supply current with ibias open, over that in operation | at most 1 | 0.34 | slow_cold | met |
-| supply current at 0.5 IB2, over that in operation | at most 1 | 0.93 | fast_hot | met |
+| supply current at 0.5 IB2, over that in operation | at most 1 | 0.94 | fast_hot | met |
+| peak supply current while IB2 ramps from zero in 10 us, over that in operation | at most 2 | 1.28 | tt | met |
+| the same for a 100 us ramp | at most 2 | 1.00 | every corner | met |
+| servo loop gain at 1 kHz, codes 0 and 15 | at least 20 dB | 48.6 dB | slow_cold | met |
+| the same at ss, 1.14 V and 85 C | at least 20 dB | 47.2 dB | slow_cold at 85 C | met |
+| phase at a 2.0 MHz carrier, 30 mismatch samples | 65 to 115 deg | 62.4 deg (2 outside) | tt | missed, pending |
+| smallest VDS - VDSAT of every MOS meant to saturate, codes 0, 5 and 15 | at least 50 mV | -45.3 mV | slow_cold | missed, pending |
+| f_o at code 0, stretch | at most 1.0 MHz | 1.26 MHz | fast_hot | missed, pending |
+| f_o at code 15, stretch | at least 4.0 MHz | 3.18 MHz | slow_cold | missed, pending |
+| core alone, phase at 2 f_o (signoff/allpass_core.toml, extracted) | 49 to 57 deg | 50.55 deg | fast_hot | met |
 
-The supply current at 2 IB2 is printed (1.18 times that in operation at slow_cold) and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
+The tuning range moves with the RC product, because the specified ratio law fixes the span of the code. Codes 0 to 15 give 1.01 to 3.93 MHz at tt, 0.82 to 3.18 MHz at slow_cold and 1.26 to 4.84 MHz at fast_hot. The supply current at 2 IB2 is printed and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
+
+Over the 30 mismatch samples at tt, f_o at code 5 spans 1.19 to 3.00 MHz (sigma 22 %), and the DC output current spans -1013 to +734 nA (sigma 360 nA, 25 % of Io) against +23 nA without mismatch. The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance. The DC error shifts the bias of the next follower by up to 20 mV, so a cascaded section sees its pole moved by the same ratio as its follower bias.
+
+The layout of the core (doc/allpass_core_layout.png) measures 7517 um2. It passes the kit's DRC and the LVS match of signoff. layout/rules.py measures the largest distance from an N+ area outside a well to a substrate tie (LU.b) as 12.1 um against 20 um, and every wide-metal spacing rule as met. The block testbenches were also run at seven crossings of the specified ranges, and doc/crossings.md records the results.
 
 ## Pins
 
@@ -68,40 +83,46 @@ The supply current at 2 IB2 is printed (1.18 times that in operation at slow_col
 
 | cell | file | contents |
 |---|---|---|
-| ptat_source | cells/ptat_source.spice | Qa (1 unit, diode-connected, driving the common base) and Qb (8 units around Qa) with rppd R of about 38 kOhm in Qb's emitter, a self-cascoded 1:1 PMOS mirror with its diode on Qb's collector and its gate decoupled to vdd by 2 pF, a start-up released by a weak copy of the mirror current, and the I_PTAT copies |
-| gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (1 unit), Q2g (8), Q3g (8) and Q4g (1), an NMOS servo on the shared emitter node compensated at Q2g's collector, and the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2 |
+| ptat_source | cells/ptat_source.spice | Qa (4 units, diode-connected, driving the common base) and Qb (32 units in common centroid around Qa) with rppd R of 38.0 kOhm in Qb's emitter, a self-cascoded 1:1 PMOS mirror with its diode on Qb's collector and its gate decoupled to vdd by 4 pF, a start-up released by a weak copy of the mirror current, and the I_PTAT copies |
+| gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (4 units), Q2g (32), Q3g (32) and Q4g (4) in one common-centroid array, a 0.8/1 um NMOS servo on the shared emitter node compensated at Q2g's collector, the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2, and the servo hold, which pulls the servo gate to vdd while the clamp holds |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense |
-| allpass_core | cells/allpass_core.spice | follower (two units per device), integrator (Q3 two units, Q4 four, cap_cmim of 4 pF), LV-cascoded PMOS feed, direct and bias mirrors (cells/pmos_mirror.spice), DC source, NMOS common-gate stages under Q1 and Q2, and the cascode bias replica |
+| allpass_core | cells/allpass_core.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four, cap_cmim of 4 pF), LV-cascoded PMOS feed, direct and bias mirrors (cells/pmos_mirror.spice), DC source, NMOS common-gate stages under Q1 and Q2, and the cascode bias replica. Drawn in Magic with the follower and integrator arrays in common centroid between dummies, the mirrors interdigitated and substrate rings around the arrays |
 | timephase | cells/timephase.spice | top-level wiring and the wire loads between the blocks, included by the testbenches |
 
-The PTAT mirror has its diode on the 8-unit side, because with the diode on the 1-unit side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is trimmed by the default of the parameter lres for a measured 90 degree crossing of 2.00 MHz at tt. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md.
+The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres for a measured 90 degree crossing of 2.00 MHz at tt with the core extracted. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of gain_flatness_mismatch.
 
 ## Testbenches
 
-Every testbench is a plain ngspice deck in benches/. The input is a signal current in parallel with 100 MOhm and 30 fF, the load is a copy of the follower biased by 1.3 uA, ibias is drawn by a 1.3 uA sink in parallel with 10 MOhm, and the code pins are driven through 1 kOhm. Each AC bench checks that the integrator bias is up before it writes any record. Records are turned into figures by the measurement package in measure/, which has its own tests in tests/.
+Every testbench is a plain ngspice deck in benches/. The input is a signal current in parallel with 100 MOhm and 30 fF, the load is a copy of the follower biased by 1.3 uA, ibias is drawn by a 1.3 uA sink in parallel with 10 MOhm, and the code pins are driven through 1 kOhm. The fixture sets a starting guess for the PTAT cell's operating point, since at fast_hot the operating point otherwise fails after a reset at some codes. Each AC testbench reads the integrator bias at the gain cell's Q4g units and checks that it is up before it writes any record. Records are turned into figures by the measurement package in measure/, which has its own tests in tests/.
 
-| bench | figures |
+| testbench | figures |
 |---|---|
-| ac | fo_mhz, gain_error_db, phase_2fo_deg, io_ua |
-| drift | fo at 0, 27 and 85 C in one deck, drift_pct |
+| ac | fo_mhz, gain_error_db, phase_2fo_deg, io_ua, iout_dc_na |
+| drift | f_o at 0, 27 and 85 C in one deck, drift_pct |
 | ripple | supply_ua_per_v |
 | thd | thd_pct of a transient at the deck's own measured f_o |
 | tran | phase_deg and gain_db at a 2.0 MHz carrier |
 | tuning | f_o at codes 0, 1, 2, 4, 5, 8 and 15, and each code's error against the ideal ratio |
 | power | power at each code and power_max_uw, over a transient through codes 0 to 15 |
-| loop | servo phase margin at codes 0 and 15, by voltage injection at the servo gate |
-| startup | settle_us from the start of a 10 us supply ramp, at code 5 and, in a project row, at codes 0 and 15 |
-| bias_fault | supply current at 0.5 and 2 times IB2, with the host sink off and with ibias open |
-| blocks/chain, blocks/core_ac | the bias chain and the core alone, for design work only |
+| loop | servo phase margin and loop gain at 1 kHz at codes 0 and 15, by voltage injection at the servo gate |
+| startup | settle_us from the start of a 10 us supply ramp |
+| bias_fault | supply current at 0.5 and 2 times IB2, with the host sink off, during IB2 ramps of 10 and 100 us from zero, and with ibias open |
+| headroom (benches/headroom.py) | margin_min_mv, the smallest VDS - VDSAT at codes 0, 5 and 15 of every MOS in the netlist that signoff supplies, leaving out diode-connected devices, devices that carry under 10 nA and those that work in triode by design |
+| blocks/core_ac | the core alone, extracted, with a PTAT bench bias, for signoff/allpass_core.toml |
+| blocks/ptat, blocks/dac, blocks/gain | each bias block alone with its next stage as load, for the crossings |
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make test` | the project's test command: prints signoff/pending, runs the tests in tests/ and then `signoff run` on each configuration in signoff/ |
-| `make` | the main job, the ac bench at tt |
-| `make sim BENCH=ac CORNER=slow_cold` | one bench at one corner |
+| `make test` | the project's test command: prints signoff/pending, runs the tests in tests/, builds the layout and then runs `signoff run` on each configuration in signoff/ |
+| `make` | the main job, the ac testbench at tt without the mismatch run. It prints f_o, the gain error and the phase at 2 f_o |
+| `make sim BENCH=ac CORNER=slow_cold` | one testbench at one corner |
+| `make layout` | builds build/gds/allpass_core.gds from layout/allpass_core.tcl in Magic |
+| `make plot` | draws doc/allpass_core_layout.png from the built layout |
+| `make rules` | measures LU.b and the wide-metal spacing on the built layout |
+| `make crossings` | runs the block testbenches at the crossings, outside CI, into build/crossings/ |
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice and the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy and pytest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, Magic and KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
 
-A configuration of kind models does not check that the corners are there, that every block is transistors, or that a figure comes from a simulation. The project checks these itself. tests/test_cells.py holds the configuration's corners to the specified supply and temperature ranges, and holds every cell to kit devices and the project's own subcircuits, with no primitive or ideal element, with junction areas on every MOS and no multiplier on an own subcircuit. Every figure is printed either by ngspice in the bench's own run or by the measurement package from records that the same run wrote, and a missing or garbled record fails.
+A configuration of kind models does not check that the corners are there, that every block is transistors, or that a figure comes from a simulation. The project checks these itself. tests/test_cells.py holds the configuration's corners to the specified supply and temperature ranges, and holds every cell to kit devices and the project's own subcircuits, with no primitive or ideal element, with junction areas on every MOS and no multiplier on an own subcircuit. Every figure is printed either by ngspice in the testbench's own run or by the measurement package from records that the same run wrote, and a missing or garbled record fails.
