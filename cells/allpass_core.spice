@@ -15,7 +15,7 @@ xdecouple bias vdd cap_cmim w=25.8u l=25.8u
 * its current reaches ncg and the replica only through logarithms.
 xmgatebias ncg bias vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 32 um wide for a low vgs, so xmgatebias keeps 0.2 v at 1.14 v and 0 c
+* 32 um wide for a low vgs. xmgatebias still keeps only 0.09 to 0.16 v at 1.14 v and 0 c, near its vdsat
 xmgate ncg ncg nb vss sg13_lv_nmos w=32u l=0.4u ng=1
 + as=10.9p ad=10.9p ps=64.7u pd=64.7u
 xqba nb nb vss vss npn13G2

@@ -5,7 +5,7 @@ The timephase architecture was read against the timephase specification by revie
 
 The first transistor cut changed the architecture in five places: the PTAT mirror's diode side (case 10), self-cascoded PMOS branches in the PTAT source and the DAC in place of LV cascodes with a separate bias, a start-up released by a copy of the mirror current, a clamp that compares a DAC sense current with a PTAT pull-up, and the core's common-gate stages, cascode replica and follower sizing. A reviewer who had no part in the cut read the specification, the changed architecture and the cells, and ran every testbench on the schematic at tt, slow_cold, fast_hot and eight crossing corners (ss at 1.14 V and 85 C, ff at 1.26 V and 0 C, ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss with bcs passives, ff with wcs passives, sf and fs at 1.14 V and 0 C). Cases 12 to 15 come from that review. No serious fault was found, and no locked row failed at any of those corners.
 
-A second review of the first cut read the cells and testbenches and ran them at the three corners and at crossings. Its cases 16 to 21 each became a repair with a project row, and the servo hold and servo compliance changed the architecture, so they were reviewed again (cases 22 onward).
+A second review of the first cut read the cells and testbenches and ran them at the three corners and at crossings. Its cases 16 to 21 each became a repair with a project row, and the servo hold and servo compliance changed the architecture, so they were reviewed again. A reviewer who had no part in the repairs read the specification, the changed architecture and the cells, and ran the testbenches with the core extracted at the three corners and at crossings, with IB2 swept, stepped and ramped at codes 0 and 15 (cases 22 to 26).
 
 Each fix below is in the circuit or the benches, and no limit was eased.
 
@@ -123,4 +123,29 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - moderate
      - None in the circuit, because the ratio law of the code is specified. The range at each corner is stated in the README.
      - ``tuning`` at every corner, stretch rows tuning_range_low and tuning_range_high
+   * - 22
+     - With the core extracted, the operating point at fast_hot failed at codes 4 and 15, on the first op and after a reset, with a singular matrix at the Q3g bases. The tuning, bias_fault and headroom testbenches gave no figure there. A 1 Tohm shunt on every node only moved the failure to other codes. The same netlist without the four zero-current dummy npn13G2 converged.
+     - serious
+     - A .nodeset on the PTAT mirror gate, the common base and B3 in the fixtures, in place of the shunt. The ac testbench then converges at every code 0 to 15 at tt, slow_cold and fast_hot, and a whole run gives every figure.
+     - ``ac`` over codes 0 to 15 at each corner, and every row at fast_hot
+   * - 23
+     - The headroom row misses at every corner (-35.6 mV at tt, -45.3 mV at slow_cold, -36.5 mV at fast_hot), and the comment on xmgate claimed 0.2 V for xmgatebias where it keeps 0.093 to 0.157 V at slow_cold.
+     - moderate
+     - The row is listed in signoff/pending with its best figure and three attempts, and the comment gives the real margin.
+     - ``headroom``, row headroom
+   * - 24
+     - Over 30 samples at tt the carrier phase spans 62.4 to 113.3 deg with 2 samples outside 65 to 115 deg. Io spreads by 7.3 %, worth 4.1 deg, and the rest tracks the gain error (r = 0.63), so the core's path-gain mismatch sets it.
+     - moderate
+     - Listed in signoff/pending as unmet, with three attempts in doc/design_notes.md. Only better matching in the core would reach it, as for gain_flatness_mismatch.
+     - ``tran`` with 30 samples, row main_mismatch
+   * - 25
+     - At code 15, after the clamp has held, IB2 returning over 3 us gives a supply peak of 2.22 times the current in operation at tt and 2.35 times at ss with bcs passives, 1.14 V and 0 C. The 10 us ramp of bias_fault gives 1.95 at tt and 2.80 at slow_cold at code 15. The peak lies above twice the operating current for 22 to 32 ns and carries 3.5 to 3.8 pC, B3 overshoots by at most 13 mV and Io by at most 1.7 times.
+     - minor
+     - None in the circuit. The excess is the charge that the core's bias and cascode decoupling take as the core turns on, not a runaway, and it is over within 0.1 us. The locked project rows hold code 5, where the 10 us ramp peaks at 1.28 times at most.
+     - ``bias_fault`` at code 15, run by hand (``signoff sim signoff/timephase.toml bias_fault --at code=0,15``)
+   * - 26
+     - The README and signoff/pending still described the first cut, with no block drawn and schematic figures.
+     - minor
+     - Both describe the extracted core, with the figures of the whole run.
+     - README results table, signoff/pending
 
