@@ -14,10 +14,10 @@ CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v1
 
 .PHONY: all sim unit layout plot rules signoff test crossings clean
 
-all:
+all: layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
@@ -47,7 +47,7 @@ test:
 	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory signoff
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings; status=0; for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do \
 			signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
