@@ -8,17 +8,24 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+DATASHEET := benches/datasheet.toml
+PLOTS := build/plots
+ALL_CORNERS := tt,slow_cold,fast_hot
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+TEMPERATURES := 0,15,27,45,65,85
+AMPLITUDES := 0.05u,0.1u,0.2u,0.5u,1u
+
 CROSSINGS := benches/blocks/crossings.toml
 CROSSING_BENCHES := ptat dac gain core_ac
 CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c
 
-.PHONY: all sim unit layout plot rules signoff test crossings clean
+.PHONY: all sim unit layout plot rules signoff test crossings plots clean
 
 all: layout
-	signoff sim $(CONFIG) ac --corner tt --samples 0
+	signoff sim $(DATASHEET) ac --corner tt --samples 0
 
 sim: layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(DATASHEET) $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +61,16 @@ crossings: layout
 			head -n -1 build/crossings/$$bench.$$corner.log; \
 		done; \
 	done; exit $$status
+
+# the curves of doc/datasheet.md, outside CI
+plots: layout
+	signoff sim $(DATASHEET) ac thd --corner $(ALL_CORNERS) --samples 0 --out $(PLOTS)/corners
+	signoff sim $(DATASHEET) ac --corner $(ALL_CORNERS) --samples 0 --at code=$(CODES) --out $(PLOTS)/codes
+	signoff sim $(DATASHEET) ac --corner tt --samples 0 --at temp=$(TEMPERATURES) --out $(PLOTS)/temperature
+	signoff sim $(DATASHEET) fixed_bias --corner tt --at temp=$(TEMPERATURES) --out $(PLOTS)/fixed_bias
+	signoff sim $(DATASHEET) thd_amplitude --corner tt --at amplitude=$(AMPLITUDES) --out $(PLOTS)/thd_amplitude
+	signoff sim $(DATASHEET) ac tran --corner tt --samples 30 --out $(PLOTS)/mismatch
+	$(PYTHON) doc/plots/plot.py --runs $(PLOTS) --out doc
 
 clean:
 	rm -rf build

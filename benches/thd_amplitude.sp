@@ -1,0 +1,39 @@
+* timephase distortion at its own f_o, code 5, over the input amplitude
+.include cells/timephase.spice
+.include benches/fixture.spice
+.include benches/static_code.spice
+
+.param amplitude=0.1u
+.csparam amplitude={amplitude}
+
+vsupply vdd 0 {vdd}
+isignal 0 in dc 0 ac 1 sin(0 {amplitude} 2meg)
+
+.control
+save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+op
+let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+echo "io_ua = $&io_ua" > op.txt
+if io_ua < 0.3
+  echo "integrator bias is down"
+  quit 1
+end
+let amplitude_ua = 1e6*amplitude
+echo "amplitude_ua = $&amplitude_ua"
+
+ac dec 100 100k 20meg
+let phase = 180/pi*cph(i(vmeas))
+meas ac fo when phase=90 fall=1
+echo "fo_hz = $&fo" >> op.txt
+
+* the sine runs at the measured pole, so the record is 12 periods of it
+alter @isignal[sin] = [ 0 $&amplitude $&fo ]
+let period = 1/fo
+let stop = 12*period
+let step = period/200
+tran $&step $&stop 0 $&step
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt i(vmeas)
+.endc
+.end

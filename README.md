@@ -122,6 +122,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | `make plot` | draws doc/allpass_core_layout.png from the built layout |
 | `make rules` | measures LU.b and the wide-metal spacing on the built layout |
 | `make crossings` | runs the block testbenches at the crossings, outside CI, into build/crossings/ |
+| `make plots` | runs the testbenches of benches/datasheet.toml into build/plots/ and draws the curves of the datasheet into doc/ with doc/plots/plot.py, outside CI (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice, Magic and KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
 

@@ -1,0 +1,249 @@
+# timephase datasheet
+
+timephase is a current-mode first-order allpass phase shifter for IHP SG13G2 at 1.2 V. It is placed in the receive path of an inductive position-sensor chip, where it turns the phase of the received carrier to match the reference of the synchronous demodulator. Its transfer is
+
+    H(s) = i_out / i_in = (sC - gm) / (sC + gm),   gm = Io / VT
+
+so the gain is flat while the phase falls from 180 deg through 90 deg at the pole f_o to 0 deg. A static 4-bit code tunes f_o, nominally over 1 to 4 MHz, and translinear PTAT biasing holds it over 0 to 85 C. A delta-VBE source gives I_PTAT = VT ln(8) / R, and an alternating translinear loop scales it by IB1/IB2 to the integrator bias Io, so
+
+    f_o = ln(8) (IB1/IB2) / (2 pi R C),   IB1/IB2 = 0.5 + 0.1 code
+
+and VT drops out. Code 5 gives the nominal 2 MHz. Every figure in this datasheet is untrimmed.
+
+## Block diagram
+
+```
+ ibias ──► bias_dac ──IB1, IB2──► gain_cell ◄──I_PTAT── ptat_source (start-up)
+ code[3:0] ──┘                       │ Io
+                                     ▼
+ ┌──────────────────────────── allpass_core ──────────────────────────────┐
+ │ bias mirror: Io ► follower bias, DC source, common-gate and cascode bias│
+ │ in ─► Q0 (diode) ─┬─► Q1 ─► feed mirror ─► X: Q3 (diode) ‖ C = 4 pF     │
+ │                   │                          Q4 = 2 × Q3 ─► sinks 2(Io + i g)
+ │                   └─► Q2 ─► direct mirror ─► out ◄── DC source Io       │
+ └────────────────────────────────────────────────────────────────────────┘
+```
+
+| block | function |
+|---|---|
+| ptat_source | I_PTAT = VT ln(8) / R from a 4 and 32 unit npn13G2 pair with an rppd R of 38.0 kOhm, with its own start-up |
+| bias_dac | IB2 and IB1 = (0.5 + 0.1 code) IB2 from unit PMOS sources of 0.1 IB2, mirrored from the current drawn at ibias |
+| gain_cell | Io = I_PTAT IB1 / IB2 from an alternating translinear loop with an NMOS servo, and a clamp that holds Io off while IB2 is absent |
+| allpass_core | npn13G2 current follower, integrator of Q3, Q4 and a 4 pF cap_cmim, LV-cascoded PMOS mirrors and the DC source |
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| vdd | supply | 1.14 to 1.26 V | shared with the digital decimator |
+| vss | ground | 0 V | substrate |
+| in | current input | one VBE, 0.55 to 0.75 V | signal current into the pin |
+| out | current output | one VBE, set by the load | signal current out of the pin, zero nominal DC |
+| ibias | bias input | vdd - VSG | IB2 of 1.3 uA is drawn out of the pin by the host. With the pin open the integrator bias is clamped off |
+| code[3:0] | static CMOS input | 0 or vdd | tuning code, 5 nominal |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.14 | 1.20 | 1.26 | V |
+| junction temperature | 0 | 27 | 85 | C |
+| bias current IB2 drawn from ibias | | 1.3 | | uA |
+| tuning code | 0 | 5 | 15 | |
+| input signal for the distortion figures | | 0.1 | | uA peak |
+
+The source at in is a cascoded current output, modelled as 100 MOhm in parallel with 30 fF. The load at out is the next section's follower, a copy of the core's follower biased by 1.3 uA. The host sink at ibias has 10 MOhm in parallel. The code pins are driven through 1 kOhm. Every testbench uses these conditions.
+
+The characteristics are given at three corners of process, supply and temperature.
+
+| corner | MOS | vdd | temperature | rppd, cap_cmim, npn13G2 |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typ |
+| slow_cold | ss | 1.14 V | 0 C | wcs |
+| fast_hot | ff | 1.26 V | 85 C | bcs |
+
+## Runs and sources
+
+Every figure below names the run that printed it, by the label in the first column.
+
+| run | command | what is simulated |
+|---|---|---|
+| R1 | `signoff run signoff/timephase.toml --release` | whole circuit, allpass core extracted from its layout, PTAT source, gain cell and DAC from their schematics with junction areas and estimated wire loads |
+| R2 | `signoff run signoff/allpass_core.toml --release` | allpass core alone, extracted, with a PTAT bench bias, and its DRC and LVS |
+| R3 | `make plots` | the testbenches of benches/datasheet.toml through `signoff sim`, on the same netlists as R1, and benches/blocks/fixed_bias.sp on the extracted core alone |
+| R4 | `make rules` | layout/rules.py on the GDS built by `make layout` |
+
+The source column of the tables reads "extracted" for the whole circuit with the extracted core of R1 and R3, and "extracted core" for the core alone. Note that signoff labels the figures of R1 "schematic" in its spec/values.csv, because the bias blocks are simulated from their schematics there. No figure in this datasheet comes from the real-number model, which is not built yet.
+
+## Electrical characteristics
+
+Unless stated, the code is 5, the input and load are those of the operating conditions, and each figure is the one printed at the corner. Min and max are taken over the three corners, and typ is the tt figure. The limit is the specification's, or the project's where marked.
+
+| parameter | conditions | min | typ | max | unit | limit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| pole frequency f_o | phase through 90 deg | 1.621 | 2.000 | 2.477 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
+| f_o drift | 0 to 85 C, from the 27 C value | 1.10 | 1.10 | 1.20 | % | at most 4 (stretch 2) | extracted | R1 drift |
+| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.094 | 0.094 | 0.284 | dB | at most 0.8 | extracted | R1 ac |
+| phase at 2 f_o | | 50.48 | 50.75 | 50.95 | deg | 49 to 57 | extracted | R1 ac |
+| phase at 2 f_o, core alone | | 50.55 | 50.74 | 50.89 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
+| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.58 | 90.00 | 102.54 | deg | 65 to 115 | extracted | R1 tran, main_corners |
+| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.178 | -0.028 | 0.053 | dB | | extracted | R1 tran |
+| supply ripple to output | 10 kHz to 20 MHz | 1.548 | 1.548 | 1.596 | uA/V | at most 3 | extracted | R1 ripple |
+| THD at f_o | 0.1 uA peak | 1.27 | 1.69 | 2.02 | % | at most 3 (stretch 2) | extracted | R1 thd |
+| f_o at code 0 | | 0.818 | 1.012 | 1.260 | MHz | at most 1.0 (stretch, project) | extracted | R1 tuning |
+| f_o at code 15 | | 3.182 | 3.927 | 4.843 | MHz | at least 4.0 (stretch, project) | extracted | R1 tuning |
+| code 0 against half of code 5 | | 0.91 | 1.20 | 1.74 | % | within 8 at tt | extracted | R1 tuning |
+| code 15 against twice code 5 | | -2.24 | -1.84 | -1.84 | % | within 8 at tt | extracted | R1 tuning |
+| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | 0.75 | 0.94 | 1.31 | % | within 8 at tt (project) | extracted | R1 tuning |
+| integrator bias Io | | 1.159 | 1.418 | 1.896 | uA | | extracted | R1 ac |
+| DC output current | no mismatch | 18.4 | 23.4 | 31.6 | nA | | extracted | R1 ac |
+| supply current | | 22.25 | 25.66 | 31.75 | uA | | extracted | R1 bias_fault |
+| power, largest over codes 0 to 15 | code 15 | | 47.7 | | uW | at most 80 at tt | extracted | R1 power |
+| servo phase margin | codes 0 and 15 | 76.79 | 77.18 | 77.90 | deg | at least 45 | extracted | R1 loop |
+| servo loop gain at 1 kHz | codes 0 and 15 | 48.65 | 49.80 | 49.80 | dB | at least 20 (project) | extracted | R1 loop |
+| servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 47.17 | | dB | at least 20 (project) | extracted | R1 loop |
+| start-up, Io within 2 % | from the start of a 10 us supply ramp | 8.02 | 8.02 | 10.08 | us | at most 20 | extracted | R1 startup |
+| start-up at codes 0 and 15 | as above | 7.99 | 7.99 | 10.09 | us | at most 20 (project) | extracted | R1 startup |
+| smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -45.3 | -35.6 | -35.6 | mV | at least 50 (project) | extracted | R1 headroom |
+
+The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.2 uW at code 0 to 47.7 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
+
+### Bias faults
+
+The ratios are the supply current in each case over the supply current in operation, from R1 bias_fault on the extracted whole circuit. All limits are the project's.
+
+| case | min | typ | max | limit |
+|---|---|---|---|---|
+| host sink off, its 10 MOhm left on ibias | 0.339 | 0.355 | 0.368 | at most 0.5 |
+| ibias open | 0.310 | 0.325 | 0.339 | at most 1 |
+| IB2 at half its value | 0.910 | 0.922 | 0.935 | at most 1 |
+| IB2 at twice its value | 1.127 | 1.156 | 1.180 | not bound |
+| peak while IB2 ramps from zero in 10 us | 1.088 | 1.283 | 1.283 | at most 2 |
+| peak while IB2 ramps from zero in 100 us | 1.000 | 1.000 | 1.000 | at most 2 |
+
+The current at twice IB2 is printed and not bound, because the DAC branches carry twice their current there while Io keeps its value.
+
+### Mismatch
+
+The mismatch run draws 30 samples with signoff's fixed seeds at tt, on the whole circuit with the extracted core. R1 and R3 print the same samples.
+
+| parameter | min | mean | max | sigma | unit | limit | run |
+|---|---|---|---|---|---|---|---|
+| gain error, f_o/20 to 5 f_o | 0.29 | 1.95 | 5.01 | 1.28 | dB | at most 0.8 in every sample | R1 ac, R3 |
+| phase at a 2.0 MHz carrier | 62.43 | 89.94 | 113.28 | 13.15 | deg | 65 to 115 in every sample (project) | R1 tran, R3 |
+| f_o | 1.187 | 2.047 | 3.003 | 0.465 | MHz | | R3 ac |
+| phase at 2 f_o | 49.38 | 50.92 | 54.07 | 0.90 | deg | | R3 ac |
+| DC output current | -1013 | -42 | 734 | 366 | nA | | R3 ac |
+| integrator bias Io | 1.225 | 1.405 | 1.603 | 0.104 | uA | | R3 ac |
+
+The spread comes from the npn13G2 units and PMOS mirrors of the core. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 366 nA, 26 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
+
+## Limits not met
+
+The following rows are measured in every run and stay on the pending list of the project (signoff/pending).
+
+| row | limit | figure | where | state |
+|---|---|---|---|---|
+| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 5.01 dB worst, 25 of 30 outside | tt, sample 16, R1 | out of reach |
+| carrier phase under mismatch | 65 to 115 deg in every one of 30 samples | 62.43 deg worst, 2 of 30 outside | tt, sample 16, R1 | missed |
+| saturation margin (headroom) | at least 50 mV | -45.3 mV | slow_cold, code 15, R1 | missed |
+| f_o at code 0, stretch | at most 1.0 MHz | 1.012 MHz at tt, 1.260 MHz at fast_hot | R1 | missed |
+| f_o at code 15, stretch | at least 4.0 MHz | 3.927 MHz at tt, 3.182 MHz at slow_cold | R1 | missed |
+| THD, stretch | at most 2 % | 2.02 % | slow_cold, R1 | missed |
+| model against transistors, phase at 2 f_o | within 3 deg | no figure, the model is not built yet | R1 | pending |
+
+**Gain error under mismatch.** The low-frequency gain error of the core is 2 e1 - e0 - e2 + 2 (e4 - e3) plus the mirror terms, where e is the area error of each npn13G2 device. Its sigma is about 10 % sqrt(6/nf + 4/n3 + 4/n4), with nf units per follower device and n3 and n4 units in the integrator, plus the PMOS mirrors. An error of 0.8 dB is about 9 % in gain, and holding it in every one of 30 samples needs a sigma near 3 %. That takes at least 67 units per follower device even with an unlimited integrator, and so much capacitance at the input node breaks the phase at 2 f_o. The npn arrays alone cannot reach it, because the PMOS mirror terms stay near 8 % with infinite npn arrays. Three designs were run on the schematic with `signoff sim signoff/timephase.toml ac --corner tt`, and each is kept as an attempt record of gain_flatness_mismatch with its design, its command and its 30 values.
+
+| attempt | design | worst of 30 samples |
+|---|---|---|
+| 1 | one unit per follower device, Q3 two units, Q4 four | 7.63 dB, 28 outside |
+| 2 | two units per follower device (the design) | 3.85 dB, 24 outside |
+| 3 | as 2, with Q3 four units and Q4 eight | 3.72 dB, 24 outside |
+
+The row is marked out of reach in the locked limits of the specification and is printed as unmet in every run.
+
+**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves f_o by about delta, which gives the f_o sigma of 23 % above. The best of three designs, with the bias, DC and feed mirrors at four times the area, still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept.
+
+**Saturation margin.** On the diode side of each LV-cascoded mirror the main device and its cascode share the main device's VSG. Both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV, and at fast_hot that window is -75 to -95 mV. A lower W/L would raise VSG but takes the diode nodes below the headroom of the common-gate stages at slow_cold. The worst device is xdut.xcore.x0 at slow_cold and code 15. The circuit meets every other row with these margins.
+
+**Tuning range.** The specified ratio law 0.5 + 0.1 code fixes the span of the code at 0.5 to 2 times f_o at code 5, so the range moves with the RC product. f_o at code 5 moves by -19 % at slow_cold and +24 % at fast_hot. The 1 to 4 MHz range is covered only at tt, where it is missed by 1.2 % at code 0 and 1.8 % at code 15.
+
+| corner | code 0 | code 5 | code 15 |
+|---|---|---|---|
+| tt | 1.012 MHz | 2.000 MHz | 3.927 MHz |
+| slow_cold | 0.818 MHz | 1.621 MHz | 3.182 MHz |
+| fast_hot | 1.260 MHz | 2.477 MHz | 4.843 MHz |
+
+**THD.** The distortion is almost all second harmonic (hd2 2.019 %, hd3 0.025 % at slow_cold) and grows in proportion to the amplitude, so the stretch row of 2 % at 0.1 uA peak is missed by 0.02 % at slow_cold and met at tt and fast_hot.
+
+## Curves
+
+All curves are drawn by `make plots` (R3), which runs the simulations into build/plots and then doc/plots/plot.py. The PNG files are generated and committed with their generator.
+
+### Frequency response
+
+![gain and phase against frequency at code 5](response.png)
+
+Gain and phase at code 5 at the three corners, whole circuit with the extracted core (R3, benches/ac.sp). The dotted lines mark 0.8 dB. The fall above 20 MHz lies outside the band f_o/20 to 5 f_o.
+
+### Tuning
+
+![f_o against code](tuning.png)
+
+f_o against the code at the three corners, whole circuit with the extracted core (R3, benches/ac.sp at codes 0 to 15). The band marks 1 to 4 MHz. The code steps are linear at every corner and match the figures of R1 tuning.
+
+### Temperature
+
+![f_o against temperature](drift.png)
+
+f_o at code 5 from 0 to 85 C at tt (R3). The compensated curve is the whole circuit with the extracted core (benches/ac.sp), whose drift is -1.10 % at 85 C. The fixed-bias curve is the extracted core alone with a constant 1.43 uA bench current in place of the PTAT bias (benches/blocks/fixed_bias.sp), whose drift is +10.1 % at 0 C and -16.8 % at 85 C. The band marks 4 % of the compensated 27 C value.
+
+| temperature (C) | 0 | 15 | 27 | 45 | 65 | 85 |
+|---|---|---|---|---|---|---|
+| compensated f_o (MHz) | 2.0067 | 2.0036 | 2.0004 | 1.9945 | 1.9868 | 1.9783 |
+| fixed-bias f_o (MHz) | 2.2209 | 2.1027 | 2.0163 | 1.8983 | 1.7816 | 1.6777 |
+
+### Distortion
+
+![THD against input amplitude](thd.png)
+
+THD at f_o and code 5 against the input amplitude, whole circuit with the extracted core (R3). The line is benches/thd_amplitude.sp at tt over 0.05 to 1 uA peak, and the squares are benches/thd.sp at 0.1 uA peak at each corner. The dotted line marks 3 % and the dashed line 2 %.
+
+| amplitude (uA peak) | 0.05 | 0.1 | 0.2 | 0.5 | 1 |
+|---|---|---|---|---|---|
+| THD at tt (%) | 0.844 | 1.69 | 3.37 | 8.43 | 16.9 |
+
+The model curve is drawn from doc/records/model_thd.txt (`make model-thd`) when that file is present. It was not present in R3, so the plot holds the transistor figures alone.
+
+### Mismatch
+
+![histograms of f_o, carrier phase and DC output current](mismatch.png)
+
+The 30 mismatch samples at tt, whole circuit with the extracted core (R3, benches/ac.sp and benches/tran.sp). The dotted lines on the carrier phase mark 65 and 115 deg.
+
+## Layout
+
+![layout of the allpass core](allpass_core_layout.png)
+
+The allpass core is drawn in Magic from layout/allpass_core.tcl with the kit's device generators. The follower and integrator arrays are in common centroid between dummies, the mirrors are interdigitated, and substrate rings surround the arrays. The picture is drawn by `make plot`.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| area | 7517 um2 | | R2 (allpass_core.area_um2 = 7516.9) |
+| DRC (kit deck) | 0 errors | 0 | R2 |
+| LVS against cells/allpass_core.spice | match | match | R2 |
+| largest distance of N+ outside a well to a substrate tie (LU.b) | 12.09 um | at most 20 um | R4 |
+| Metal1 space beside a line wider than 0.3 um | 0.375 um | at least 0.22 um | R4 |
+| Metal2 space beside a line wider than 0.39 um | 0.245 um | at least 0.24 um | R4 |
+| Metal3 to Metal5 space beside a wide line | no neighbour within 2.4 um | at least 0.24 um | R4 |
+| space where width and run pass 10 um, Metal1 to Metal5 | no such line, or no neighbour within 6 um | at least 0.6 um | R4 |
+| TopMetal2 wide-line space | not drawn | at least 5 um | R4 |
+
+## Sign-off status
+
+| configuration | command | verdict |
+|---|---|---|
+| signoff/timephase.toml | `signoff run signoff/timephase.toml --release` | SIGNOFF FAIL |
+| signoff/allpass_core.toml | `signoff run signoff/allpass_core.toml --release` | SIGNOFF PASS |
+
+In the release run of signoff/timephase.toml the lock and the two planted faults pass, and the spec check passes 24 of 28 items. The four failing items are gain_flatness_mismatch, model_agreement, headroom and main_mismatch, the rows of the section Limits not met. A release run does not accept pending rows, so this configuration cannot be released while any of them stands. Without --release it ends in SIGNOFF OPEN, because each failing row is on the pending list. The release run of signoff/allpass_core.toml passes its lock, LVS, extraction, spec, DRC and planted fault checks.
