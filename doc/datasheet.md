@@ -162,11 +162,11 @@ The following rows are measured in every run and stay on the pending list of the
 
 The row is marked out of reach in the locked limits of the specification and is printed as unmet in every run.
 
-**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves f_o by about delta, which gives the f_o sigma of 23 % above. The best of three designs, with the bias, DC and feed mirrors at four times the area, still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept.
+**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves the crossing by about delta, so the carrier phase spreads with the gain error in the mismatch table, and f_o has a sigma of 23 % against 7 % for Io. The best of three designs, with the bias, DC and feed mirrors at four times the area, still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept.
 
 **Saturation margin.** On the diode side of each LV-cascoded mirror the main device and its cascode share the main device's VSG. Both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV, and at fast_hot that window is -75 to -95 mV. A lower W/L would raise VSG but takes the diode nodes below the headroom of the common-gate stages at slow_cold. The worst device is xdut.xcore.x0 at slow_cold and code 15. The circuit meets every other row with these margins.
 
-**Tuning range.** The specified ratio law 0.5 + 0.1 code fixes the span of the code at 0.5 to 2 times f_o at code 5, so the range moves with the RC product. f_o at code 5 moves by -19 % at slow_cold and +24 % at fast_hot. The 1 to 4 MHz range is covered only at tt, where it is missed by 1.2 % at code 0 and 1.8 % at code 15.
+**Tuning range.** The specified ratio law 0.5 + 0.1 code fixes the span of the code at 0.5 to 2 times f_o at code 5, so the range moves with the RC product. f_o at code 5 moves by -19 % at slow_cold and +24 % at fast_hot. No corner covers the whole 1 to 4 MHz range. The tt corner comes closest and misses it by 1.2 % at code 0 and 1.8 % at code 15.
 
 | corner | code 0 | code 5 | code 15 |
 |---|---|---|---|
