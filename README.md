@@ -66,7 +66,7 @@ The tuning range moves with the RC product, because the specified ratio law fixe
 
 Over the 30 mismatch samples at tt, f_o at code 5 spans 1.19 to 3.00 MHz (sigma 22 %), and the DC output current spans -1013 to +734 nA (sigma 360 nA, 25 % of Io) against +23 nA without mismatch. The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance. The DC error shifts the bias of the next follower by up to 20 mV, so a cascaded section sees its pole moved by the same ratio as its follower bias.
 
-The layout of the core (doc/allpass_core_layout.png) measures 7517 um2. It passes the kit's DRC and the LVS match of signoff. layout/rules.py measures the largest distance from an N+ area outside a well to a substrate tie (LU.b) as 12.1 um against 20 um, and every wide-metal spacing rule as met. The block testbenches were also run at seven crossings of the specified ranges, and doc/crossings.md records the results.
+doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The layout of the core (doc/allpass_core_layout.png) measures 7517 um2. It passes the kit's DRC and the LVS match of signoff. layout/rules.py measures the largest distance from an N+ area outside a well to a substrate tie (LU.b) as 12.1 um against 20 um, and every wide-metal spacing rule as met. The block testbenches were also run at seven crossings of the specified ranges, and doc/crossings.md records the results.
 
 ## Pins
 
