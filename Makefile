@@ -8,11 +8,15 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+MODEL_TT := build/model_tt
+MODEL_PARAMETERS := $(MODEL_TT)/spec/model/tt/timephase.par
+MODEL_SOURCE := signoff sim $(CONFIG) model --corner tt --samples 0
+
 CROSSINGS := benches/blocks/crossings.toml
 CROSSING_BENCHES := ptat dac gain core_ac
 CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c
 
-.PHONY: all sim unit layout plot rules signoff test crossings clean
+.PHONY: all sim unit layout plot rules signoff test crossings model-params model-thd model-settle clean
 
 all: layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -54,6 +58,19 @@ crossings: layout
 			head -n -1 build/crossings/$$bench.$$corner.log; \
 		done; \
 	done; exit $$status
+
+# a failed parameter run leaves no parameter file, and the record then states the failure
+model-params: layout
+	@rm -rf $(MODEL_TT)
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_TT) > $(MODEL_TT).log 2>&1; tail -n 3 $(MODEL_TT).log
+
+model-thd: model-params
+	$(PYTHON) -m model thd --parameters $(MODEL_PARAMETERS) --output doc/records/model_thd.md \
+		--target 'make model-thd' --source '$(MODEL_SOURCE)'
+
+model-settle: model-params
+	$(PYTHON) -m model settle --parameters $(MODEL_PARAMETERS) --output doc/records/model_settle.md \
+		--target 'make model-settle' --source '$(MODEL_SOURCE)'
 
 clean:
 	rm -rf build
