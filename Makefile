@@ -14,18 +14,21 @@ ALL_CORNERS := tt,slow_cold,fast_hot
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 TEMPERATURES := 0,15,27,45,65,85
 AMPLITUDES := 0.05u,0.1u,0.2u,0.5u,1u
+MODEL_TT := build/model_tt
+MODEL_PARAMETERS := $(MODEL_TT)/spec/model/tt/timephase.par
+MODEL_SOURCE := signoff sim $(CONFIG) model --corner tt --samples 0
 
 CROSSINGS := benches/blocks/crossings.toml
 CROSSING_BENCHES := ptat dac gain core_ac
 CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c
 
-.PHONY: all sim unit layout plot rules signoff test crossings plots clean
+.PHONY: all sim unit layout plot rules signoff test crossings plots model-params model-thd model-settle clean
 
 all: layout
 	signoff sim $(DATASHEET) ac --corner tt --samples 0
 
 sim: layout
-	signoff sim $(DATASHEET) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -71,6 +74,19 @@ plots: layout
 	signoff sim $(DATASHEET) thd_amplitude --corner tt --at amplitude=$(AMPLITUDES) --out $(PLOTS)/thd_amplitude
 	signoff sim $(DATASHEET) ac tran --corner tt --samples 30 --out $(PLOTS)/mismatch
 	$(PYTHON) doc/plots/plot.py --runs $(PLOTS) --out doc
+
+# a failed parameter run leaves no parameter file, and the record then states the failure
+model-params: layout
+	@rm -rf $(MODEL_TT)
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_TT) > $(MODEL_TT).log 2>&1; tail -n 3 $(MODEL_TT).log
+
+model-thd: model-params
+	$(PYTHON) -m model thd --parameters $(MODEL_PARAMETERS) --output doc/records/model_thd.md \
+		--target 'make model-thd' --source '$(MODEL_SOURCE)'
+
+model-settle: model-params
+	$(PYTHON) -m model settle --parameters $(MODEL_PARAMETERS) --output doc/records/model_settle.md \
+		--target 'make model-settle' --source '$(MODEL_SOURCE)'
 
 clean:
 	rm -rf build

@@ -104,22 +104,22 @@ def test_spread_either_order(values):
 
 
 def test_model_thd(tmp_path):
-    amplitude, thd = plot.read_model_thd(CASES / "plots" / "model_thd.txt")
+    amplitude, thd = plot.read_model_thd(CASES / "plots" / "model_thd.md")
     assert list(amplitude) == [0.05, 0.1, 1.0]
     assert list(thd) == [1.0, 2.0, 20.0]
 
-    text = (CASES / "plots" / "model_thd.txt").read_text()
-    (tmp_path / "swapped.txt").write_text(text.replace("amplitude_ua thd_pct", "thd_pct amplitude_ua"))
+    text = (CASES / "plots" / "model_thd.md").read_text()
+    (tmp_path / "swapped.txt").write_text(text.replace("| amplitude (uA peak) | THD (%) |", "| THD (%) | amplitude (uA peak) |"))
     amplitude, thd = plot.read_model_thd(tmp_path / "swapped.txt")
     assert list(thd) == [0.05, 0.1, 1.0]
 
-    (tmp_path / "cut.txt").write_text(text + "0.5\n")
+    (tmp_path / "cut.txt").write_text(text + "| 0.5 |\n")
     with pytest.raises(plot.PlotError, match="fields"):
         plot.read_model_thd(tmp_path / "cut.txt")
     (tmp_path / "garbled.txt").write_text(text.replace("2.0", "2,0"))
     with pytest.raises(plot.PlotError, match="not a number"):
         plot.read_model_thd(tmp_path / "garbled.txt")
-    (tmp_path / "header.txt").write_text("amplitude thd\n0.1 2.0\n0.2 3.0\n")
+    (tmp_path / "header.txt").write_text("| amplitude | thd |\n|---|---|\n| 0.1 | 2.0 |\n| 0.2 | 3.0 |\n")
     with pytest.raises(plot.PlotError, match="no column"):
         plot.read_model_thd(tmp_path / "header.txt")
     (tmp_path / "empty.txt").write_text("")

@@ -132,23 +132,29 @@ def drift(fo_by_temperature, reference=27.0):
 
 
 def read_model_thd(path):
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    # the markdown table that make model-thd writes, other lines are prose
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip().startswith("|")]
+    lines = [line for line in lines if not re.fullmatch(r"\|[\s|:-]*", line)]
     if not lines:
         raise PlotError(f"{path}: empty")
-    names = lines[0].split()
-    for needed in ("amplitude_ua", "thd_pct"):
+
+    def cells(line):
+        return [cell.strip() for cell in line.strip("|").split("|")]
+
+    names = cells(lines[0])
+    for needed in ("amplitude (uA peak)", "THD (%)"):
         if needed not in names:
             raise PlotError(f"{path}: no column {needed}")
     rows = []
     for index, line in enumerate(lines[1:], start=2):
-        fields = line.split()
+        fields = cells(line)
         if len(fields) != len(names):
-            raise PlotError(f"{path}: line {index} has {len(fields)} fields, header has {len(names)}")
-        rows.append([number(field, f"{path}: line {index}") for field in fields])
+            raise PlotError(f"{path}: table row {index} has {len(fields)} fields, header has {len(names)}")
+        rows.append([number(field, f"{path}: table row {index}") for field in fields])
     if len(rows) < 2:
         raise PlotError(f"{path}: fewer than two rows")
     table = np.array(rows)
-    return table[:, names.index("amplitude_ua")], table[:, names.index("thd_pct")]
+    return table[:, names.index("amplitude (uA peak)")], table[:, names.index("THD (%)")]
 
 
 # plots
@@ -315,7 +321,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/plots", help="folder of the signoff sim runs")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
-    parser.add_argument("--model-thd", default="doc/records/model_thd.txt")
+    parser.add_argument("--model-thd", default="doc/records/model_thd.md")
     args = parser.parse_args(argv)
 
     import matplotlib
