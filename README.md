@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/timephase.toml` as CI runs it, 
 | phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.6 to 102.5 deg | slow_cold, fast_hot | met |
 | servo phase margin, codes 0 and 15 | at least 45 deg | 76.8 deg | fast_hot | met |
 | start-up, Io within 2 % from the start of a 10 us ramp | at most 20 us | 10.1 us | slow_cold | met |
-| model against transistors, phase at 2 f_o | at most 3 deg | | | not built, pending |
+| model against transistors, phase at 2 f_o | at most 3 deg | 0.015 deg | slow_cold | met |
 | drift, stretch | at most 2 % | 1.20 % | slow_cold | met |
 | THD, stretch | at most 2 % | 2.02 % | slow_cold | missed, pending |
 
@@ -61,6 +61,7 @@ The project's own rows, from the same run, are in the table below.
 | f_o at code 0, stretch | at most 1.0 MHz | 1.26 MHz | fast_hot | missed, pending |
 | f_o at code 15, stretch | at least 4.0 MHz | 3.18 MHz | slow_cold | missed, pending |
 | core alone, phase at 2 f_o (signoff/allpass_core.toml, extracted) | 49 to 57 deg | 50.55 deg | fast_hot | met |
+| f_o of the real-number model at code 5 | 1.90 to 2.10 MHz | 2.004 MHz | tt | met |
 
 The tuning range moves with the RC product, because the specified ratio law fixes the span of the code. Codes 0 to 15 give 1.01 to 3.93 MHz at tt, 0.82 to 3.18 MHz at slow_cold and 1.26 to 4.84 MHz at fast_hot. The supply current at 2 IB2 is printed and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
 
@@ -87,9 +88,21 @@ doc/datasheet.md gives the characteristics as minimum, typical and maximum over 
 | gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (4 units), Q2g (32), Q3g (32) and Q4g (4) in one common-centroid array, a 0.8/1 um NMOS servo on the shared emitter node compensated at Q2g's collector, the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2, and the servo hold, which pulls the servo gate to vdd while the clamp holds |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense |
 | allpass_core | cells/allpass_core.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four, cap_cmim of 4 pF), LV-cascoded PMOS feed, direct and bias mirrors (cells/pmos_mirror.spice), DC source, NMOS common-gate stages under Q1 and Q2, and the cascode bias replica. Drawn in Magic with the follower and integrator arrays in common centroid between dummies, the mirrors interdigitated and substrate rings around the arrays |
+| model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0] and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states |
 | timephase | cells/timephase.spice | top-level wiring and the wire loads between the blocks, included by the testbenches |
 
 The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres for a measured 90 degree crossing of 2.00 MHz at tt with the core extracted. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of gain_flatness_mismatch.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must turn a passing row or check into a failing one.
+
+| patch | slip | caught by |
+|---|---|---|
+| integrator_one_to_one.patch | the integrator's output device drawn with as many units as its diode, in the schematic and the layout | main_corners of signoff/timephase.toml |
+| code_bits_swapped.patch | code[0] and code[1] swapped where the top level wires the DAC | tuning_code2 |
+| ptat_resistor_length.patch | the PTAT resistor's leg length typed 10 % long, which moves the model's f_o | model_fo |
+| q4_collector_open.patch | one Q4 collector contact left out of the layout | lvs of signoff/allpass_core.toml |
 
 ## Testbenches
 
@@ -108,6 +121,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | startup | settle_us from the start of a 10 us supply ramp |
 | bias_fault | supply current at 0.5 and 2 times IB2, with the host sink off, during IB2 ramps of 10 and 100 us from zero, and with ibias open |
 | headroom (benches/headroom.py) | margin_min_mv, the smallest VDS - VDSAT at codes 0, 5 and 15 of every MOS in the netlist that signoff supplies, leaving out diode-connected devices, devices that carry under 10 nA and those that work in triode by design |
+| model (benches/model.py) | model.fo_mhz, model.phase_2fo_deg and model.phase_error_deg. It runs the PTAT source, the DAC, the gain cell and the core alone at the corner, writes the model's parameter file from them, runs the model in Icarus at code 5 with a sine at the model's own 2 f_o, and compares its phase with the whole circuit's ac run |
 | blocks/core_ac | the core alone, extracted, with a PTAT bench bias, for signoff/allpass_core.toml |
 | blocks/ptat, blocks/dac, blocks/gain | each bias block alone with its next stage as load, for the crossings |
 
@@ -121,9 +135,11 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | `make layout` | builds build/gds/allpass_core.gds from layout/allpass_core.tcl in Magic |
 | `make plot` | draws doc/allpass_core_layout.png from the built layout |
 | `make rules` | measures LU.b and the wide-metal spacing on the built layout |
+| `make model-thd` | THD of the real-number model against input amplitude, 0.05 to 1 uA peak, into doc/records/model_thd.md |
+| `make model-settle` | settling of the model's output after each code step, into doc/records/model_settle.md |
 | `make crossings` | runs the block testbenches at the crossings, outside CI, into build/crossings/ |
 | `make plots` | runs the testbenches of benches/datasheet.toml into build/plots/ and draws the curves of the datasheet into doc/ with doc/plots/plot.py, outside CI (needs matplotlib) |
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, Magic and KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, Magic, KLayout and Icarus Verilog, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
 
 A configuration of kind models does not check that the corners are there, that every block is transistors, or that a figure comes from a simulation. The project checks these itself. tests/test_cells.py holds the configuration's corners to the specified supply and temperature ranges, and holds every cell to kit devices and the project's own subcircuits, with no primitive or ideal element, with junction areas on every MOS and no multiplier on an own subcircuit. Every figure is printed either by ngspice in the testbench's own run or by the measurement package from records that the same run wrote, and a missing or garbled record fails.

@@ -73,7 +73,7 @@ Every figure below names the run that printed it, by the label in the first colu
 | R3 | `make plots` | the testbenches of benches/datasheet.toml through `signoff sim`, on the same netlists as R1, and benches/blocks/fixed_bias.sp on the extracted core alone |
 | R4 | `make rules` | layout/rules.py on the GDS built by `make layout` |
 
-The source column of the tables reads "extracted" for the whole circuit with the extracted core of R1 and R3, and "extracted core" for the core alone. Note that signoff labels the figures of R1 "schematic" in its spec/values.csv, because the bias blocks are simulated from their schematics there. No figure in this datasheet comes from the real-number model, which is not built yet.
+The source column of the tables reads "extracted" for the whole circuit with the extracted core of R1 and R3, and "extracted core" for the core alone. Note that signoff labels the figures of R1 "schematic" in its spec/values.csv, because the bias blocks are simulated from their schematics there. Figures marked "model" come from the real-number model (model/timephase.sv) with the parameters that the model testbench (benches/model.py) took from the block runs of R1 at the same corner.
 
 ## Electrical characteristics
 
@@ -105,6 +105,8 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 | start-up, Io within 2 % | from the start of a 10 us supply ramp | 8.02 | 8.02 | 10.08 | us | at most 20 | extracted | R1 startup |
 | start-up at codes 0 and 15 | as above | 7.99 | 7.99 | 10.09 | us | at most 20 (project) | extracted | R1 startup |
 | smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -45.3 | -35.6 | -35.6 | mV | at least 50 (project) | extracted | R1 headroom |
+| f_o of the real-number model | code 5, sine at its own 2 f_o | | 2.004 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
+| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.013 | 0.014 | 0.015 | deg | at most 3 | model against extracted | R1 model, model_agreement |
 
 The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.2 uW at code 0 to 47.7 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
 
@@ -150,7 +152,6 @@ The following rows are measured in every run and stay on the pending list of the
 | f_o at code 0, stretch | at most 1.0 MHz | 1.012 MHz at tt, 1.260 MHz at fast_hot | R1 | missed |
 | f_o at code 15, stretch | at least 4.0 MHz | 3.927 MHz at tt, 3.182 MHz at slow_cold | R1 | missed |
 | THD, stretch | at most 2 % | 2.02 % | slow_cold, R1 | missed |
-| model against transistors, phase at 2 f_o | within 3 deg | no figure, the model is not built yet | R1 | pending |
 
 **Gain error under mismatch.** The low-frequency gain error of the core is 2 e1 - e0 - e2 + 2 (e4 - e3) plus the mirror terms, where e is the area error of each npn13G2 device. Its sigma is about 10 % sqrt(6/nf + 4/n3 + 4/n4), with nf units per follower device and n3 and n4 units in the integrator, plus the PMOS mirrors. An error of 0.8 dB is about 9 % in gain, and holding it in every one of 30 samples needs a sigma near 3 %. That takes at least 67 units per follower device even with an unlimited integrator, and so much capacitance at the input node breaks the phase at 2 f_o. The npn arrays alone cannot reach it, because the PMOS mirror terms stay near 8 % with infinite npn arrays. Three designs were run on the schematic with `signoff sim signoff/timephase.toml ac --corner tt`, and each is kept as an attempt record of gain_flatness_mismatch with its design, its command and its 30 values.
 
@@ -213,7 +214,7 @@ THD at f_o and code 5 against the input amplitude, whole circuit with the extrac
 |---|---|---|---|---|---|
 | THD at tt (%) | 0.844 | 1.69 | 3.37 | 8.43 | 16.9 |
 
-The model curve is drawn from doc/records/model_thd.txt (`make model-thd`) when that file is present. It was not present in R3, so the plot holds the transistor figures alone.
+The dashed curve is the real-number model with the tt parameters of the extracted core, from doc/records/model_thd.md (`make model-thd`). It gives 0.87 % at 0.05 uA, 1.74 % at 0.1 uA and 17.3 % at 1 uA peak, almost all of it second harmonic, within 3 % of the transistor figures over the whole sweep.
 
 ### Mismatch
 

@@ -70,6 +70,15 @@ The extracted wiring exceeds the schematic estimates on every signal net (in 7.2
 | f_o of 1.993 MHz at tt with the core extracted | wiring capacitance on x and the mirror nets | lres retrimmed to 36.35 um (38.0 kOhm), f_o 2.000 MHz |
 | the ibias-open case drew 21.6 uA of 25.6 uA | the bench kept the host's 10 MOhm, which still drew 87 nA, and the translinear loop keeps Io at full value for any IB2 above the clamp threshold | the open case now removes the host resistance as well, and draws 8.3 uA |
 
+## Model and datasheet runs
+
+| failure | cause | fix |
+|---|---|---|
+| the model stopped with "lacks parameters", and vvp printed an operand width mismatch | Icarus 13 miscompiles a case statement on a string | parameter names are matched with an if and else chain |
+| at code 5 the model's output started at 1.29 uA and decayed | the model's initial block ran before the testbench drove code, so Io came from an unknown code | the model waits until code is known and stops if it ever turns unknown |
+| a parameter file cut in the middle of a number was read as valid | %f accepts a shortened number | the file must end with an end line, and a line with text after its value fails |
+| the curves of the datasheet stopped after the first whole-circuit run at three corners | `signoff sim` on the sign-off configuration exits non-zero where a row limited to tt is judged at the other corners | the curves run from benches/datasheet.toml, a configuration without rows, and the plot generator fails on any run, code, sample or figure that is missing |
+
 ## Attempts on unmet limits
 
 headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and 15, at least 50 mV at every corner). VDSAT is the PSP model's vdss.
