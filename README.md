@@ -20,7 +20,7 @@ so the phase falls from 180 degrees through 90 degrees at f_o to 0 degrees, with
 
 ## Results
 
-The figures below come from `signoff run signoff/timephase.toml` as CI runs it, on the whole circuit with the allpass core simulated from its extracted layout and the PTAT source, gain cell and DAC from their schematics with junction areas and estimated wire loads. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. This configuration ends in SIGNOFF OPEN, with every open item in signoff/pending, and signoff/allpass_core.toml ends in SIGNOFF PASS.
+The figures below come from `signoff run signoff/timephase.toml` as CI runs it, on the whole circuit with the allpass core simulated from its extracted layout and the PTAT source, gain cell and DAC from their schematics with junction areas and estimated wire loads. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. This configuration ends in SIGNOFF OPEN, with every open item in signoff/pending, and signoff/allpass_core.toml ends in SIGNOFF PASS. With `--release`, signoff/timephase.toml ends in SIGNOFF FAIL on gain_flatness_mismatch, headroom and main_mismatch, and signoff/allpass_core.toml in SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

@@ -247,4 +247,4 @@ The allpass core is drawn in Magic from layout/allpass_core.tcl with the kit's d
 | signoff/timephase.toml | `signoff run signoff/timephase.toml --release` | SIGNOFF FAIL |
 | signoff/allpass_core.toml | `signoff run signoff/allpass_core.toml --release` | SIGNOFF PASS |
 
-In the release run of signoff/timephase.toml the lock and the two planted faults pass, and the spec check passes 24 of 28 items. The four failing items are gain_flatness_mismatch, model_agreement, headroom and main_mismatch, the rows of the section Limits not met. A release run does not accept pending rows, so this configuration cannot be released while any of them stands. Without --release it ends in SIGNOFF OPEN, because each failing row is on the pending list. The release run of signoff/allpass_core.toml passes its lock, LVS, extraction, spec, DRC and planted fault checks.
+In the release run of signoff/timephase.toml the lock and the three planted faults pass, and the spec check fails on three rows: gain_flatness_mismatch (out of reach, 5.01 dB), headroom (-45.3 mV) and main_mismatch (62.43 deg), the rows of the section Limits not met. model_agreement is met at 0.015 deg or less. A release run does not accept pending rows, so this configuration cannot be released while any of them stands. Without --release it ends in SIGNOFF OPEN, because each failing row is on the pending list. The release run of signoff/allpass_core.toml passes its lock, LVS, extraction, spec, DRC and planted fault checks.
