@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure import ac  # noqa: E402
-from measure.records import MeasureError  # noqa: E402
+from measure.records import MeasureError, parse_number  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLORS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
@@ -55,12 +54,9 @@ def runs(root, bench):
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{where}: {text} is not finite")
-    return value
+        return parse_number(text, where)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def figure(folder, name):
