@@ -90,6 +90,14 @@ end
 .end
 """
 
+# cascoded source and the next stage's follower, around every core this bench runs
+SOURCE_AND_LOAD = """rsource in 0 100meg
+csource in 0 30f
+vmeas out load 0
+iload vdd load dc 1.3u
+xload load vdd vdd 0 follower
+"""
+
 GAIN = """
 .param code=5 ratio={{0.5 + 0.1*code}}
 vsupply vdd 0 dc {{vdd}}
@@ -105,12 +113,7 @@ iipull vdd ipull dc 40n
 * next stage, the allpass core with its source and load
 vio corebias io 0
 xcore vdd 0 in out corebias allpass_core
-rsource in 0 100meg
-csource in 0 30f
-vmeas out load 0
-iload vdd load dc 1.3u
-xload load vdd vdd 0 follower
-
+""" + SOURCE_AND_LOAD + """
 .control
 echo "* gain cell" > gain.txt
 foreach code 0 5 15
@@ -129,14 +132,8 @@ vsupply vdd 0 dc {{vdd}}
 xdut vdd 0 in out bias allpass_core
 ibias bias 0 dc {io}
 
-* cascoded source and the next stage's follower
 iin 0 in dc 0 ac 1
-rsource in 0 100meg
-csource in 0 30f
-vmeas out load 0
-iload vdd load dc 1.3u
-xload load vdd vdd 0 follower
-
+""" + SOURCE_AND_LOAD + """
 .control
 save i(vmeas) v(xdut.x) v(in)
 op
