@@ -6,7 +6,7 @@
 xdac vdd 0 ibias code3 code2 code1 code0 ib1 ib2 isense bias_dac
 xptat vdd 0 iptat ipull ptat_source
 xloop vdd 0 ib1 ib2 iptat io isense ipull servo gain_loop
-xcore vdd 0 in out io allpass_core
+xcore vdd 0 in out io range_low range_high allpass_core
 vinject servo ib2 dc 0 ac 1
 xwire_ib1 ib1 0 cparasitic c=5f
 xwire_ib2 ib2 0 cparasitic c=5f
@@ -24,6 +24,9 @@ rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
+.param range_low=0 range_high=0
+vrange_low range_low 0 {vdd*range_low}
+vrange_high range_high 0 {vdd*range_high}
 vmeas out load 0
 iload vdd load 1.3u
 .include cells/follower.spice

@@ -112,7 +112,7 @@ iipull vdd ipull dc 40n
 
 * next stage, the allpass core with its source and load
 vio corebias io 0
-xcore vdd 0 in out corebias allpass_core
+xcore vdd 0 in out corebias 0 0 allpass_core
 """ + SOURCE_AND_LOAD + """
 .control
 echo "* gain cell" > gain.txt
@@ -129,7 +129,7 @@ end
 
 CORE = """
 vsupply vdd 0 dc {{vdd}}
-xdut vdd 0 in out bias allpass_core
+xdut vdd 0 in out bias 0 0 allpass_core
 ibias bias 0 dc {io}
 
 iin 0 in dc 0 ac 1

@@ -1,24 +1,45 @@
-* timephase supply ripple to output current at code 5
+* timephase supply ripple to output current, code 5 and code 15
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
+.include benches/band_end.spice
 
 vsupply vdd 0 dc {vdd} ac 1
 iin 0 in dc 0
 
 .control
 save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
-op
-let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
-echo "io_ua = $&io_ua"
-if io_ua < 0.3
-  echo "integrator bias is down"
-  quit 1
-end
+set ripple_worst = 0
 
-ac dec 50 10k 20meg
-let ripple = 1e6*mag(i(vmeas))
-meas ac ripple_max max ripple from=10k to=20meg
-echo "supply_ua_per_v = $&ripple_max"
+* the setting of the run, then code 15 of the nominal range
+foreach pass 1 2
+  if $pass = 2
+    alterparam range_low=0
+    alterparam range_high=0
+    alterparam code=15
+    reset
+  end
+  op
+  let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+  if io_ua < 0.3
+    echo "integrator bias is down"
+    quit 1
+  end
+  set io_value = "$&io_ua"
+  ac dec 50 10k 20meg
+  let ripple = 1e6*mag(i(vmeas))
+  meas ac ripple_max max ripple from=10k to=20meg
+  if $pass = 1
+    echo "io_ua = $io_value"
+    echo "supply_ua_per_v = $&ripple_max"
+  else
+    echo "io_code15_ua = $io_value"
+    echo "supply_code15_ua_per_v = $&ripple_max"
+  end
+  if ripple_max > $ripple_worst
+    set ripple_worst = "$&ripple_max"
+  end
+end
+echo "supply_max_ua_per_v = $ripple_worst"
 .endc
 .end

@@ -2,7 +2,7 @@
 .include integrator.spice
 .include pmos_mirror.spice
 
-.subckt allpass_core vdd vss in out bias
+.subckt allpass_core vdd vss in out bias range_low range_high
 
 * bias mirror, follower bias into in and dc source into out
 * l = 0.4 um for matching, vsg stays 0.49 v at 1.14 v and 0 c
@@ -49,6 +49,6 @@ xfeed vdd feed x cascode pmos_mirror wm=2u lm=0.4u
 * direct mirror, l = 0.2 um because its delay costs phase at 2 f_o
 xdirect vdd direct out cascode pmos_mirror wm=2u lm=0.2u
 
-xintegrator x out vss integrator
+xintegrator x out vdd vss range_low range_high integrator
 
 .ends allpass_core

@@ -1,4 +1,4 @@
-.subckt integrator x out vss
+.subckt integrator x out vdd vss range_low range_high
 
 * q3 two units, q4 four units, placed q4 q3 q4 q4 q3 q4
 * two units for q3 because 2(e4 - e3) carries the largest mismatch weight
@@ -9,7 +9,23 @@ xq4c out x vss vss npn13G2
 xq3b x x vss vss npn13G2
 xq4d out x vss vss npn13G2
 
-* 51.6 um square gives 4.00 pf with the sidewall term
-xc x vss cap_cmim w=51.6u l=51.6u
+* capacitance at x, a fixed part and two sections switched at their bottom plates
+* nominal 4.0 pF, range_high 2.43 pF, range_low 6.53 pF. The sections sit about 0.1 pF above
+* 1.5 and 2.4 pF, since junctions and delays at x act like a further 0.2 pF and hold the ratios
+* near 0.625 and 1.6 only when the capacitors allow for them
+xc0 x vss cap_cmim w=40.2u l=40.2u
+xc1 x b1 cap_cmim w=32.4u l=32.4u
+xc2 x b2 cap_cmim w=41u l=41u
+
+* section switches
+* 160 to 175 ohm on over the corners, so the zero with each section stays above 380 MHz
+xs1low b1 range_low vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1high b1 high_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2low b2 range_low s2 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs2high s2 high_n vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* range_high inverted, static
+xinvp high_n range_high vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xinvn high_n range_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 .ends integrator

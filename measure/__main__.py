@@ -69,13 +69,33 @@ def run_drift(args):
 
 def run_tuning(args):
     figures = bias_figures(args)
-    records = tagged(args.records, lambda text: (ac.parse_code(text), text))
+    records = tagged(args.records, lambda text: (ac.parse_setting(text), text))
+    if args.grid:
+        if "{range}" not in args.grid or "{code}" not in args.grid:
+            raise MeasureError(f"grid '{args.grid}' must name both {{range}} and {{code}}")
+        for name in ac.RANGES:
+            for code in range(16):
+                if (name, code) in records:
+                    raise MeasureError(f"{name}:{code} is given twice")
+                path = args.grid.replace("{range}", name).replace("{code}", str(code))
+                records[(name, code)] = (path, None)
     if len(records) < 2:
         raise MeasureError("tuning needs at least two codes")
-    fo = {code: ac.allpass(path)["fo"] for code, (path, _) in records.items()}
-    figures += [(f"fo_code{code}_mhz", value / 1e6) for code, value in fo.items()]
-    errors = ac.tuning_errors(fo, args.reference)
-    return figures + [(f"code{code}_error_pct", value) for code, value in errors.items()]
+    results = {setting: ac.allpass(path) for setting, (path, _) in records.items()}
+    fo = {setting: result["fo"] for setting, result in results.items()}
+
+    for (name, code), value in sorted(fo.items(), key=lambda item: (list(ac.RANGES).index(item[0][0]), item[0][1])):
+        prefix = "" if name == "nominal" else f"{name}_"
+        figures.append((f"fo_{prefix}code{code}_mhz", value / 1e6))
+    nominal = {code: value for (name, code), value in fo.items() if name == "nominal"}
+    errors = ac.tuning_errors(nominal, args.reference)
+    figures += [(f"code{code}_error_pct", value) for code, value in errors.items()]
+    figures += [(f"range_{name}_error_pct", value) for name, value in ac.range_errors(fo, args.reference).items()]
+
+    figures += [("fo_min_mhz", min(fo.values()) / 1e6), ("fo_max_mhz", max(fo.values()) / 1e6)]
+    if args.band:
+        figures += list(ac.in_band(results, args.band[0], args.band[1]).items())
+    return figures
 
 
 def run_loop(args):
@@ -148,8 +168,10 @@ def build_parser():
     command.set_defaults(run=run_drift)
 
     command = commands.add_parser("tuning", help="f_o against the ideal code ratio")
-    command.add_argument("records", nargs="+", metavar="REC@CODE")
+    command.add_argument("records", nargs="*", metavar="REC@CODE", help="or REC@RANGE:CODE")
+    command.add_argument("--grid", metavar="PATTERN", help="records of every code in every range, named by {range} and {code}")
     command.add_argument("--reference", type=int, default=5, metavar="CODE")
+    command.add_argument("--band", type=float, nargs=2, metavar=("LOW", "HIGH"), help="f_o band, Hz, for the worst in-band figures")
     add_op(command, repeatable=True)
     command.set_defaults(run=run_tuning)
 

@@ -108,6 +108,46 @@ def tuning_errors(fo_by_code, reference):
     return errors
 
 
+RANGES = {"nominal": 1.0, "low": 0.625, "high": 1.6}
+
+
+def range_errors(fo_by_setting, reference):
+    """f_o of each other range at the reference code against its nominal ratio"""
+    key = ("nominal", reference)
+    if key not in fo_by_setting:
+        raise MeasureError(f"reference code {reference} of the nominal range is not among the records")
+    errors = {}
+    for name, ratio in RANGES.items():
+        if name != "nominal" and (name, reference) in fo_by_setting:
+            errors[name] = (fo_by_setting[(name, reference)] / (ratio * fo_by_setting[key]) - 1.0) * 100.0
+    return errors
+
+
+def in_band(results, low, high):
+    """worst phase at 2 f_o and gain error over the settings whose f_o lies in the band"""
+    if not low < high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty")
+    inside = [result for result in results.values() if low <= result["fo"] <= high]
+    if not inside:
+        raise MeasureError(f"no setting has f_o within {low:g} to {high:g} Hz")
+    phases = [result["phase_2fo_deg"] for result in inside]
+    return {
+        "inband_count": len(inside),
+        "inband_phase_min_deg": min(phases),
+        "inband_phase_max_deg": max(phases),
+        "inband_gain_error_db": max(result["gain_error_db"] for result in inside),
+    }
+
+
+def parse_setting(text):
+    """CODE of the nominal range, or RANGE:CODE"""
+    name, _, code = text.rpartition(":")
+    name = name or "nominal"
+    if name not in RANGES:
+        raise MeasureError(f"range '{name}' is not one of {', '.join(RANGES)}")
+    return name, parse_code(code)
+
+
 def parse_code(text):
     if not re.fullmatch(r"\d+", text) or not 0 <= int(text) <= 15:
         raise MeasureError(f"code '{text}' is not an integer from 0 to 15")

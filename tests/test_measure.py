@@ -121,6 +121,86 @@ def test_tuning_signed_errors(tmp_path, capsys):
     fails(capsys, ["tuning", *args, "--reference", "7"], "reference")
 
 
+def write_grid(tmp_path, fo_of):
+    for name in ("nominal", "low", "high"):
+        for code in range(16):
+            values = fo_of(name, code)
+            if values is not None:
+                write_ac(tmp_path / f"ac_{name}_{code}.txt", values)
+    return str(tmp_path / "ac_{range}_{code}.txt")
+
+
+def ideal_setting(name, code):
+    ratio = {"nominal": 1.0, "low": 0.625, "high": 1.6}[name]
+    return allpass(2.0e6 * ratio * (0.5 + 0.1 * code) / 1.0)
+
+
+def test_tuning_ranges(tmp_path, capsys):
+    grid = write_grid(tmp_path, ideal_setting)
+    result = figures(capsys, ["tuning", "--grid", grid, "--band", "1e6", "4e6"])
+    assert result["fo_low_code0_mhz"] == pytest.approx(0.625, rel=0.002)
+    assert result["fo_high_code15_mhz"] == pytest.approx(6.4, rel=0.002)
+    assert result["fo_min_mhz"] == pytest.approx(0.625, rel=0.002)
+    assert result["fo_max_mhz"] == pytest.approx(6.4, rel=0.002)
+    assert result["range_low_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert result["range_high_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert result["code15_error_pct"] == pytest.approx(0.0, abs=0.1)
+    # 1 to 4 MHz holds nominal codes 0 to 15 but 15, low codes 3 to 15 and high codes 0 to 7
+    assert result["inband_count"] == 15 + 13 + 8
+    assert result["inband_phase_min_deg"] == pytest.approx(53.13, abs=0.05)
+    assert result["inband_gain_error_db"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tuning_range_error_sign(tmp_path, capsys, sign):
+    # high range 4 % off one way, low range 2 % off the other
+    def setting(name, code):
+        scale = {"nominal": 1.0, "low": 1.0 - 0.02 * sign, "high": 1.0 + 0.04 * sign}[name]
+        ratio = {"nominal": 1.0, "low": 0.625, "high": 1.6}[name]
+        return allpass(2.0e6 * ratio * scale * (0.5 + 0.1 * code))
+    result = figures(capsys, ["tuning", "--grid", write_grid(tmp_path, setting)])
+    assert result["range_high_error_pct"] == pytest.approx(4.0 * sign, abs=0.1)
+    assert result["range_low_error_pct"] == pytest.approx(-2.0 * sign, abs=0.1)
+
+
+def delayed_allpass(fo, delay, frequency=FREQUENCY):
+    return allpass(fo, frequency) * np.exp(-2j * np.pi * frequency * delay)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tuning_worst_in_band(tmp_path, capsys, reverse):
+    # one in-band setting lags by a delay, an out-of-band one lags more and must not count
+    settings = {("nominal", 5): 0.0, ("high", 2): 2e-9, ("low", 9): 1e-9, ("high", 15): 8e-9}
+    args = []
+    for (name, code), delay in settings.items():
+        fo = 2.0e6 * {"nominal": 1.0, "low": 0.625, "high": 1.6}[name] * (0.5 + 0.1 * code)
+        path = write_ac(tmp_path / f"ac_{name}_{code}.txt", delayed_allpass(fo, delay))
+        args.append(f"{path}@{name}:{code}")
+    args = args[::-1] if reverse else args
+    result = figures(capsys, ["tuning", *args, "--band", "1e6", "4e6"])
+    single = figures(capsys, ["ac", str(tmp_path / "ac_high_2.txt")])
+    assert result["inband_count"] == 3
+    assert result["inband_phase_min_deg"] == pytest.approx(single["phase_2fo_deg"], abs=1e-3)
+    assert result["inband_phase_min_deg"] < 52.5
+    assert result["inband_phase_max_deg"] == pytest.approx(53.13, abs=0.05)
+    assert result["inband_gain_error_db"] == pytest.approx(single["gain_error_db"], abs=1e-3)
+    # the delay also lowers the crossing of the highest setting
+    highest = figures(capsys, ["ac", str(tmp_path / "ac_high_15.txt")])
+    assert result["fo_max_mhz"] == pytest.approx(highest["fo_mhz"], rel=1e-6)
+
+
+def test_tuning_grid_incomplete(tmp_path, capsys):
+    grid = write_grid(tmp_path, lambda name, code: None if (name, code) == ("low", 7) else ideal_setting(name, code))
+    fails(capsys, ["tuning", "--grid", grid], "ac_low_7.txt")
+    fails(capsys, ["tuning", "--grid", str(tmp_path / "ac_{code}.txt")], "{range}")
+    fails(capsys, ["tuning", "--grid", grid, str(tmp_path / "ac_low_7.txt") + "@middle:7"], "middle")
+
+
+def test_tuning_nothing_in_band(tmp_path, capsys):
+    grid = write_grid(tmp_path, ideal_setting)
+    fails(capsys, ["tuning", "--grid", grid, "--band", "20e6", "30e6"], "no setting")
+
+
 # loop
 
 def loop_gain(gain, pole1, pole2):

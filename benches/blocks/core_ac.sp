@@ -4,7 +4,12 @@ allpass core alone, frequency response and supply ripple
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 dc {vdd} ac 0
-xdut vdd 0 in out bias allpass_core
+xdut vdd 0 in out bias range_low range_high allpass_core
+
+* range pins, static
+.param range_low=0 range_high=0
+vrange_low range_low 0 {vdd*range_low}
+vrange_high range_high 0 {vdd*range_high}
 
 * ideal ptat bias, 1.43 ua at 27 c for code 5 (iscale 0.5 for code 0, 2 for code 15)
 bio bias 0 i={1.43u*iscale}*(temper+273.15)/300.15

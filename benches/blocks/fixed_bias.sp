@@ -3,7 +3,7 @@ allpass core alone with a fixed bias current, for the drift of an uncompensated 
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 dc {vdd} ac 0
-xdut vdd 0 in out bias allpass_core
+xdut vdd 0 in out bias 0 0 allpass_core
 
 * the ptat bench current of core_ac at 27 c, held at that value at every temperature
 ibias bias 0 dc 1.43u

@@ -14,7 +14,7 @@ iipull vdd ipull dc 40n
 
 * next stage, the allpass core with its source and load
 vio corebias io 0
-xcore vdd 0 in out corebias allpass_core
+xcore vdd 0 in out corebias 0 0 allpass_core
 rsource in 0 100meg
 csource in 0 30f
 .include ../../cells/follower.spice
