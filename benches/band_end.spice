@@ -25,7 +25,7 @@ set band_code = -1
 alterparam range_low=0
 alterparam range_high=1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if $band_code < 0
+  if $band_code < 0 & $band_setting > 1.5
     alterparam code=$k
     reset
     op
@@ -61,7 +61,7 @@ if $band_setting > 1.5
   alterparam range_low=0
   alterparam range_high=1
   alterparam code=$band_code
+  echo "band_code = $band_code"
 end
 reset
-echo "band_code = $band_code"
 .endc

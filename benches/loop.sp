@@ -1,4 +1,4 @@
-* timephase gain-cell servo loop gain at codes 0 and 15
+* timephase gain-cell servo loop gain at the run's setting and at codes 0 and 15
 .include cells/gain_loop.spice
 .include benches/static_code.spice
 
@@ -17,6 +17,7 @@ xwire_ipull ipull 0 cparasitic c=3f
 
 vsupply vdd 0 {vdd}
 rsource in 0 100meg
+iin 0 in dc 0
 csource in 0 30f
 ibias ibias 0 1.3u
 rbias ibias 0 10meg
@@ -32,6 +33,8 @@ iload vdd load 1.3u
 .include cells/follower.spice
 xload load vdd vdd 0 follower
 
+.include benches/band_end.spice
+
 .nodeset v(xptat.gate)={vdd-0.5} v(xptat.base)=0.6 v(iptat)=0.6
 .option method=gear reltol=1e-4
 
@@ -40,19 +43,26 @@ save v(ib2) v(servo) @q.xloop.xq4_01.qnpn13g2[ic] @q.xloop.xq4_02.qnpn13g2[ic] @
 set wr_singlescale
 set wr_vecnames
 
-foreach code 0 15
-  alterparam code=$code
-  reset
+* the setting of the run, then codes 0 and 15 of the nominal range
+set labels = ( setting 0 15 )
+foreach pass 1 2 3
+  set label = $labels[$pass]
+  if $pass > 1
+    alterparam range_low=0
+    alterparam range_high=0
+    alterparam code=$label
+    reset
+  end
   op
   let io_ua = 1e6*(@q.xloop.xq4_01.qnpn13g2[ic]+@q.xloop.xq4_02.qnpn13g2[ic]+@q.xloop.xq4_03.qnpn13g2[ic]+@q.xloop.xq4_04.qnpn13g2[ic])
-  echo "io_code{$code}_ua = $&io_ua"
+  echo "io_{$label}_ua = $&io_ua"
   if io_ua < 0.15
-    echo "integrator bias is down at code $code"
+    echo "integrator bias is down at $label"
     quit 1
   end
   ac dec 50 1k 1g
   let t = -v(ib2)/v(servo)
-  wrdata loop_{$code}.txt t
+  wrdata loop_{$label}.txt t
 end
 .endc
 .end

@@ -1,7 +1,8 @@
-* timephase start-up from a 10 us supply ramp starting at 1 us, code 5
+* timephase start-up from a 10 us supply ramp starting at 1 us, code 5 or a band end
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
+.include benches/band_end.spice
 
 vsupply vdd 0 pwl(0 0 1u 0 11u {vdd})
 iin 0 in dc 0

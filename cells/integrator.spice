@@ -10,12 +10,16 @@ xq3b x x vss vss npn13G2
 xq4d out x vss vss npn13G2
 
 * capacitance at x, a fixed part and two sections switched at their bottom plates
-* nominal 4.0 pF, range_high 2.43 pF, range_low 6.53 pF. The sections sit about 0.1 pF above
-* 1.5 and 2.4 pF, since junctions and delays at x act like a further 0.2 pF and hold the ratios
-* near 0.625 and 1.6 only when the capacitors allow for them
-xc0 x vss cap_cmim w=40.2u l=40.2u
-xc1 x b1 cap_cmim w=32.4u l=32.4u
-xc2 x b2 cap_cmim w=41u l=41u
+* nominal 4.02 pF, range_high 2.40 pF, range_low 6.62 pF. The sections sit 0.1 to 0.2 pF above
+* 1.5 and 2.4 pF, because junctions, delays and wiring at x act like a further 0.2 pF, and were
+* sized on the extracted core for 0.625 and 1.6 at tt.
+* each is drawn as two halves in common centroid, placed c2 c1 c0 over c0 c1 c2
+xc0a x vss cap_cmim w=28.2u l=28.2u
+xc0b x vss cap_cmim w=28.2u l=28.2u
+xc1a x b1 cap_cmim w=23.2u l=23.2u
+xc1b x b1 cap_cmim w=23.2u l=23.2u
+xc2a x b2 cap_cmim w=29.4u l=29.4u
+xc2b x b2 cap_cmim w=29.4u l=29.4u
 
 * section switches
 * 160 to 175 ohm on over the corners, so the zero with each section stays above 380 MHz

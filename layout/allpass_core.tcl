@@ -11,7 +11,9 @@ array set size {
     replica_w 0.3   replica_l 0.5
     cg_w 1          cg_l 0.2
     gate_w 32       gate_l 0.4      gate_parts 8
-    c_integrator 51.6
+    c_fixed 28.2    c_high 23.2     c_low 29.4
+    switch_high_w 4 switch_low_w 8  switch_l 0.13
+    inverter_w 0.3  inverter_l 0.13
     c_bias 25.8
     c_cascode 18.3
 }
@@ -371,31 +373,189 @@ set x_unit [unit_x 0 5]
 collector $x_unit $y_integrator 1 [expr {[dict get $outputs B] - 0.15}]
 square via1 $x_unit [dict get $outputs B] 0.1
 
-# integrator capacitor, top plate on x from the middle of the base bar
-set c_side [expr {$size(c_integrator) + 1.2}]
-set c_x 21.5
+# integrator capacitors, two halves of each section in common centroid
+#   c2a c1a c0a
+#   c0b c1b c2b
+# cells are 1.2 um wider than their plates and 2 um apart, rows and columns centred
+set gap 2.0
+set column_w [expr {$size(c_low) + 1.2}]
+set middle_w [expr {$size(c_high) + 1.2}]
+set x_left [expr {-4.9 + $column_w / 2.0}]
+set x_middle [expr {$x_left + $column_w / 2.0 + $gap + $middle_w / 2.0}]
+set x_right [expr {2 * $x_middle - $x_left}]
 set c_bottom [expr {$y_integrator + 4.6}]
-set c_y [expr {$c_bottom + $c_side / 2.0}]
-cap $size(c_integrator) $c_x $c_y
+set y_lower [expr {$c_bottom + $column_w / 2.0}]
+set y_upper [expr {$y_lower + $column_w + $gap}]
+cap $size(c_low) $x_left $y_upper
+cap $size(c_high) $x_middle $y_upper
+cap $size(c_fixed) $x_right $y_upper
+cap $size(c_fixed) $x_left $y_lower
+cap $size(c_high) $x_middle $y_lower
+cap $size(c_low) $x_right $y_lower
+
+# edges of each cell, um
+proc cell_bottom {side y} { return [expr {$y - $side / 2.0 - 0.6}] }
+proc cell_top {side y} { return [expr {$y + $side / 2.0 + 0.6}] }
+
+# x: top plates joined on TopMetal1, fed from the middle of the base bar
+foreach y [list $y_lower $y_upper] {
+    rect m6 [expr {$x_left + 8.0}] [expr {$y - 0.82}] [expr {$x_right - 8.0}] [expr {$y + 0.82}]
+}
+rect m6 [expr {$x_middle - 0.82}] $y_lower [expr {$x_middle + 0.82}] $y_upper
 set x_base [expr {$y_integrator + 1.14}]
 set x_stack [expr {$y_integrator + 1.6}]
 square via1 20.3 $x_base 0.1
 rect m2 20.15 [expr {$x_base - 0.105}] 20.45 [expr {$x_stack + 0.15}]
 stack 20.3 $x_stack 2 6
-rect m6 19.48 $x_stack 21.12 [expr {$c_bottom + 1.0}]
+rect m6 19.48 $x_stack 21.12 [expr {[cell_bottom $size(c_fixed) $y_lower] + 1.6}]
+
+# c0b bottom plate to the integrator ring on vss
+foreach x {2.0 12.0} {
+    set y [expr {$y_integrator + 2.88}]
+    stack $x $y 1 5
+    rect m5 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {[cell_bottom $size(c_fixed) $y_lower] + 0.05}]
+}
+
+# b1: the c1 halves joined on Metal5 across the row gap
+rect m5 [expr {$x_middle - 2.0}] [expr {[cell_top $size(c_high) $y_lower] - 0.1}] \
+    [expr {$x_middle + 2.0}] [expr {[cell_bottom $size(c_high) $y_upper] + 0.1}]
+
+# b2: the c2 halves joined on Metal4 along the row gap, vias in the plate rims
+set gap_bottom [expr {[cell_top $size(c_low) $y_lower] - 0.5}]
+set gap_top [expr {[cell_bottom $size(c_low) $y_upper] + 0.5}]
+rect m4 $x_left $gap_bottom $x_right $gap_top
+foreach {x y} [list $x_left [expr {[cell_bottom $size(c_low) $y_upper] + 0.3}] \
+        $x_right [expr {[cell_top $size(c_low) $y_lower] - 0.3}]] {
+    square via4 $x $y 0.1
+    square m4 $x $y 0.3
+    square m5 $x $y 0.2
+}
+
+# section switches and the range_high inverter, right of the integrator array
+# every gate contact sits at y_switch_gate, gates are joined on Metal1 above it
+set y_switch_gate 19.0
+set y_gate_line 19.6
+set y_tap 8.85
+proc switch_device {x w l} {
+    global y_switch_gate
+    set y [expr {$y_switch_gate - [gate_y $w]}]
+    device sg13_lv_nmos $w $l $x $y
+    return $y
+}
+proc strip {x y1 y2} { rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
+proc gate_link {x} {
+    global y_switch_gate y_gate_line
+    rect m1 [expr {$x - 0.08}] $y_switch_gate [expr {$x + 0.08}] [expr {$y_gate_line + 0.08}]
+}
+set s1low_x 47.0
+set s2low_x 49.0
+set s1high_x 52.0
+set s2high_x 54.0
+set invn_x 57.0
+set invp_x 60.5
+set l $size(switch_l)
+set s1low_y [switch_device $s1low_x $size(switch_high_w) $l]
+set s2low_y [switch_device $s2low_x $size(switch_low_w) $l]
+set s1high_y [switch_device $s1high_x $size(switch_high_w) $l]
+set s2high_y [switch_device $s2high_x $size(switch_low_w) $l]
+set invn_y [switch_device $invn_x $size(inverter_w) $size(inverter_l)]
+set invp_y [expr {$y_switch_gate - [gate_y $size(inverter_w)]}]
+device sg13_lv_pmos $size(inverter_w) $size(inverter_l) $invp_x $invp_y
+
+# substrate tap under the switches, tied to the integrator ring
+ring_part 45.0 [expr {$y_tap - 0.25}] 80.5 [expr {$y_tap + 0.25}]
+ring_part 45.0 [expr {$y_tap - 0.25}] 45.5 16.6
+rect m1 43.4 16.0 45.4 16.4
+
+# sources on vss
+foreach {x y w} [list $s1low_x $s1low_y $size(switch_high_w) $s1high_x $s1high_y $size(switch_high_w) \
+        $s2high_x $s2high_y $size(switch_low_w) $invn_x $invn_y $size(inverter_w)] {
+    set sx [expr {$x + [source_x $l]}]
+    strip $sx [expr {$y_tap - 0.15}] [expr {$y + $strip_y}]
+    square via1 $sx $y_tap 0.1
+}
+
+# s2, between the two switches of the low section
+set y_s2 12.0
+foreach x [list [expr {$s2low_x + [source_x $l]}] [expr {$s2high_x + [drain_x $l]}]] { stack $x $y_s2 2 3 }
+rect m3 [expr {$s2low_x + [source_x $l] - 0.15}] [expr {$y_s2 - 0.15}] \
+    [expr {$s2high_x + [drain_x $l] + 0.15}] [expr {$y_s2 + 0.15}]
+
+# b1 up to the lower c1 half on Metal3
+set y_b1 20.5
+set b1_x [expr {$s1low_x + [drain_x $l]}]
+set b1_top [expr {[cell_bottom $size(c_high) $y_lower] + 0.3}]
+foreach x [list $b1_x [expr {$s1high_x + [drain_x $l]}]] {
+    strip $x [expr {$y_switch_gate - 0.5}] $y_b1
+    stack $x $y_b1 2 3
+}
+rect m3 [expr {$b1_x - 0.15}] [expr {$y_b1 - 0.15}] [expr {$s1high_x + [drain_x $l] + 0.15}] [expr {$y_b1 + 0.15}]
+rect m3 [expr {$b1_x - 0.15}] $y_b1 [expr {$b1_x + 0.15}] $b1_top
+stack $b1_x $b1_top 3 5
+
+# b2 up to the lower c2 half on Metal2
+set y_b2 22.5
+set b2_x [expr {$s2low_x + [drain_x $l]}]
+set b2_end 55.0
+set b2_top [expr {[cell_bottom $size(c_low) $y_lower] + 0.3}]
+strip $b2_x [expr {$y_switch_gate - 0.5}] [expr {$y_b2 + 0.1}]
+rect m2 [expr {$b2_x - 0.1}] [expr {$y_b2 - 0.1}] [expr {$b2_end + 0.1}] [expr {$y_b2 + 0.1}]
+strip $b2_end $y_b2 $b2_top
+stack $b2_end $b2_top 2 5
+
+# c0a bottom plate down to the tap on Metal4
+set c0a_x 80.0
+stack $c0a_x $y_tap 1 4
+rect m4 [expr {$c0a_x - 0.5}] $y_tap [expr {$c0a_x + 0.5}] [expr {[cell_bottom $size(c_fixed) $y_upper] + 0.3}]
+set y [expr {[cell_bottom $size(c_fixed) $y_upper] + 0.3}]
+square via4 $c0a_x $y 0.1
+square m4 $c0a_x $y 0.3
+square m5 $c0a_x $y 0.2
+
+# gates: range_low, high_n and range_high
+foreach x [list $s1low_x $s2low_x $s1high_x $s2high_x $invn_x $invp_x] { gate_link $x }
+foreach {x1 x2} [list $s1low_x $s2low_x $s1high_x $s2high_x $invn_x $invp_x] {
+    rect m1 [expr {$x1 - 0.08}] [expr {$y_gate_line - 0.08}] [expr {$x2 + 0.08}] [expr {$y_gate_line + 0.08}]
+}
+
+# high_n, the inverter drains to the gate line of the high switches on Metal3
+set y_high_n 17.0
+set high_n_x 53.0
+foreach x [list [expr {$invn_x + [drain_x $size(inverter_l)]}] [expr {$invp_x + [drain_x $size(inverter_l)]}]] {
+    strip $x $y_high_n [expr {$y_switch_gate - 0.3}]
+    stack $x $y_high_n 2 3
+}
+stack $high_n_x $y_gate_line 1 3
+rect m3 [expr {$high_n_x - 0.15}] [expr {$y_high_n - 0.15}] [expr {$invp_x + [drain_x $size(inverter_l)] + 0.15}] [expr {$y_high_n + 0.15}]
+rect m3 [expr {$high_n_x - 0.15}] $y_high_n [expr {$high_n_x + 0.15}] $y_gate_line
+
+# the contacts of the small inverter devices need more Metal1 for its minimum area
+foreach {x y} [list $invn_x $invn_y $invp_x $invp_y] {
+    foreach edge [list [drain_x $size(inverter_l)] [source_x $size(inverter_l)]] {
+        rect m1 [expr {$x + $edge - 0.15}] [expr {$y - 0.35}] [expr {$x + $edge + 0.15}] [expr {$y + 0.01}]
+    }
+}
+
+# inverter well, its tap and vdd from the mirror rail on Metal3
+set y_well_tap 20.8
+rect nwell 59.2 [expr {$invp_y - 1.0}] 63.0 21.4
+rect nsd 59.6 [expr {$y_well_tap - 0.25}] 62.7 [expr {$y_well_tap + 0.25}]
+rect m1 59.65 [expr {$y_well_tap - 0.2}] 62.65 [expr {$y_well_tap + 0.2}]
+rect nsc 59.75 [expr {$y_well_tap - 0.1}] 62.55 [expr {$y_well_tap + 0.1}]
+set sx [expr {$invp_x + [source_x $size(inverter_l)]}]
+strip $sx [expr {$invp_y + $strip_y}] [expr {$y_well_tap + 0.15}]
+square via1 $sx $y_well_tap 0.1
+set vdd_x 62.3
+stack 32.85 $y_rail 1 3
+rect m3 32.7 [expr {$y_rail - 0.15}] [expr {$vdd_x + 0.15}] [expr {$y_rail + 0.15}]
+rect m3 [expr {$vdd_x - 0.15}] $y_rail [expr {$vdd_x + 0.15}] $y_well_tap
+stack $vdd_x $y_well_tap 1 3
 
 # integrator ring joined to the follower ring on both sides
 foreach x [list -2.9 [expr {[unit_x 0 7] + 2.9}]] {
     rect m2 [expr {$x - 0.2}] [expr {$y_follower + 2.8}] [expr {$x + 0.2}] [expr {$y_integrator - 2.8}]
     square via1 $x [expr {$y_follower + 3.0}] 0.1
     square via1 $x [expr {$y_integrator - 3.0}] 0.1
-}
-
-# bottom plate to the integrator ring on vss
-foreach x {2.0 38.6} {
-    set y [expr {$y_integrator + 2.88}]
-    stack $x $y 1 5
-    rect m5 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$c_bottom + 0.05}]
 }
 
 # bias decoupling capacitor, left of the follower
@@ -450,6 +610,8 @@ label_at in m1 20.3 [expr {$y_follower - 1.13}]
 label_at out m3 25.0 $y_out
 label_at bias m1 -0.5 $y_main_gate
 label_at x m1 14.5 $x_base
+label_at range_low m1 [expr {$s1low_x + 1.0}] $y_gate_line
+label_at range_high m1 [expr {$invn_x + 1.0}] $y_gate_line
 
 select top cell
 file mkdir [file dirname $out_file]
