@@ -11,7 +11,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DATASHEET := benches/datasheet.toml
 PLOTS := build/plots
 ALL_CORNERS := tt,slow_cold,fast_hot
-CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 TEMPERATURES := 0,15,27,45,65,85
 AMPLITUDES := 0.05u,0.1u,0.2u,0.5u,1u
 MODEL_TT := build/model_tt
@@ -19,8 +18,9 @@ MODEL_PARAMETERS := $(MODEL_TT)/spec/model/tt/timephase.par
 MODEL_SOURCE := signoff sim $(CONFIG) model --corner tt --samples 0
 
 CROSSINGS := benches/blocks/crossings.toml
-CROSSING_BENCHES := ptat dac gain core_ac
-CROSSING_CORNERS := ss_1v14_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c
+CROSSING_BENCHES := ptat dac gain core_ac ripple
+CROSSING_CORNERS := ss_1v14_0c ss_1v26_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c \
+	ss_bcs_wcs_1v14_0c ff_wcs_bcs_1v26_85c
 
 .PHONY: all sim unit layout plot rules signoff test crossings plots model-params model-thd model-settle clean
 
@@ -68,7 +68,7 @@ crossings: layout
 # the curves of doc/datasheet.md, outside CI
 plots: layout
 	signoff sim $(DATASHEET) ac thd --corner $(ALL_CORNERS) --samples 0 --out $(PLOTS)/corners
-	signoff sim $(DATASHEET) ac --corner $(ALL_CORNERS) --samples 0 --at code=$(CODES) --out $(PLOTS)/codes
+	signoff sim $(DATASHEET) tuning --corner $(ALL_CORNERS) --samples 0 --out $(PLOTS)/ranges
 	signoff sim $(DATASHEET) ac --corner tt --samples 0 --at temp=$(TEMPERATURES) --out $(PLOTS)/temperature
 	signoff sim $(DATASHEET) fixed_bias --corner tt --at temp=$(TEMPERATURES) --out $(PLOTS)/fixed_bias
 	signoff sim $(DATASHEET) thd_amplitude --corner tt --at amplitude=$(AMPLITUDES) --out $(PLOTS)/thd_amplitude

@@ -133,7 +133,39 @@ def test_missing_runs_fail(tmp_path):
     with pytest.raises(plot.PlotError, match="no runs"):
         plot.plot_response(None, tmp_path, tmp_path / "response.png")
     (tmp_path / "spec" / "ac" / "tt_code_0").mkdir(parents=True)
-    with pytest.raises(plot.PlotError, match="expected 0 to 15"):
+    with pytest.raises(plot.PlotError, match="no runs of tuning"):
         plot.plot_tuning(None, tmp_path, tmp_path / "tuning.png")
     with pytest.raises(plot.PlotError, match="expected samples"):
         plot.plot_mismatch(None, tmp_path, tmp_path / "mismatch.png")
+
+
+def write_tuning(root, corners, skip=None):
+    for number, corner in enumerate(corners):
+        folder = root / "spec" / "tuning" / corner
+        folder.mkdir(parents=True)
+        lines = []
+        for code in range(16):
+            nominal = (1.0 + 0.2 * code) * (1 + 0.1 * number)
+            for name, value in (("fo_code", nominal), ("fo_low_code", 0.625 * nominal), ("fo_high_code", 1.6 * nominal)):
+                if f"{name}{code}_mhz" != skip:
+                    lines.append(f"{name}{code}_mhz = {value:.6g}")
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_tuning_curves_by_range(tmp_path):
+    write_tuning(tmp_path, plot.CORNERS)
+    curves = plot.tuning_curves(tmp_path)
+    assert curves[("tt", "nominal")][5] == pytest.approx(2.0)
+    assert curves[("tt", "low")][5] == pytest.approx(1.25)
+    assert curves[("tt", "high")][15] == pytest.approx(6.4)
+    assert curves[("slow_cold", "nominal")][0] == pytest.approx(1.1)
+    assert curves[("fast_hot", "high")][0] == pytest.approx(1.92)
+
+
+def test_tuning_curves_incomplete(tmp_path):
+    write_tuning(tmp_path / "corner", ("tt", "fast_hot"))
+    with pytest.raises(plot.PlotError, match="no tuning run at slow_cold"):
+        plot.tuning_curves(tmp_path / "corner")
+    write_tuning(tmp_path / "figure", plot.CORNERS, skip="fo_low_code7_mhz")
+    with pytest.raises(plot.PlotError, match="no figure fo_low_code7_mhz"):
+        plot.tuning_curves(tmp_path / "figure")

@@ -198,25 +198,39 @@ def plot_response(plt, root, out):
     save(plt, fig, out)
 
 
-def plot_tuning(plt, root, out):
-    found = runs(root, "ac")
+RANGES = (("low", "fo_low_code{}_mhz", ":"), ("nominal", "fo_code{}_mhz", "-"), ("high", "fo_high_code{}_mhz", "--"))
+
+
+def tuning_curves(root):
+    found = runs(root, "tuning")
     curves = {}
     for corner in CORNERS:
-        points = swept(found, corner, "code")
-        if list(points) != [float(code) for code in CODES]:
-            raise PlotError(f"{root}: codes at {corner} are {list(points)}, expected 0 to 15")
-        curves[corner] = [figure(folder, "fo_mhz") for folder in points.values()]
+        if (corner, None, None) not in found:
+            raise PlotError(f"{root}: no tuning run at {corner}")
+        folder = found[(corner, None, None)]
+        for name, pattern, _ in RANGES:
+            curves[(corner, name)] = [figure(folder, pattern.format(code)) for code in CODES]
+    return curves
 
-    fig, axis = figure_axes(plt)
+
+def plot_tuning(plt, root, out):
+    curves = tuning_curves(root)
+    fig, axis = figure_axes(plt, size=(6.0, 4.0))
     axis.axhspan(1.0, 4.0, color="tab:green", alpha=0.12, label="1 to 4 MHz")
-    for corner, fo in curves.items():
-        axis.plot(list(CODES), fo, marker="o", markersize=3, color=COLORS[corner], label=corner)
-        print(f"tuning {corner}: code 0 {fo[0]:.3f} MHz, code 5 {fo[5]:.3f} MHz, code 15 {fo[15]:.3f} MHz")
+    for corner in CORNERS:
+        for name, _, style in RANGES:
+            fo = curves[(corner, name)]
+            label = f"{corner}, {name}"
+            axis.plot(list(CODES), fo, marker="o", markersize=2, linestyle=style, color=COLORS[corner], label=label)
+            print(f"tuning {corner} {name}: code 0 {fo[0]:.3f} MHz, code 5 {fo[5]:.3f} MHz, code 15 {fo[15]:.3f} MHz")
     axis.set_xticks(list(CODES))
     axis.set_xlabel("code")
     axis.set_ylabel("f_o (MHz)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper left")
+    axis.set_yscale("log")
+    axis.set_yticks([0.5, 1, 2, 4, 8])
+    axis.set_yticklabels(["0.5", "1", "2", "4", "8"])
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, loc="upper left", ncol=3)
     save(plt, fig, out)
 
 
@@ -323,7 +337,7 @@ def main(argv=None):
     runs_root, out = Path(args.runs), Path(args.out)
     try:
         plot_response(plt, runs_root / "corners", out / "response.png")
-        plot_tuning(plt, runs_root / "codes", out / "tuning.png")
+        plot_tuning(plt, runs_root / "ranges", out / "tuning.png")
         plot_drift(plt, runs_root / "temperature", runs_root / "fixed_bias", out / "drift.png")
         plot_thd(plt, runs_root / "corners", runs_root / "thd_amplitude", args.model_thd, out / "thd.png")
         plot_mismatch(plt, runs_root / "mismatch", out / "mismatch.png")
