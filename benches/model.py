@@ -128,24 +128,41 @@ end
 """
 
 CORE = """
+.param range_low=0 range_high=0
 vsupply vdd 0 dc {{vdd}}
-xdut vdd 0 in out bias 0 0 allpass_core
+xdut vdd 0 in out bias range_low range_high allpass_core
 ibias bias 0 dc {io}
+vrange_low range_low 0 {{vdd*range_low}}
+vrange_high range_high 0 {{vdd*range_high}}
 
 iin 0 in dc 0 ac 1
 """ + SOURCE_AND_LOAD + """
 .control
-save i(vmeas) v(xdut.x) v(in)
-op
-let vx = v(xdut.x)
-echo "core_vx = $&vx" > core.txt
-ac dec 200 10k 200meg
+save i(vmeas) v(xdut.x)
 set wr_singlescale
 set wr_vecnames
-wrdata core_ac.txt i(vmeas)
+echo "* core in each range" > core.txt
+
+set range_names = ( nominal low high )
+set low_pins = ( 0 1 0 )
+set high_pins = ( 0 0 1 )
+foreach index 1 2 3
+  set range = $range_names[$index]
+  alterparam range_low=$low_pins[$index]
+  alterparam range_high=$high_pins[$index]
+  reset
+  op
+  let vx = v(xdut.x)
+  echo "core_vx_$range = $&vx" >> core.txt
+  ac dec 200 10k 200meg
+  wrdata core_ac_{{$range}}.txt i(vmeas)
+end
 .endc
 .end
 """
+
+# range_low and range_high in each range
+RANGES = {"nominal": (0, 0), "low": (1, 0), "high": (0, 1)}
 
 
 def ngspice(work, name, text):
@@ -162,13 +179,19 @@ def deck(title, body, environment, root, **values):
     return preamble + body.format(root=root, **values)
 
 
-def whole_circuit(root, environment):
-    # the ac testbench as it stands, with its includes made absolute
+def whole_circuit(root, environment, pins=(0, 0)):
+    # the ac testbench as it stands, with its includes made absolute and its range pins set
     lines = []
+    controls = 0
     for line in (root / "benches" / "ac.sp").read_text().splitlines()[1:]:
         if line.lower().startswith(".include "):
             line = f".include {root / line.split(None, 1)[1].strip()}"
         lines.append(line)
+        if line.strip().lower() == ".control":
+            controls += 1
+            lines += [f"alterparam range_low={pins[0]}", f"alterparam range_high={pins[1]}", "reset"]
+    if controls != 1:
+        raise MeasureError(f"benches/ac.sp has {controls} .control lines, the range pins need exactly one")
     title = "timephase whole circuit, ac at code 5, for the model"
     return "\n".join([title, f".include {environment['header']}", f".include {environment['netlist']}"] + lines) + "\n"
 
@@ -209,14 +232,21 @@ def main():
     if any(abs(error) > 0.3 for error in gain_errors.values()):
         raise MeasureError(f"gain cell errors {gain_errors} are not those of a working cell")
 
-    # allpass core alone at the code 5 bias
+    # allpass core alone at the code 5 bias, in each range
     io5 = iptat * dac_ratio(5) * (1.0 + gain_errors[5])
-    ngspice(work, "core", deck("allpass core alone, for the model", CORE, environment, root, io=f"{io5:.9g}"))
-    vx = read_values(str(work / "core.txt"), ["core_vx"])["core_vx"]
-    if not 0.5 < vx < 1.0:
-        raise MeasureError(f"integrator node at {vx:g} V, the core bias is not up")
-    core = paths.fit(str(work / "core_ac.txt"))
-    c_eff = io5 / (2.0 * math.pi * core["pole_hz"] * vt)
+    ngspice(work, "core", deck("allpass core alone in three ranges, for the model", CORE, environment, root,
+                               io=f"{io5:.9g}"))
+    levels = read_values(str(work / "core.txt"), [f"core_vx_{name}" for name in RANGES])
+    for name in RANGES:
+        if not 0.5 < levels[f"core_vx_{name}"] < 1.0:
+            raise MeasureError(f"integrator node at {levels[f'core_vx_{name}']:g} V in the {name} range, "
+                               "the core bias is not up")
+    fits = {name: paths.fit(str(work / f"core_ac_{name}.txt")) for name in RANGES}
+    core = fits["nominal"]
+    c_eff = {name: io5 / (2.0 * math.pi * fit["pole_hz"] * vt) for name, fit in fits.items()}
+    pole_ratios = {name: fits[name]["pole_hz"] / core["pole_hz"] for name in ("low", "high")}
+    if not 0.45 < pole_ratios["low"] < 0.8 or not 1.25 < pole_ratios["high"] < 2.0:
+        raise MeasureError(f"range pole ratios {pole_ratios} are far from 0.625 and 1.6, the sections do not switch")
 
     # parameter file
     parameters = {
@@ -224,37 +254,59 @@ def main():
         "r_ptat_ohm": r_ptat, "r_tref_c": temperature, "r_tc1": R_TC1, "r_tc2": R_TC2,
         "dac_base": dac_base, "dac_bit0": bits[0], "dac_bit1": bits[1], "dac_bit2": bits[2], "dac_bit3": bits[3],
         "gain_error_code0": gain_errors[0], "gain_error_code5": gain_errors[5], "gain_error_code15": gain_errors[15],
-        "c_eff_pf": c_eff * 1e12, "k_direct": core["k_direct"], "k_feed": core["k_feed"],
-        "tau_direct_ns": core["tau"] * 1e9,
     }
+    for name, fit in fits.items():
+        suffix = "" if name == "nominal" else f"_{name}"
+        parameters.update({
+            f"c_eff{suffix}_pf": c_eff[name] * 1e12, f"k_direct{suffix}": fit["k_direct"],
+            f"k_feed{suffix}": fit["k_feed"], f"tau_direct{suffix}_ns": fit["tau"] * 1e9,
+        })
     parameter_path = work / "timephase.par"
     text = f"# written by benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}\n"
     text += "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()) + "end\n"
     parameter_path.write_text(text)
 
-    # the model at its own f_o and 2 f_o
+    # the model at its own f_o and 2 f_o, in each range
     model = Sine(parameter_path, work)
-    fo_model = model.fo(core["pole_hz"], AMPLITUDE_UA)
-    phase_model, gain_model = model.transfer(2.0 * fo_model, AMPLITUDE_UA)
+    fo_model, phase_model, gain_model = {}, {}, {}
+    for name, pins in RANGES.items():
+        fo_model[name] = model.fo(fits[name]["pole_hz"], AMPLITUDE_UA, pins=pins)
+        phase_model[name], gain_model[name] = model.transfer(2.0 * fo_model[name], AMPLITUDE_UA, pins=pins)
 
-    # the whole transistor circuit
-    ngspice(work, "whole", whole_circuit(root, environment))
-    circuit = ac.allpass(str(work / "ac.txt"))
-    io_circuit = read_values(str(work / "op.txt"), ["io_ua"])["io_ua"]
-    if io_circuit < 0.3:
-        raise MeasureError(f"integrator bias of {io_circuit:g} uA in the whole circuit, not up")
+    # the whole transistor circuit, each range in a folder of its own since the testbench names its files
+    circuit = {}
+    for name, pins in RANGES.items():
+        folder = work if name == "nominal" else work / f"whole_{name}"
+        folder.mkdir(exist_ok=True)
+        ngspice(folder, "whole", whole_circuit(root, environment, pins))
+        circuit[name] = ac.allpass(str(folder / "ac.txt"))
+        io_circuit = read_values(str(folder / "op.txt"), ["io_ua"])["io_ua"]
+        if io_circuit < 0.3:
+            raise MeasureError(f"integrator bias of {io_circuit:g} uA in the whole circuit, {name} range, not up")
 
     figures = [
         ("iptat_ua", iptat * 1e6), ("r_ptat_kohm", r_ptat * 1e-3),
         ("dac_base", dac_base), ("dac_bit0", bits[0]), ("dac_bit1", bits[1]), ("dac_bit2", bits[2]), ("dac_bit3", bits[3]),
         ("gain_error_code0_pct", 100.0 * gain_errors[0]), ("gain_error_code5_pct", 100.0 * gain_errors[5]),
         ("gain_error_code15_pct", 100.0 * gain_errors[15]),
-        ("io_ua", io5 * 1e6), ("c_eff_pf", c_eff * 1e12), ("k_direct", core["k_direct"]), ("k_feed", core["k_feed"]),
-        ("tau_direct_ns", core["tau"] * 1e9), ("core_fit_error_pct", 100.0 * core["worst_error"]),
-        ("fo_mhz", fo_model / 1e6), ("phase_2fo_deg", phase_model), ("gain_2fo_db", gain_model),
-        ("circuit_fo_mhz", circuit["fo"] / 1e6), ("circuit_phase_2fo_deg", circuit["phase_2fo_deg"]),
-        ("phase_error_deg", abs(phase_model - circuit["phase_2fo_deg"])),
+        ("io_ua", io5 * 1e6), ("c_eff_pf", c_eff["nominal"] * 1e12), ("k_direct", core["k_direct"]),
+        ("k_feed", core["k_feed"]), ("tau_direct_ns", core["tau"] * 1e9),
+        ("core_fit_error_pct", 100.0 * core["worst_error"]),
+        ("fo_mhz", fo_model["nominal"] / 1e6), ("phase_2fo_deg", phase_model["nominal"]),
+        ("gain_2fo_db", gain_model["nominal"]),
+        ("circuit_fo_mhz", circuit["nominal"]["fo"] / 1e6),
+        ("fo_error_pct", 100.0 * (fo_model["nominal"] / circuit["nominal"]["fo"] - 1.0)),
+        ("circuit_phase_2fo_deg", circuit["nominal"]["phase_2fo_deg"]),
+        ("phase_error_deg", abs(phase_model["nominal"] - circuit["nominal"]["phase_2fo_deg"])),
     ]
+    for name in ("low", "high"):
+        figures += [
+            (f"c_eff_{name}_pf", c_eff[name] * 1e12), (f"pole_ratio_{name}", pole_ratios[name]),
+            (f"core_fit_error_{name}_pct", 100.0 * fits[name]["worst_error"]),
+            (f"fo_{name}_mhz", fo_model[name] / 1e6), (f"circuit_fo_{name}_mhz", circuit[name]["fo"] / 1e6),
+            (f"fo_error_{name}_pct", 100.0 * (fo_model[name] / circuit[name]["fo"] - 1.0)),
+            (f"phase_error_{name}_deg", abs(phase_model[name] - circuit[name]["phase_2fo_deg"])),
+        ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

@@ -44,12 +44,12 @@ class Sine:
         self.binary = compile_bench("sine", self.work)
         self.count = 0
 
-    def record(self, frequency, amplitude, code=5, periods=PERIODS):
+    def record(self, frequency, amplitude, code=5, periods=PERIODS, pins=(0, 0)):
         self.count += 1
         name = f"model_sine_{self.count}.txt"
         plusargs = {
             "freq_hz": f"{frequency:.9e}", "amplitude_ua": f"{amplitude:.9e}", "code": code,
-            "periods": periods, "record": name,
+            "range_low": pins[0], "range_high": pins[1], "periods": periods, "record": name,
         }
         output = simulate(self.binary, self.parameters, self.work, plusargs, f"model_sine_{self.count}.log")
         values_path = self.work / f"model_sine_{self.count}.values"
@@ -57,26 +57,26 @@ class Sine:
         values = read_values(str(values_path), ["io_ua", "iptat_ua"])
         return read_record(str(self.work / name), "time"), values
 
-    def transfer(self, frequency, amplitude, code=5, periods=PERIODS):
-        record, _ = self.record(frequency, amplitude, code, periods)
+    def transfer(self, frequency, amplitude, code=5, periods=PERIODS, pins=(0, 0)):
+        record, _ = self.record(frequency, amplitude, code, periods, pins)
         return sine.transfer(record, frequency, "i_in", "i_out", None)
 
-    def distortion(self, frequency, amplitude, code=5, harmonics=9, periods=PERIODS):
-        record, _ = self.record(frequency, amplitude, code, periods)
+    def distortion(self, frequency, amplitude, code=5, harmonics=9, periods=PERIODS, pins=(0, 0)):
+        record, _ = self.record(frequency, amplitude, code, periods, pins)
         return sine.distortion(record, frequency, "i_out", harmonics, None)
 
-    def fo(self, guess, amplitude, code=5, tolerance=0.01, tries=8):
+    def fo(self, guess, amplitude, code=5, tolerance=0.01, tries=8, pins=(0, 0)):
         # secant on log f to the 90 deg crossing, the same crossing the ac testbench reads
         low, high = math.log(guess), math.log(guess * 1.05)
-        phase_low = self.transfer(math.exp(low), amplitude, code)[0] - 90.0
-        phase_high = self.transfer(math.exp(high), amplitude, code)[0] - 90.0
+        phase_low = self.transfer(math.exp(low), amplitude, code, pins=pins)[0] - 90.0
+        phase_high = self.transfer(math.exp(high), amplitude, code, pins=pins)[0] - 90.0
         for _ in range(tries):
             if abs(phase_high) < tolerance:
                 return math.exp(high)
             if phase_high == phase_low:
                 break
             low, high, phase_low = high, high - phase_high * (high - low) / (phase_high - phase_low), phase_high
-            phase_high = self.transfer(math.exp(high), amplitude, code)[0] - 90.0
+            phase_high = self.transfer(math.exp(high), amplitude, code, pins=pins)[0] - 90.0
         raise MeasureError(f"model phase does not converge on 90 deg near {guess:g} Hz")
 
 

@@ -6,7 +6,7 @@ module settle_tb;
   real out_ua;
   logic [3:0] code = 4'd0;
 
-  timephase dut (.in_ua(in_ua), .out_ua(out_ua), .code(code));
+  timephase dut (.in_ua(in_ua), .out_ua(out_ua), .code(code), .range_low(1'b0), .range_high(1'b0));
 
   // each record holds one code step, from the code before it
   initial begin : steps

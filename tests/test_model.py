@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import subprocess
 import sys
@@ -14,6 +15,9 @@ from measure.records import MeasureError
 from model.icarus import Sine
 
 CASES = ROOT / "tests" / "cases"
+BENCH = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(BENCH)
+BENCH.loader.exec_module(model_bench)
 FO = 2.0e6
 SMALL_UA = 0.02
 
@@ -48,6 +52,41 @@ def test_code_ends(nominal, code, frequency):
     assert abs(phase - 90.0) < 0.57
 
 
+def read_parameters(name):
+    values = {}
+    for line in (CASES / name).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and not words[0].startswith("#"):
+            values[words[0]] = float(words[1])
+    return values
+
+
+# the pole moves by the ratio of the file's capacitances, and both pins high is the nominal range
+@pytest.mark.parametrize("pins, entry", [
+    ((0, 0), "c_eff_pf"), ((1, 1), "c_eff_pf"), ((1, 0), "c_eff_low_pf"), ((0, 1), "c_eff_high_pf"),
+])
+def test_range_pole(nominal, pins, entry):
+    values = read_parameters("model_nominal.par")
+    phase, gain = nominal.transfer(FO * values["c_eff_pf"] / values[entry], SMALL_UA, pins=pins)
+    assert phase == pytest.approx(90.0, abs=0.05)
+    assert gain == pytest.approx(0.0, abs=0.01)
+
+
+# each range takes its own path gains and delay, checked against the paths' own response at twice its pole
+@pytest.mark.parametrize("pins, suffix", [((0, 0), ""), ((1, 1), ""), ((1, 0), "_low"), ((0, 1), "_high")])
+def test_range_paths(tmp_path, pins, suffix):
+    values = read_parameters("model_range_paths.par")
+    capacitance = values["c_eff_pf"] if not suffix else values[f"c_eff{suffix}_pf"]
+    pole = FO * values["c_eff_pf"] / capacitance
+    expected = paths.paths_response(
+        [2.0 * pole], pole, values[f"k_direct{suffix}"], values[f"k_feed{suffix}"],
+        values[f"tau_direct{suffix}_ns"] * 1e-9,
+    )[0]
+    phase, gain = Sine(CASES / "model_range_paths.par", tmp_path).transfer(2.0 * pole, SMALL_UA, pins=pins)
+    assert phase == pytest.approx(math.degrees(np.angle(expected)) % 360.0, abs=0.1)
+    assert gain == pytest.approx(20.0 * math.log10(abs(expected)), abs=0.01)
+
+
 def test_fo_search(nominal):
     assert nominal.fo(1.8e6, SMALL_UA) == pytest.approx(FO, rel=1e-3)
 
@@ -79,9 +118,48 @@ def test_bad_parameter_file_fails(tmp_path, name):
         model.transfer(FO, SMALL_UA)
 
 
+@pytest.mark.parametrize("name, message", [
+    ("model_range_missing.par", "lacks parameters"),
+    ("model_range_garbled.par", "is not 'name value'"),
+    ("model_range_swapped.par", "out of order"),
+])
+def test_bad_range_entry_fails(tmp_path, name, message):
+    model = Sine(CASES / name, tmp_path)
+    with pytest.raises(MeasureError, match=message):
+        model.transfer(FO, SMALL_UA, pins=(1, 0))
+
+
 def test_iverilog_is_present():
     run = subprocess.run(["iverilog", "-V"], capture_output=True, text=True)
     assert run.returncode == 0
+
+
+# whole-circuit deck of the model testbench
+
+ENVIRONMENT = {"header": "/kit/header.spice", "netlist": "/run/cells.spice"}
+
+
+def write_ac_deck(root, body):
+    (root / "benches").mkdir()
+    (root / "benches" / "ac.sp").write_text("* ac\n.include cells/timephase.spice\n" + body)
+
+
+@pytest.mark.parametrize("pins", [(1, 0), (0, 1)])
+def test_whole_circuit_sets_range_pins(tmp_path, pins):
+    write_ac_deck(tmp_path, ".control\nop\n.endc\n.end\n")
+    lines = model_bench.whole_circuit(tmp_path, ENVIRONMENT, pins).splitlines()
+    assert f".include {tmp_path / 'cells/timephase.spice'}" in lines
+    start = lines.index(".control")
+    assert lines[start + 1:start + 5] == [
+        f"alterparam range_low={pins[0]}", f"alterparam range_high={pins[1]}", "reset", "op",
+    ]
+
+
+@pytest.mark.parametrize("body", ["op\n.end\n", ".control\nop\n.endc\n.control\nac dec 10 1k 1meg\n.endc\n.end\n"])
+def test_whole_circuit_needs_one_control_block(tmp_path, body):
+    write_ac_deck(tmp_path, body)
+    with pytest.raises(MeasureError, match="control"):
+        model_bench.whole_circuit(tmp_path, ENVIRONMENT, (1, 0))
 
 
 # path fit of the core's response

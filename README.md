@@ -79,6 +79,8 @@ doc/datasheet.md gives the characteristics as minimum, typical and maximum over 
 | out | current output | set by the load, about one VBE | signal current out of the pin, zero nominal DC |
 | ibias | bias input | vdd - VSG | IB2 = 1.3 uA drawn out of the pin by the host. With the pin open the integrator bias is clamped off |
 | code[3:0] | static CMOS | 0 or vdd | tuning code, 5 nominal |
+| range_low | static CMOS | 0 or vdd | low range, integrator capacitance 6.4 pF and f_o x 0.625, while range_high is low |
+| range_high | static CMOS | 0 or vdd | high range, integrator capacitance 2.5 pF and f_o x 1.6, while range_low is low. Both pins at the same level select the nominal 4.0 pF |
 
 ## Design
 
@@ -88,7 +90,7 @@ doc/datasheet.md gives the characteristics as minimum, typical and maximum over 
 | gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (4 units), Q2g (32), Q3g (32) and Q4g (4) in one common-centroid array, a 0.8/1 um NMOS servo on the shared emitter node compensated at Q2g's collector, the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2, and the servo hold, which pulls the servo gate to vdd while the clamp holds |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense |
 | allpass_core | cells/allpass_core.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four, cap_cmim of 4 pF), LV-cascoded PMOS feed, direct and bias mirrors (cells/pmos_mirror.spice), DC source, NMOS common-gate stages under Q1 and Q2, and the cascode bias replica. Drawn in Magic with the follower and integrator arrays in common centroid between dummies, the mirrors interdigitated and substrate rings around the arrays |
-| model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0] and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states |
+| model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0], range_low, range_high and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states. C_eff, k_f and the direct path's gain and delay are those of the range that the pins select |
 | timephase | cells/timephase.spice | top-level wiring and the wire loads between the blocks, included by the testbenches |
 
 The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres for a measured 90 degree crossing of 2.00 MHz at tt with the core extracted. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of gain_flatness_mismatch.
@@ -106,7 +108,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Testbenches
 
-Every testbench is a plain ngspice deck in benches/. The input is a signal current in parallel with 100 MOhm and 30 fF, the load is a copy of the follower biased by 1.3 uA, ibias is drawn by a 1.3 uA sink in parallel with 10 MOhm, and the code pins are driven through 1 kOhm. The fixture sets a starting guess for the PTAT cell's operating point, since at fast_hot the operating point otherwise fails after a reset at some codes. Each AC testbench reads the integrator bias at the gain cell's Q4g units and checks that it is up before it writes any record. Records are turned into figures by the measurement package in measure/, which has its own tests in tests/.
+Every testbench is a plain ngspice deck in benches/. The input is a signal current in parallel with 100 MOhm and 30 fF, the load is a copy of the follower biased by 1.3 uA, ibias is drawn by a 1.3 uA sink in parallel with 10 MOhm, and the code and range pins are driven through 1 kOhm. The fixture sets a starting guess for the PTAT cell's operating point, since at fast_hot the operating point otherwise fails after a reset at some codes. Each AC testbench reads the integrator bias at the gain cell's Q4g units and checks that it is up before it writes any record. Records are turned into figures by the measurement package in measure/, which has its own tests in tests/.
 
 | testbench | figures |
 |---|---|
@@ -121,7 +123,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | startup | settle_us from the start of a 10 us supply ramp |
 | bias_fault | supply current at 0.5 and 2 times IB2, with the host sink off, during IB2 ramps of 10 and 100 us from zero, and with ibias open |
 | headroom (benches/headroom.py) | margin_min_mv, the smallest VDS - VDSAT at codes 0, 5 and 15 of every MOS in the netlist that signoff supplies, leaving out diode-connected devices, devices that carry under 10 nA and those that work in triode by design |
-| model (benches/model.py) | model.fo_mhz, model.phase_2fo_deg and model.phase_error_deg. It runs the PTAT source, the DAC, the gain cell and the core alone at the corner, writes the model's parameter file from them, runs the model in Icarus at code 5 with a sine at the model's own 2 f_o, and compares its phase with the whole circuit's ac run |
+| model (benches/model.py) | model.fo_mhz, model.phase_2fo_deg and model.phase_error_deg, and in range_low and range_high fo_error_low_pct, phase_error_low_deg, fo_error_high_pct and phase_error_high_deg. It runs the PTAT source, the DAC and the gain cell alone at the corner, and the core alone in each of the three ranges, writes the model's parameter file from them, runs the model in Icarus at code 5 in each range with a sine at the model's own 2 f_o, and compares its f_o and phase with the whole circuit's ac run in the same range |
 | blocks/core_ac | the core alone, extracted, with a PTAT bench bias, for signoff/allpass_core.toml |
 | blocks/ptat, blocks/dac, blocks/gain | each bias block alone with its next stage as load, for the crossings |
 

@@ -41,6 +41,21 @@ and VT drops out. Code 5 gives the nominal 2 MHz. Every figure in this datasheet
 | out | current output | one VBE, set by the load | signal current out of the pin, zero nominal DC |
 | ibias | bias input | vdd - VSG | IB2 of 1.3 uA is drawn out of the pin by the host. With the pin open the integrator bias is clamped off |
 | code[3:0] | static CMOS input | 0 or vdd | tuning code, 5 nominal |
+| range_low | static CMOS input | 0 or vdd | low range (f_o x 0.625) while range_high is low |
+| range_high | static CMOS input | 0 or vdd | high range (f_o x 1.6) while range_low is low |
+
+### Range pins
+
+The range pins switch two sections of the integrator capacitance at X by their bottom plates, so f_o moves by a fixed factor at every code while Io stays at its value. Both pins at the same level select the nominal range. The ranges widen the tuning band, because the code alone spans 0.5 to 2 times its code 5 f_o and that span moves with the RC product over the corners.
+
+| range_low | range_high | range | capacitance at X | f_o factor |
+|---|---|---|---|---|
+| 0 | 0 | nominal | 4.0 pF | 1 |
+| 1 | 1 | nominal | 4.0 pF | 1 |
+| 1 | 0 | low | 6.4 pF | 0.625 |
+| 0 | 1 | high | 2.5 pF | 1.6 |
+
+The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench (`signoff sim signoff/timephase.toml model --corner tt`) measures an effective capacitance at X of 4.27, 6.90 and 2.61 pF in the nominal, low and high ranges on the extracted core alone, and f_o at code 5 of 1.966, 1.231 and 3.142 MHz on the whole circuit with the extracted core, which are factors of 0.626 and 1.598. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
 
 ## Operating conditions
 
@@ -52,7 +67,7 @@ and VT drops out. Code 5 gives the nominal 2 MHz. Every figure in this datasheet
 | tuning code | 0 | 5 | 15 | |
 | input signal for the distortion figures | | 0.1 | | uA peak |
 
-The source at in is a cascoded current output, modelled as 100 MOhm in parallel with 30 fF. The load at out is the next section's follower, a copy of the core's follower biased by 1.3 uA. The host sink at ibias has 10 MOhm in parallel. The code pins are driven through 1 kOhm. Every testbench uses these conditions.
+The source at in is a cascoded current output, modelled as 100 MOhm in parallel with 30 fF. The load at out is the next section's follower, a copy of the core's follower biased by 1.3 uA. The host sink at ibias has 10 MOhm in parallel. The code and range pins are driven through 1 kOhm. Every testbench uses these conditions.
 
 The characteristics are given at three corners of process, supply and temperature.
 
