@@ -4,7 +4,9 @@
 .include benches/static_code.spice
 .include benches/band_end.spice
 
-vsupply vdd 0 pwl(0 0 1u 0 11u {vdd})
+* the dc value serves the operating points of the band-end search, the ramp the transient,
+* which starts from zero with uic
+vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 iin 0 in dc 0
 
 * a tight truncation check and a 5 ns step, because the core snaps on near 9 us of the ramp
@@ -13,10 +15,15 @@ iin 0 in dc 0
 
 .control
 save @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+save xdut.io xdut.xcore.biasf
 tran 2n 41u 0 5n uic
 let io = (@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt io
+* the integrator bias is the core's copy of io, whose gate comes through the gate filter.
+* its current is estimated from the gate difference with the weak-inversion gm/I of 1/VT at
+* 0 C (42.5 per volt), the largest that it can be, so the estimate settles no earlier than the copies
+let mirror = io*(1-42.5*(v(xdut.xcore.biasf)-v(xdut.io)))
+wrdata startup.txt io mirror
 .endc
 .end

@@ -6,14 +6,23 @@
 
 * bias mirror, follower bias into in and dc source into out
 * l = 0.4 um for matching, vsg stays 0.49 v at 1.14 v and 0 c
-xbias vdd bias in cascode pmos_mirror wm=2u lm=0.4u
-xdc vdd bias cascode out pmos_branch wm=2u lm=0.4u
-xdecouple bias vdd cap_cmim w=25.8u l=25.8u
+xbias vdd bias cascode bias pmos_branch wm=2u lm=0.4u
+xfollowerbias vdd biasf cascode in pmos_branch wm=2u lm=0.4u
+xdc vdd biasf cascode out pmos_branch wm=2u lm=0.4u
+
+* gate filter of the copies, about 0.5 mohm and 1 pf, a pole near 0.3 mhz. w = 0.3 um, because
+* the kit's device at 0.15 um breaks the Metal1 spacing, and l = 2 um for the same resistance
+* ripple on io (the ptat source's, and the current that the supply drives through the
+* collector capacitance of q4g while the bias node follows vdd) reaches out twice above f_o,
+* so the copies take their gate through this filter. no dc flows in the resistor.
+xgatefilter bias vss biasf vdd sg13_lv_pmos w=0.3u l=2u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdecouple biasf vdd cap_cmim w=25.8u l=25.8u
 
 * common-gate bias stack
 * the stack leaves about 0.1 v at 1.14 v and 0 c, so this source is not cascoded.
 * its current reaches ncg and the replica only through logarithms.
-xmgatebias ncg bias vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
+xmgatebias ncg biasf vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 32 um wide for a low vgs. xmgatebias still keeps only 0.09 to 0.16 v at 1.14 v and 0 c, near its vdsat
 xmgate ncg ncg nb vss sg13_lv_nmos w=32u l=0.4u ng=1

@@ -15,6 +15,7 @@ array set size {
     switch_high_w 4 switch_low_w 8  switch_l 0.13
     inverter_w 0.3  inverter_l 0.13
     c_bias 25.8
+    filter_w 0.3    filter_l 2
     c_cascode 18.3
 }
 
@@ -72,19 +73,20 @@ proc place {cell x y {orientation ""}} {
 }
 
 set generated [dict create]
-proc device {type w l x y} {
+proc device {type w l x y {contact top}} {
     global generated
-    set key "$type $w $l"
+    set key "$type $w $l $contact"
     if {![dict exists $generated $key]} {
+        set top [expr {$contact eq "top"}]
         set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf 1 m 1 guard 0 \
-            topc 1 botc 0 viagate 0]
+            topc $top botc [expr {!$top}] viagate 0]
         dict set generated $key $cell
         load allpass_core
     }
     place [dict get $generated $key] $x $y
 }
 
-# terminal geometry of a generated MOS with its gate contact on top
+# terminal geometry of a generated MOS with its gate contact on top, or at -gate_y below
 # the drain strip is on the left, the source strip on the right, both Metal2
 proc drain_x {l} { return [expr {-($l / 2.0 + 0.19)}] }
 proc source_x {l} { return [expr {$l / 2.0 + 0.19}] }
@@ -193,13 +195,18 @@ npn_array 0 $y_integrator 1 $integrator_units
 # every cascode half sits above its main half, shifted left so that its source strip
 # continues the main drain strip
 
-proc column {x role l_main w_main tracks outputs} {
+proc column {x role l_main w_main tracks outputs bottom} {
     global size y_main y_cascode y_rail y_ncg strip_y
     set main_half [expr {$w_main / 2.0}]
     set cascode_half [expr {$size(cascode_w) / 2.0}]
     set dx [expr {$x + [drain_x $l_main]}]
     set sx [expr {$x + [source_x $l_main]}]
-    device sg13_lv_pmos $main_half $l_main $x $y_main
+    # a device with its gate contact below sits 2 x 0.095 um lower in its cell
+    if {$role in $bottom} {
+        device sg13_lv_pmos $main_half $l_main $x [expr {$y_main - 0.19}] bottom
+    } else {
+        device sg13_lv_pmos $main_half $l_main $x $y_main
+    }
     rect m2 [expr {$sx - 0.1}] [expr {$y_main + $strip_y}] [expr {$sx + 0.1}] $y_rail
     stack $sx $y_rail 1 2
 
@@ -225,13 +232,14 @@ proc track {y x1 x2} {
     rect m1 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
 }
 
-proc mirror_group {x0 roles l_main w_main tracks outputs} {
+# roles listed in bottom take their gate contact below the device, off the shared gate line
+proc mirror_group {x0 roles l_main w_main tracks outputs {bottom {}}} {
     global y_main y_main_gate y_cascode y_cascode_gate size
     set k 0
     set extent [dict create]
     foreach role $roles {
         set x [expr {$x0 + 1.4 * $k}]
-        column $x $role $l_main $w_main $tracks $outputs
+        column $x $role $l_main $w_main $tracks $outputs $bottom
         if {$role ne "G"} {
             set dx [expr {$x + [drain_x $l_main]}]
             set ox [expr {$x + [drain_x $l_main] - [source_x $size(cascode_l)] + [drain_x $size(cascode_l)]}]
@@ -258,20 +266,26 @@ proc output {extent role y x_end} {
 }
 
 # bias mirror: G gate bias source, C dc source, A diode, B follower bias
+# the shared gate line on top is biasf, the filtered gate. the diode A takes its gate
+# contact below the device, on a line of its own that the diode link joins to its drain
 set tracks [dict create A [lindex $track_y 0] B [lindex $track_y 1] C [lindex $track_y 2]]
 set outputs [dict create A [lindex $output_y 0] B [lindex $output_y 1] C [lindex $output_y 2]]
 set bias_x0 1.0
 set bias_link [expr {$bias_x0 + 1.4 * 7 + 1.0}]
-set bias_extent [mirror_group $bias_x0 {G C A B B A C G} $size(main_l) $size(main_w) $tracks $outputs]
+set bias_extent [mirror_group $bias_x0 {G C A B B A C G} $size(main_l) $size(main_w) $tracks $outputs {A}]
 output $bias_extent A [lindex $output_y 0] $bias_link
 output $bias_extent B [lindex $output_y 1] [lindex [dict get $bias_extent outputB] end]
 output $bias_extent C [lindex $output_y 2] $bias_link
 
-# diode link of the bias mirror
-rect m2 [expr {$bias_link - 0.1}] $y_main_gate [expr {$bias_link + 0.1}] [lindex $output_y 0]
-stack $bias_link $y_main_gate 1 2
+# diode link of the bias mirror, from the lower gate line of A to the A output
+set y_diode_gate [expr {$y_main - 0.19 - [gate_y [expr {$size(main_w) / 2.0}]]}]
+rect m1 [expr {$bias_x0 + 1.4 * 2 - [gate_half $size(main_l)]}] [expr {$y_diode_gate - 0.08}] \
+    $bias_link [expr {$y_diode_gate + 0.08}]
+rect m2 [expr {$bias_link - 0.1}] $y_diode_gate [expr {$bias_link + 0.1}] [lindex $output_y 0]
+stack $bias_link $y_diode_gate 1 2
 stack $bias_link [lindex $output_y 0] 1 2
-rect m1 [expr {$bias_x0 - 3.35}] [expr {$y_main_gate - 0.08}] $bias_link [expr {$y_main_gate + 0.08}]
+# biasf gate line, on to the decoupling capacitor on the left
+rect m1 [expr {$bias_x0 - 3.35}] [expr {$y_main_gate - 0.08}] $bias_x0 [expr {$y_main_gate + 0.08}]
 
 # direct mirror
 set direct_x0 14.0
@@ -558,6 +572,33 @@ foreach x [list -2.9 [expr {[unit_x 0 7] + 2.9}]] {
     square via1 $x [expr {$y_integrator - 3.0}] 0.1
 }
 
+# gate filter, right of the replica in an extension of the well, gate on vss
+# bias reaches its drain on Metal4 at y_filter_bias, biasf its source on Metal4 at y_filter_biasf
+set filter_x 35.4
+set filter_y 9.0
+set y_filter_bias 8.3
+set y_filter_biasf 10.3
+rect nwell 33.0 6.1 37.6 [expr {$y_cascode + 0.7}]
+device sg13_lv_pmos $size(filter_w) $size(filter_l) $filter_x $filter_y
+set fdx [expr {$filter_x + [drain_x $size(filter_l)]}]
+set fsx [expr {$filter_x + [source_x $size(filter_l)]}]
+# the contacts of a 0.3 um device hold too little Metal1 alone
+foreach x [list $fdx $fsx] { rect m1 [expr {$x - 0.15}] [expr {$filter_y - 0.5}] [expr {$x + 0.15}] [expr {$filter_y + 0.01}] }
+rect m2 [expr {$fdx - 0.1}] $y_filter_bias [expr {$fdx + 0.1}] [expr {$filter_y + $strip_y}]
+stack $fdx $y_filter_bias 2 4
+stack $bias_link $y_filter_bias 2 4
+rect m4 $bias_link [expr {$y_filter_bias - 0.1}] $fdx [expr {$y_filter_bias + 0.1}]
+rect m2 [expr {$fsx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$fsx + 0.1}] $y_filter_biasf
+stack $fsx $y_filter_biasf 2 4
+rect m4 -2.3 [expr {$y_filter_biasf - 0.1}] $fsx [expr {$y_filter_biasf + 0.1}]
+rect m4 -2.3 $y_main_gate -2.1 $y_filter_biasf
+# gate down to the follower ring on Metal4, beside the drain strip
+set filter_gate_y [expr {$filter_y + [gate_y $size(filter_w)]}]
+set y_ring [expr {$y_follower + 3.33}]
+stack $filter_x $filter_gate_y 1 4
+stack $filter_x $y_ring 1 4
+rect m4 [expr {$filter_x - 0.1}] $y_ring [expr {$filter_x + 0.1}] $filter_gate_y
+
 # bias decoupling capacitor, left of the follower
 set side [expr {$size(c_bias) + 1.2}]
 set d_x [expr {-3.6 - $side / 2.0}]
@@ -608,7 +649,7 @@ label_at vdd m1 15.0 $y_rail
 label_at vss m1 20.3 [expr {$y_follower + 3.33}]
 label_at in m1 20.3 [expr {$y_follower - 1.13}]
 label_at out m3 25.0 $y_out
-label_at bias m1 -0.5 $y_main_gate
+label_at bias m2 $bias_link 10.0
 label_at x m1 14.5 $x_base
 label_at range_low m1 [expr {$s1low_x + 1.0}] $y_gate_line
 label_at range_high m1 [expr {$invn_x + 1.0}] $y_gate_line

@@ -79,6 +79,26 @@ The extracted wiring exceeds the schematic estimates on every signal net (in 7.2
 | a parameter file cut in the middle of a number was read as valid | %f accepts a shortened number | the file must end with an end line, and a line with text after its value fails |
 | the curves of the datasheet stopped after the first whole-circuit run at three corners | `signoff sim` on the sign-off configuration exits non-zero where a row limited to tt is judged at the other corners | the curves run from benches/datasheet.toml, a configuration without rows, and the plot generator fails on any run, code, sample or figure that is missing |
 
+## Range mode
+
+| failure | cause | fix |
+|---|---|---|
+| with sections of 1.5 and 2.4 pF on the extracted core, f_o at code 5 in range_low and range_high missed 0.625 and 1.6 times the nominal by +1.17 and -1.54 % at tt | junctions, delays and wiring at x act like a further 0.2 pF that no range switches, so the ratios of the drawn capacitance are not those of the pole | six half sections sized on the extracted core (nominal 4.02 pF, range_high 2.40 pF, range_low 6.62 pF), now +0.20 and -0.12 % |
+| the layout script stopped in every via stack after the switches were added | a Tcl procedure named switch replaced the built-in command that the stack helper uses | the procedure has another name |
+| f_o at code 5 fell to 1.966 MHz at tt with the redrawn core extracted | the larger capacitor array adds plate fringe and wiring at x | R retrimmed, see the entry of the whole circuit |
+
+## Supply ripple at the high codes
+
+The ripple figures below come from `signoff sim signoff/timephase.toml ripple --corner tt,slow_cold,fast_hot` and from `signoff sim benches/blocks/crossings.toml ripple_path --corner ss_bcs_wcs_1v14_0c` (code 15), with the core extracted unless the entry says schematic.
+
+| failure | cause | fix |
+|---|---|---|
+| supply ripple to out at code 15 reached 2.81 uA/V at slow_cold and 4.04 uA/V at ss MOS, bcs passives and wcs npn, 1.14 V and 0 C | ripple on Io reached the follower bias and the DC source, which no longer cancel above f_o. benches/blocks/ripple_path.sp, which gives each block a supply of its own, found 1.74 uA/V at out from the PTAT source's supply (I_PTAT itself carries 0.55 uA/V at 1 MHz) and 3.88 uA/V from the core's own supply, most of it the current that the supply drives through Q4g's collector capacitance while the bias node follows vdd | the copies of the bias mirror (follower bias, DC source, gate-stack source) take their gate, biasf, through a 0.3/2 um PMOS resistor of about 0.5 MOhm into the 1 pF decoupling capacitor, a pole near 0.3 MHz. At the crossing the PTAT part fell to 0.19 and the whole to 2.91 uA/V; at the three corners the worst of codes 5 and 15 fell from 2.81 to 2.00 uA/V (slow_cold) and code 5 to 1.29 to 1.32 uA/V |
+| the extracted core keeps 2.00 uA/V at code 15 and slow_cold where its schematic gives 0.85 | biasf is now a node of high impedance, so its capacitance to vss sets a ripple on the copies' VSG. The drawn biasf carries 4.8 fF to vss and the cascode net 9.2 fF; on the schematic 5 fF on biasf added 0.31 uA/V and 10 fF on cascode 0.17 uA/V at slow_cold | left as drawn, 1.0 uA/V under the limit at every corner. A larger decoupling capacitor on biasf would halve the first part, but it does not fit beside the follower without moving the cascode capacitor |
+| the filter device at 0.15/1 um broke the Metal1 spacing and area rules inside the kit's device | the kit cell at 0.15 um puts its contacts 0.15 um from the gate contact | 0.3/2 um, the same resistance |
+| the start-up testbench at the range_high band end always stopped with no code reaching 4 MHz | the supply was a PWL source at zero at time zero, so the operating points of the band-end search had no supply | the source has a DC value for the operating points, and the transient still starts from zero with uic |
+| the start-up testbench read only Io at the gain cell, which no longer shows when the core's copies settle | the gate filter delays the copies by about 0.5 us | the testbench estimates the copies' current from the gate difference across the filter, with the largest gm/I that the devices can have (1/VT at 0 C), and measures the settling of that estimate: 9.2 to 11.1 us at the three corners |
+
 ## Attempts on unmet limits
 
 headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and 15, at least 50 mV at every corner). VDSAT is the PSP model's vdss.
