@@ -10,8 +10,8 @@ xbias vdd bias cascode bias pmos_branch wm=2u lm=0.4u
 xfollowerbias vdd biasf cascode in pmos_branch wm=2u lm=0.4u
 xdc vdd biasf cascode out pmos_branch wm=2u lm=0.4u
 
-* gate filter of the copies, about 0.5 mohm and 1 pf, a pole near 0.3 mhz. w = 0.3 um, because
-* the kit's device at 0.15 um breaks the Metal1 spacing, and l = 2 um for the same resistance
+* gate filter of the copies, 0.11 to 0.44 megohm over the corners and codes with 1 pf, a pole at
+* 0.3 to 1.5 mhz. w = 0.3 um, because the kit's device at 0.15 um breaks the metal1 spacing
 * ripple on io (the ptat source's, and the current that the supply drives through the
 * collector capacitance of q4g while the bias node follows vdd) reaches out twice above f_o,
 * so the copies take their gate through this filter. no dc flows in the resistor.

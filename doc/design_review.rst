@@ -7,6 +7,10 @@ The first transistor cut changed the architecture in five places: the PTAT mirro
 
 A second review of the first cut read the cells and testbenches and ran them at the three corners and at crossings. Its cases 16 to 21 each became a repair with a project row, and the servo hold and servo compliance changed the architecture, so they were reviewed again. A reviewer who had no part in the repairs read the specification, the changed architecture and the cells, and ran the testbenches with the core extracted at the three corners and at crossings, with IB2 swept, stepped and ramped at codes 0 and 15 (cases 22 to 26).
 
+The plan beyond the specification (range mode, drawn macro and quadrature generator) was read by a reviewer who had no part in it, against the specification and the built cells, with the measured figures (cases 27 to 31). Its findings on the macro and the quadrature generator are kept here with the fix that the plan adopted, and their rows come with that work.
+
+A third review ran the landed circuit with the core extracted at the three corners and at five crossings (ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss MOS with bcs passives and wcs npn at 1.14 V and 0 C, ff MOS with wcs passives and bcs npn at 1.26 V and 85 C, ss at 1.14 V and 85 C), over all 16 codes (cases 32 to 34). The fix of case 32 changed the core's bias mirror, so it was reviewed again by a reviewer who had no part in it (cases 35 onwards).
+
 Each fix below is in the circuit or the benches, and no limit was eased.
 
 .. list-table::
@@ -148,4 +152,64 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - minor
      - Both describe the extracted core, with the figures of the whole run.
      - README results table, signoff/pending
+   * - 27
+     - A range made by cutting IB2 raises Io. slow_cold needs range_high for 4 MHz, and at codes 13 to 15 Io reaches 3.0 to 3.3 uA, where the supply ripple extrapolates to 3.5 to 3.85 uA/V and the gate-stack source's margin to -63 to -70 mV.
+     - serious
+     - The range pins switch capacitance at X (about 2.5, 4.0 and 6.4 pF), so Io, ripple, headroom and power stay where they were judged. The phase at 2 f_o is judged over every in-band setting.
+     - ``tuning`` over 48 settings, rows band_low_end, band_high_end, band_phase_low, band_phase_high, band_gain, range_low_ratio and range_high_ratio
+   * - 28
+     - Section A's DC output error moves section B's pole with section A's code. A one-sigma chip (360 nA at code 5) trimmed at code 5 reads +12.9 deg of quadrature error at code 15 and -7.8 deg at code 0, and at 1 MHz some chips cannot be trimmed.
+     - serious
+     - A slow DC servo holds section B's input at its Io by steering section A's DC source, and the trim absorbs the residual.
+     - servo stability and start-up, and quadrature error after trim at codes 0, 5 and 15 of section A, with the quadrature generator (pending key quadrature)
+   * - 29
+     - Trim coverage or step, not both. A 1 MHz carrier on a fast_hot chip and a 4 MHz carrier on a slow_cold chip need 15.4 : 1, where code and an IB2 range give 7.4 and a trim of 20 % gives 1.5.
+     - serious
+     - Capacitor ranges of 0.625 and 1.6 (10 : 1 with the code) and a trim of 0.8 to 1.2 on section B's IB2 in 2.5 % steps.
+     - trim search at 1, 2 and 4 MHz at every corner, with the quadrature generator (pending key quadrature)
+   * - 30
+     - The PTAT resistor fault escapes once the source is drawn. The patch edits only the schematic's leg length, and LVS does not compare resistor bodies, so model_fo stays at 2.004 MHz.
+     - serious
+     - The layout takes the leg length from the same value as the schematic, the fault rebuilds the layout, and a small own check holds the extracted R to the schematic's.
+     - the planted resistor fault and a pending row starting with 'tool:', with the drawn PTAT source (pending key ptat_source_drawn)
+   * - 31
+     - Section B's power was under-counted. It adds the I path (2 Io), IB1, IB2 with its sense, its DAC reference and a PTAT copy, about 46 uW at code 15, so the generator draws about 92 uW, not 78 uW.
+     - serious
+     - Each section is budgeted at about 11 Io + IB1 + 4.5 uA, and a power row of 120 uW holds the generator.
+     - power row of the quadrature generator (pending key quadrature)
+   * - 32
+     - The ripple row names no code, so it holds at every code. At code 15 the ripple to out reached 2.81 uA/V at slow_cold and 4.01 uA/V with ss MOS, bcs passives and wcs npn at 1.14 V and 0 C (3.02 uA/V already at code 11), peaking near 5 MHz. Io itself carried 1.3 uA/V at 1 MHz and 2.0 uA/V at 5 MHz there, and above f_o the core passes bias ripple to out twice.
+     - serious
+     - The copies of the bias mirror take their gate through a 0.3/2 um PMOS resistor into the 1 pF decoupling capacitor, so ripple on Io (the PTAT source's and the current through Q4g's collector capacitance) no longer reaches them. The worst of codes 5 and 15 fell to 2.00 uA/V at slow_cold and to 2.91 uA/V at that crossing, where the PTAT source's share fell from 1.74 to 0.19 uA/V. The rest is the extracted core's own, mainly the capacitance of biasf and the cascode net to vss.
+     - ``ripple`` at codes 5 and 15 and at the band ends, rows supply_ripple, ripple_codes and ripple_band_ends. ``ripple_path`` and ``ripple`` at the crossings (doc/crossings.md)
+   * - 33
+     - The phase at 2 f_o sits 1.8 to 3.3 deg below the ideal 53.13 deg at every code, corner and crossing: 50.25 to 51.04 deg at tt, 49.82 deg at fast_hot and code 15, and 49.80 deg at code 15 with ss MOS, bcs passives and wcs npn at 1.14 V and 0 C. In range_high at fast_hot the lowest in-band setting gives 49.07 deg.
+     - moderate
+     - Three attempts on the direct path gained 0.01 to 0.8 deg each, at a cost in mismatch, gain flatness or f_o, and none was kept (doc/design_notes.md, section "Attempts on unmet limits"). Removing the bench's source capacitance or the next stage's follower gave about 0.5 deg each, so most of the excess lies in the node poles that the specified source and load set at in and out. The stretch row stays on the pending list.
+     - ``ac`` at codes 0, 5 and 15, stretch row phase_2fo_codes. ``tuning``, rows band_phase_low and band_phase_high
+   * - 34
+     - ``signoff run --release`` on signoff/timephase.toml ended in SIGNOFF FAIL on gain_flatness_mismatch, headroom and main_mismatch, and only the first carried out_of_reach.
+     - moderate
+     - A fourth headroom attempt, a direct mirror whose diode side shares no VSG with a cascode, gave -34.5 mV on the schematic but broke the direct path's gain (1.9 to 3.0 dB) and was not kept. headroom and main_mismatch carry out_of_reach with three records each in doc/attempts/.
+     - ``signoff run signoff/timephase.toml --release``
+   * - 35
+     - The gate filter's resistance follows the overdrive of its PMOS, so it spans 0.44 MOhm at slow_cold and code 15 to 0.11 MOhm at fast_hot and code 0, and its pole 0.32 to 1.52 MHz. At fast_hot and code 0 the pole lies above f_o (1.26 MHz), where the filter no longer cuts the ripple on Io.
+     - moderate
+     - The cell comment and doc/design_notes.md give the range. A longer device would triple the gate capacitance to vss on biasf, which costs more ripple than it saves, so only a larger decoupling capacitor would lower the pole. The ripple rows hold at every corner with the filter as it is.
+     - ``ripple`` at codes 5 and 15 and at the band ends, rows supply_ripple, ripple_codes and ripple_band_ends
+   * - 36
+     - The core's copies now lag the diode after a code step. For code 0 to 15 the DC source's copy settles to 2 % in 1.66 us at slow_cold, 0.79 us at tt and 0.56 us at fast_hot, against 0.57, 0.43 and 0.35 us for the diode. The real-number model applies Io to the DC source and the integrator feed at once, so its code-step record no longer describes the transistors.
+     - moderate
+     - The model leaves the gate filter out, as the README states, and the record of ``make model-settle`` holds for the model alone. The code is static in use, and no row judges a code step.
+     - signoff/pending (model_gate_filter)
+   * - 37
+     - biasf, the node of high impedance, carries the long Metal4 route (about 38 um) from the filter, right of the replica, back to the decoupling capacitor, while bias carries only 22 um. Extracted, biasf has 4.8 fF to vss, of which about 2 fF is that route, worth roughly 0.1 to 0.15 uA/V at slow_cold and code 15. At ss MOS, bcs passives and wcs npn, 1.14 V and 0 C the ripple is 2.91 against 3.0 uA/V.
+     - moderate
+     - None yet. The filter belongs beside the decoupling capacitor, with bias on the long route, but the well there leaves no room without moving the cascode capacitor. It goes with the redraw of the macro. The sign-off corners keep 1.0 uA/V of margin.
+     - ``ripple`` at slow_cold, ``ripple_path`` and ``ripple`` at the crossings (doc/crossings.md)
+   * - 38
+     - Start-up, a dead state of the filtered copies, leakage into biasf at 85 C, the bias faults and the filter's noise were worked. The slowest filter time constant is 0.48 us against 20 us. The filter pulls biasf down to its own threshold, so the copies keep a VSG of at least 0.59 V. Leakage moves biasf by at most 2.2 uV at fast_hot, a copy error of 0.004 %, shared by both copies. The bias-fault ratios at slow_cold were 0.368, 0.339, 0.910, 1.180, 1.112 and 1.000. The output noise from 0.1 to 20 MHz at fast_hot fell from 14.85 to 13.72 nA at code 5 and from 23.29 to 20.73 nA at code 15, since the filter also cuts the noise carried on Io.
+     - none found
+     - None needed.
+     - ``startup``, ``bias_fault`` and the operating point of every testbench
 

@@ -4,7 +4,7 @@ The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with 
 
     make crossings
 
-which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each block testbench at each crossing and leaves its log in build/crossings/. The allpass core is simulated from its extracted layout, the other blocks from their schematics. Each block is loaded by a copy of its next stage. The figures below are taken from those logs of the run on the committed design, and every block row of the crossing configuration was met.
+which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each block testbench at each crossing and leaves its log in build/crossings/. The allpass core is simulated from its extracted layout, the other blocks from their schematics. Each block is loaded by a copy of its next stage. The tables of the PTAT source, the DAC, the gain cell and the core alone come from a run at the first seven crossings, made before the range sections and the gate filter of the core's bias mirror were added, and every block row was met there. They were not run again on the committed design. The whole-circuit ripple was run on the committed design at all ten crossings.
 
 ## Crossing corners
 
@@ -17,6 +17,9 @@ which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for
 | ss_bcs_1v14_85c | ss | 1.14 V | 85 C | bcs | typ |
 | ff_wcs_1v26_0c | ff | 1.26 V | 0 C | wcs | typ |
 | ff_wcs_1v26_85c | ff | 1.26 V | 85 C | wcs | typ |
+| ss_1v26_0c | ss | 1.26 V | 0 C | typ | typ |
+| ss_bcs_wcs_1v14_0c | ss | 1.14 V | 0 C | bcs | wcs |
+| ff_wcs_bcs_1v26_85c | ff | 1.26 V | 85 C | wcs | bcs |
 
 ## PTAT source
 
@@ -73,6 +76,25 @@ benches/blocks/core_ac.sp biases the extracted core with a PTAT bench current (1
 | ss_bcs_1v14_85c | 2.193 | 50.45 | 0.164 | 1.25 | met |
 | ff_wcs_1v26_0c | 1.865 | 50.94 | 0.092 | 1.17 | met |
 | ff_wcs_1v26_85c | 1.833 | 50.90 | 0.078 | 1.12 | met |
+
+## Whole circuit, supply ripple
+
+benches/ripple.sp runs the whole circuit, with the core extracted and the bias blocks from their schematics, at codes 5 and 15, and prints the larger of the two. The row whole_supply_ripple holds it to the specification's 3 uA/V. The figures below are from `signoff sim benches/blocks/crossings.toml ripple --corner CORNER --samples 0` at the ten crossings, with the gate filter of the bias mirror in place.
+
+| corner | Io at code 5 (uA) | ripple at code 5 (uA/V) | Io at code 15 (uA) | ripple at code 15 (uA/V) | row |
+|---|---|---|---|---|---|
+| ss_1v14_0c | 1.283 | 1.34 | 2.559 | 2.08 | met |
+| ss_1v26_0c | 1.291 | 1.29 | 2.578 | 1.48 | met |
+| ff_1v14_85c | 1.689 | 1.28 | 3.368 | 1.50 | met |
+| ss_1v14_85c | 1.686 | 1.25 | 3.363 | 1.42 | met |
+| ss_bcs_1v14_0c | 1.424 | 1.41 | 2.841 | 2.53 | met |
+| ss_bcs_1v14_85c | 1.872 | 1.31 | 3.734 | 1.51 | met |
+| ff_wcs_1v26_0c | 1.179 | 1.26 | 2.354 | 1.47 | met |
+| ff_wcs_1v26_85c | 1.545 | 1.20 | 3.081 | 1.39 | met |
+| ss_bcs_wcs_1v14_0c | 1.415 | 1.44 | 2.822 | 2.91 | met |
+| ff_wcs_bcs_1v26_85c | 1.554 | 1.19 | 3.101 | 1.37 | met |
+
+Code 15 at ss MOS with bcs passives and wcs npn, 1.14 V and 0 C keeps the least margin. benches/blocks/ripple_path.sp, which gives each block a supply of its own, splits that case into 0.19 uA/V from the PTAT source's supply and 2.91 uA/V from the core's own, against 1.74 and 3.88 uA/V before the gate filter.
 
 ## Earlier crossing results
 

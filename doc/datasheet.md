@@ -55,7 +55,7 @@ The range pins switch two sections of the integrator capacitance at X by their b
 | 1 | 0 | low | 6.4 pF | 0.625 |
 | 0 | 1 | high | 2.5 pF | 1.6 |
 
-The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench (`signoff sim signoff/timephase.toml model --corner tt`) measures an effective capacitance at X of 4.27, 6.90 and 2.61 pF in the nominal, low and high ranges on the extracted core alone, and f_o at code 5 of 1.966, 1.231 and 3.142 MHz on the whole circuit with the extracted core, which are factors of 0.626 and 1.598. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
+The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench (`signoff sim signoff/timephase.toml model --corner tt`) measures an effective capacitance at X of 4.27, 6.90 and 2.61 pF in the nominal, low and high ranges on the extracted core alone, and f_o at code 5 of 1.966, 1.231 and 3.143 MHz on the whole circuit with the extracted core, which are factors of 0.626 and 1.598. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
 
 ## Operating conditions
 
@@ -96,32 +96,42 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| pole frequency f_o | phase through 90 deg | 1.621 | 2.000 | 2.477 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
+| pole frequency f_o | phase through 90 deg | 1.596 | 1.966 | 2.431 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
 | f_o drift | 0 to 85 C, from the 27 C value | 1.10 | 1.10 | 1.20 | % | at most 4 (stretch 2) | extracted | R1 drift |
-| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.094 | 0.094 | 0.284 | dB | at most 0.8 | extracted | R1 ac |
-| phase at 2 f_o | | 50.48 | 50.75 | 50.95 | deg | 49 to 57 | extracted | R1 ac |
-| phase at 2 f_o, core alone | | 50.55 | 50.74 | 50.89 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
-| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.58 | 90.00 | 102.54 | deg | 65 to 115 | extracted | R1 tran, main_corners |
-| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.178 | -0.028 | 0.053 | dB | | extracted | R1 tran |
-| supply ripple to output | 10 kHz to 20 MHz | 1.548 | 1.548 | 1.596 | uA/V | at most 3 | extracted | R1 ripple |
-| THD at f_o | 0.1 uA peak | 1.27 | 1.69 | 2.02 | % | at most 3 (stretch 2) | extracted | R1 thd |
-| f_o at code 0 | | 0.818 | 1.012 | 1.260 | MHz | at most 1.0 (stretch, project) | extracted | R1 tuning |
-| f_o at code 15 | | 3.182 | 3.927 | 4.843 | MHz | at least 4.0 (stretch, project) | extracted | R1 tuning |
-| code 0 against half of code 5 | | 0.91 | 1.20 | 1.74 | % | within 8 at tt | extracted | R1 tuning |
-| code 15 against twice code 5 | | -2.24 | -1.84 | -1.84 | % | within 8 at tt | extracted | R1 tuning |
-| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | 0.75 | 0.94 | 1.31 | % | within 8 at tt (project) | extracted | R1 tuning |
+| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.070 | 0.095 | 0.284 | dB | at most 0.8 | extracted | R1 ac |
+| phase at 2 f_o | | 50.55 | 50.81 | 51.00 | deg | 49 to 57 | extracted | R1 ac |
+| phase at 2 f_o, core alone | | 50.62 | 50.80 | 50.94 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
+| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 76.67 | 88.99 | 101.46 | deg | 65 to 115 | extracted | R1 tran, main_corners |
+| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.193 | -0.041 | 0.009 | dB | | extracted | R1 tran |
+| supply ripple to output | 10 kHz to 20 MHz | 1.293 | 1.293 | 1.321 | uA/V | at most 3 | extracted | R1 ripple |
+| supply ripple to output, larger of codes 5 and 15 | 10 kHz to 20 MHz | 1.491 | 1.491 | 1.998 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| supply ripple to output at the band ends | range_low code 0, range_high at the first code that reaches 4 MHz | 1.146 | 1.308 | 1.382 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| THD at f_o | 0.1 uA peak | 1.26 | 1.68 | 2.01 | % | at most 3 (stretch 2) | extracted | R1 thd |
+| f_o at code 0 | nominal range | 0.805 | 0.995 | 1.236 | MHz | | extracted | R1 tuning |
+| f_o at code 15 | nominal range | 3.133 | 3.862 | 4.756 | MHz | | extracted | R1 tuning |
+| lowest f_o | range_low, code 0 | 0.502 | 0.621 | 0.774 | MHz | at most 1.0 (project) | extracted | R1 tuning |
+| highest f_o | range_high, code 15 | 4.997 | 6.134 | 7.505 | MHz | at least 4.0 (project) | extracted | R1 tuning |
+| phase at 2 f_o, every setting with f_o in 1 to 4 MHz | 48 settings | 49.07 | | 51.76 | deg | 49 to 57 (project) | extracted | R1 tuning |
+| gain error, every setting with f_o in 1 to 4 MHz | 48 settings | | 0.167 | 0.388 | dB | at most 0.8 (project) | extracted | R1 tuning |
+| f_o at code 5, range_low against 0.625 times nominal | | | +0.19 | | % | within 3 at tt (project) | extracted | R1 tuning |
+| f_o at code 5, range_high against 1.6 times nominal | | | -0.10 | | % | within 3 at tt (project) | extracted | R1 tuning |
+| phase at 2 f_o, codes 0, 5 and 15 | nominal range | 49.91 | | 51.23 | deg | 51 to 55 (stretch, project) | extracted | R1 ac |
+| code 0 against half of code 5 | | | 1.18 | | % | within 8 at tt | extracted | R1 tuning |
+| code 15 against twice code 5 | | | -1.80 | | % | within 8 at tt | extracted | R1 tuning |
+| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | | 0.92 | | % | within 8 at tt (project) | extracted | R1 tuning |
 | integrator bias Io | | 1.159 | 1.418 | 1.896 | uA | | extracted | R1 ac |
 | DC output current | no mismatch | 18.4 | 23.4 | 31.6 | nA | | extracted | R1 ac |
-| supply current | | 22.25 | 25.66 | 31.75 | uA | | extracted | R1 bias_fault |
+| supply current | | 22.25 | 25.67 | 31.76 | uA | | extracted | R1 bias_fault |
 | power, largest over codes 0 to 15 | code 15 | | 47.7 | | uW | at most 80 at tt | extracted | R1 power |
-| servo phase margin | codes 0 and 15 | 76.79 | 77.18 | 77.90 | deg | at least 45 | extracted | R1 loop |
+| servo phase margin | codes 0 and 15 | 76.72 | 77.10 | 77.80 | deg | at least 45 | extracted | R1 loop |
 | servo loop gain at 1 kHz | codes 0 and 15 | 48.65 | 49.80 | 49.80 | dB | at least 20 (project) | extracted | R1 loop |
 | servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 47.17 | | dB | at least 20 (project) | extracted | R1 loop |
-| start-up, Io within 2 % | from the start of a 10 us supply ramp | 8.02 | 8.02 | 10.08 | us | at most 20 | extracted | R1 startup |
-| start-up at codes 0 and 15 | as above | 7.99 | 7.99 | 10.09 | us | at most 20 (project) | extracted | R1 startup |
+| start-up, the core's copies of Io within 2 % | from the start of a 10 us supply ramp | 9.19 | 10.26 | 10.83 | us | at most 20 | extracted | R1 startup |
+| start-up at codes 0 and 15 | as above | 9.28 | 10.22 | 11.12 | us | at most 20 (project) | extracted | R1 startup |
+| start-up at the band ends | as above | 9.16 | 10.22 | 10.99 | us | at most 20 (project) | extracted | R1 startup |
 | smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -45.3 | -35.6 | -35.6 | mV | at least 50 (project) | extracted | R1 headroom |
-| f_o of the real-number model | code 5, sine at its own 2 f_o | | 2.004 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
-| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.013 | 0.014 | 0.015 | deg | at most 3 | model against extracted | R1 model, model_agreement |
+| f_o of the real-number model | code 5, sine at its own 2 f_o | | 1.970 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
+| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.0019 | 0.0019 | 0.0025 | deg | at most 3 | model against extracted | R1 model, model_agreement |
 
 The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.2 uW at code 0 to 47.7 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
 
@@ -131,11 +141,11 @@ The ratios are the supply current in each case over the supply current in operat
 
 | case | min | typ | max | limit |
 |---|---|---|---|---|
-| host sink off, its 10 MOhm left on ibias | 0.339 | 0.355 | 0.368 | at most 0.5 |
-| ibias open | 0.310 | 0.325 | 0.339 | at most 1 |
+| host sink off, its 10 MOhm left on ibias | 0.338 | 0.355 | 0.368 | at most 0.5 |
+| ibias open | 0.309 | 0.325 | 0.339 | at most 1 |
 | IB2 at half its value | 0.910 | 0.922 | 0.935 | at most 1 |
 | IB2 at twice its value | 1.127 | 1.156 | 1.180 | not bound |
-| peak while IB2 ramps from zero in 10 us | 1.088 | 1.283 | 1.283 | at most 2 |
+| peak while IB2 ramps from zero in 10 us | 1.016 | 1.386 | 1.386 | at most 2 |
 | peak while IB2 ramps from zero in 100 us | 1.000 | 1.000 | 1.000 | at most 2 |
 
 The current at twice IB2 is printed and not bound, because the DAC branches carry twice their current there while Io keeps its value.
@@ -245,10 +255,10 @@ The allpass core is drawn in Magic from layout/allpass_core.tcl with the kit's d
 
 | figure | value | limit | run |
 |---|---|---|---|
-| area | 7517 um2 | | R2 (allpass_core.area_um2 = 7516.9) |
+| area | 11207 um2 | | R2 (allpass_core.area_um2 = 11207) |
 | DRC (kit deck) | 0 errors | 0 | R2 |
 | LVS against cells/allpass_core.spice | match | match | R2 |
-| largest distance of N+ outside a well to a substrate tie (LU.b) | 12.09 um | at most 20 um | R4 |
+| largest distance of N+ outside a well to a substrate tie (LU.b) | 9.70 um | at most 20 um | R4 |
 | Metal1 space beside a line wider than 0.3 um | 0.375 um | at least 0.22 um | R4 |
 | Metal2 space beside a line wider than 0.39 um | 0.245 um | at least 0.24 um | R4 |
 | Metal3 to Metal5 space beside a wide line | no neighbour within 2.4 um | at least 0.24 um | R4 |

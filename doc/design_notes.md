@@ -85,7 +85,7 @@ The extracted wiring exceeds the schematic estimates on every signal net (in 7.2
 |---|---|---|
 | with sections of 1.5 and 2.4 pF on the extracted core, f_o at code 5 in range_low and range_high missed 0.625 and 1.6 times the nominal by +1.17 and -1.54 % at tt | junctions, delays and wiring at x act like a further 0.2 pF that no range switches, so the ratios of the drawn capacitance are not those of the pole | six half sections sized on the extracted core (nominal 4.02 pF, range_high 2.40 pF, range_low 6.62 pF), now +0.20 and -0.12 % |
 | the layout script stopped in every via stack after the switches were added | a Tcl procedure named switch replaced the built-in command that the stack helper uses | the procedure has another name |
-| f_o at code 5 fell to 1.966 MHz at tt with the redrawn core extracted | the larger capacitor array adds plate fringe and wiring at x | R retrimmed, see the entry of the whole circuit |
+| f_o at code 5 fell to 1.966 MHz at tt with the redrawn core extracted | the larger capacitor array adds plate fringe and wiring at x | R is not retrimmed. f_o at code 5 sits 1.7 % low, inside main_typical (1.90 to 2.10 MHz), and a retrim to 2.00 MHz would move every in-band setting up by 1.7 % and take about 0.07 deg from the in-band phase at fast_hot, which keeps 0.07 deg above its floor |
 
 ## Supply ripple at the high codes
 
@@ -93,7 +93,7 @@ The ripple figures below come from `signoff sim signoff/timephase.toml ripple --
 
 | failure | cause | fix |
 |---|---|---|
-| supply ripple to out at code 15 reached 2.81 uA/V at slow_cold and 4.04 uA/V at ss MOS, bcs passives and wcs npn, 1.14 V and 0 C | ripple on Io reached the follower bias and the DC source, which no longer cancel above f_o. benches/blocks/ripple_path.sp, which gives each block a supply of its own, found 1.74 uA/V at out from the PTAT source's supply (I_PTAT itself carries 0.55 uA/V at 1 MHz) and 3.88 uA/V from the core's own supply, most of it the current that the supply drives through Q4g's collector capacitance while the bias node follows vdd | the copies of the bias mirror (follower bias, DC source, gate-stack source) take their gate, biasf, through a 0.3/2 um PMOS resistor of about 0.5 MOhm into the 1 pF decoupling capacitor, a pole near 0.3 MHz. At the crossing the PTAT part fell to 0.19 and the whole to 2.91 uA/V; at the three corners the worst of codes 5 and 15 fell from 2.81 to 2.00 uA/V (slow_cold) and code 5 to 1.29 to 1.32 uA/V |
+| supply ripple to out at code 15 reached 2.81 uA/V at slow_cold and 4.04 uA/V at ss MOS, bcs passives and wcs npn, 1.14 V and 0 C | ripple on Io reached the follower bias and the DC source, which no longer cancel above f_o. benches/blocks/ripple_path.sp, which gives each block a supply of its own, found 1.74 uA/V at out from the PTAT source's supply (I_PTAT itself carries 0.55 uA/V at 1 MHz) and 3.88 uA/V from the core's own supply, most of it the current that the supply drives through Q4g's collector capacitance while the bias node follows vdd | the copies of the bias mirror (follower bias, DC source, gate-stack source) take their gate, biasf, through a 0.3/2 um PMOS resistor into the 1 pF decoupling capacitor. The resistor runs from 0.44 MOhm (slow_cold, code 15) to 0.11 MOhm (fast_hot, code 0), so the pole lies at 0.3 to 1.5 MHz. At the crossing the PTAT part fell to 0.19 and the whole to 2.91 uA/V; at the three corners the worst of codes 5 and 15 fell from 2.81 to 2.00 uA/V (slow_cold) and code 5 to 1.29 to 1.32 uA/V |
 | the extracted core keeps 2.00 uA/V at code 15 and slow_cold where its schematic gives 0.85 | biasf is now a node of high impedance, so its capacitance to vss sets a ripple on the copies' VSG. The drawn biasf carries 4.8 fF to vss and the cascode net 9.2 fF; on the schematic 5 fF on biasf added 0.31 uA/V and 10 fF on cascode 0.17 uA/V at slow_cold | left as drawn, 1.0 uA/V under the limit at every corner. A larger decoupling capacitor on biasf would halve the first part, but it does not fit beside the follower without moving the cascode capacitor |
 | the filter device at 0.15/1 um broke the Metal1 spacing and area rules inside the kit's device | the kit cell at 0.15 um puts its contacts 0.15 um from the gate contact | 0.3/2 um, the same resistance |
 | the start-up testbench at the range_high band end always stopped with no code reaching 4 MHz | the supply was a PWL source at zero at time zero, so the operating points of the band-end search had no supply | the source has a DC value for the operating points, and the transient still starts from zero with uic |
@@ -108,8 +108,9 @@ headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and
 | 1 | first cut: replica PMOS 0.3/1 um, gate-stack NMOS 8/0.4 um, cascodes 1/0.2 um | -121 mV, fast_hot, code 15, diode-side cascode of the direct mirror. slow_cold: xmgatebias at -60 mV, code 15 | `signoff sim signoff/timephase.toml headroom`, each corner, schematic |
 | 2 | replica 0.3/0.5 um, gate-stack NMOS 32/0.4 um | -36 mV, fast_hot, code 0, diode-side main device of the direct mirror. With the bias-chain arrays and the core extracted, -45.5 mV at slow_cold, code 15 | as above, and `signoff run signoff/timephase.toml` |
 | 3 | as 2 with replica 0.3/0.3 um, cascodes 8/0.2 um in four fingers and the direct mirror at L = 0.4 um | +1 mV (core alone with a bench bias), but supply ripple rose to 2.0 to 2.2 uA/V and the phase at 2 f_o at fast_hot fell to 50.0 deg | core bench with the bias from a bench current, each corner, schematic |
+| 4 | as 2 with the range sections and the gate filter, and the direct mirror's input side a plain diode of 2/0.2 um with no cascode, so that it no longer shares one VSG with a cascode | -34.5 mV at fast_hot, code 0 (schematic), but the diode at VSD = VSG and the copy near 0.2 V carry different currents, so the gain error reached 1.9 to 3.0 dB and f_o moved by 28 % | `signoff sim signoff/timephase.toml headroom --schematic` and `signoff sim signoff/allpass_core.toml core_ac --schematic --at iscale=0.5,1,2`, each corner |
 
-Attempt 2 is the design. Attempt 3 spent half the ripple margin and most of the phase margin on a project row, and it was reverted. On the diode side of an LV-cascoded mirror the main device and the cascode share the main device's VSG, so both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV. At fast_hot the sg13_lv_pmos mirrors give VSG = 0.31 V at code 0 against VDSAT of 0.145 V and 0.14 to 0.16 V, a window of -75 to -95 mV. Raising VSG by a lower W/L takes the diode nodes below the common-gate stages' headroom at slow_cold, where VSG already reaches 0.53 V at code 15. The row stays on the pending list with its best figure.
+Attempt 2 is the design. Attempt 3 spent half the ripple margin and most of the phase margin on a project row, and it was reverted. Attempt 4 broke the direct path's gain and was not kept. On the diode side of an LV-cascoded mirror the main device and the cascode share the main device's VSG, so both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV. At fast_hot the sg13_lv_pmos mirrors give VSG = 0.31 V at code 0 against VDSAT of 0.145 V and 0.14 to 0.16 V, a window of -75 to -95 mV. Raising VSG by a lower W/L takes the diode nodes below the common-gate stages' headroom at slow_cold, where VSG already reaches 0.53 V at code 15. The row carries out_of_reach with attempts 2, 3 and 4 as records in doc/attempts/, and it stays on the pending list with its figure.
 
 main_mismatch (phase at the 2.0 MHz carrier within 65 to 115 deg in every one of 30 samples at tt).
 
@@ -119,7 +120,7 @@ main_mismatch (phase at the 2.0 MHz carrier within 65 to 115 deg in every one of
 | 2 | as 1, with the core extracted | 62.6 to 113.4 deg, 2 outside | `signoff run signoff/timephase.toml`, extracted core |
 | 3 | as 1, with the bias, DC and feed mirrors at 4/0.8 um (four times the area) | 60.6 to 110.1 deg, 1 outside, against 62.1 to 123.5 deg and 3 outside for the same bench with the committed mirrors | tran on the core schematic without wire loads |
 
-Attempt 2 is the design. Attempt 3 raised the nominal gain error at tt from 0.09 to 0.41 dB, because the larger feed mirror delays the integrator path, and it was not kept. The spread comes from the same path-gain mismatch as gain_flatness_mismatch: a gain error 2 delta between the paths moves the 90 deg crossing by about delta, and with the chain ideal about 3 % of samples still fall outside. The row stays on the pending list with its figure.
+Attempt 2 is the design. Attempt 3 raised the nominal gain error at tt from 0.09 to 0.41 dB, because the larger feed mirror delays the integrator path, and it was not kept. The spread comes from the same path-gain mismatch as gain_flatness_mismatch: a gain error 2 delta between the paths moves the 90 deg crossing by about delta, and with the chain ideal about 3 % of samples still fall outside. With the range sections and the gate filter the same run gives 64.5 to 108.5 deg with 1 sample outside, since the added devices change the random draws. The row carries out_of_reach with its three attempts as records in doc/attempts/, and it stays on the pending list with its figure.
 
 gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every one of 30 samples within 0.8 dB).
 
@@ -132,3 +133,13 @@ gain_flatness_mismatch (largest gain error over f_o/20 to 5 f_o at code 5, every
 Attempt 2 is the design. Each attempt is kept in doc/attempts/ with its design, its command and the 30 values of the rerun, which was made on the circuit with the replica of headroom attempt 2. Note that added instances change the random draws, so a comparison of single samples is indicative only.
 
 The kit's npn13G2 mismatch model draws a 10 % area deviation for each instance, whatever its size, so only parallel unit instances average it. The low-frequency gain error is 2e1 - e0 - e2 + 2(e4 - e3) plus the mirror terms, which gives a sigma near 30 % with single follower units and near 25 % with two, against the 9 % that 0.8 dB allows in every one of 30 samples. Even infinite npn arrays leave the PMOS mirror terms near 8 %, so the row stays out of reach for this architecture, as the mismatch budget of the timephase architecture predicted.
+
+phase_2fo_codes (stretch, phase at 2 f_o within 51 to 55 deg at codes 0, 5 and 15 of the nominal range, at every corner). The core alone loses 1.8 to 2.6 deg against the ideal 53.13 deg, and in range_high the whole circuit with the core extracted loses about 1.1 deg more than in the nominal range at the same f_o at fast_hot, because Io is 1.6 times lower there for the same pole. The figures below are from `signoff sim signoff/allpass_core.toml core_ac --schematic --corner fast_hot,tt --at iscale=0.5,1,2` (the core alone with its bias from the bench at the currents of codes 0, 5 and 15), against 50.52 to 51.31 deg for the committed core.
+
+| attempt | design | phase at 2 f_o, fast_hot, iscale 2 | cost |
+|---|---|---|---|
+| 1 | direct mirror at 1/0.2 um, 1/0.13 um or 2/0.13 um in place of 2/0.2 um | +0.12, +0.23 and +0.14 deg | 1.75 times the mismatch sigma of the direct mirror at 1/0.13 um |
+| 2 | direct-path common-gate NMOS at L = 0.13 um | +0.01 deg | none |
+| 3 | a 50 or 100 fF capacitor from in to out, a lead on the direct path | +0.39 and +0.79 deg | f_o 2 to 8 % lower and the gain error up to 0.32 and 0.60 dB at iscale 2 |
+
+With the bench's 30 fF source capacitance removed the phase rose by 0.51 deg, and with an ideal load in place of the next stage's follower by 0.54 deg, so the node poles at in and out, set by the specified source and load and by the follower and Q4 arrays, carry most of the excess, and the direct mirror only 0.1 to 0.2 deg. No attempt was kept, since each buys a fraction of a degree with mismatch, gain flatness or f_o. The stretch row stays on the pending list with its figure, and the binding in-band rows hold with 0.07 deg to spare at fast_hot.
