@@ -156,14 +156,14 @@ The mismatch run draws 30 samples with signoff's fixed seeds at tt, on the whole
 
 | parameter | min | mean | max | sigma | unit | limit | run |
 |---|---|---|---|---|---|---|---|
-| gain error, f_o/20 to 5 f_o | 0.29 | 1.95 | 5.01 | 1.28 | dB | at most 0.8 in every sample | R1 ac, R3 |
-| phase at a 2.0 MHz carrier | 62.43 | 89.94 | 113.28 | 13.15 | deg | 65 to 115 in every sample (project) | R1 tran, R3 |
-| f_o | 1.187 | 2.047 | 3.003 | 0.465 | MHz | | R3 ac |
-| phase at 2 f_o | 49.38 | 50.92 | 54.07 | 0.90 | deg | | R3 ac |
-| DC output current | -1013 | -42 | 734 | 366 | nA | | R3 ac |
+| gain error, f_o/20 to 5 f_o | 0.46 | 1.84 | 6.45 | 1.20 | dB | at most 0.8 in every sample | R1 ac, R3 |
+| phase at a 2.0 MHz carrier | 64.45 | 90.95 | 108.46 | 12.60 | deg | 65 to 115 in every sample (project) | R1 tran, R3 |
+| f_o | 1.252 | 2.076 | 2.775 | 0.427 | MHz | | R3 ac |
+| phase at 2 f_o | 49.88 | 50.84 | 53.23 | 0.71 | deg | | R3 ac |
+| DC output current | -729 | -41 | 703 | 368 | nA | | R3 ac |
 | integrator bias Io | 1.225 | 1.405 | 1.603 | 0.104 | uA | | R3 ac |
 
-The spread comes from the npn13G2 units and PMOS mirrors of the core. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 366 nA, 26 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
+The spread comes from the npn13G2 units and PMOS mirrors of the core. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 368 nA, 26 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
 
 ## Limits not met
 
@@ -171,12 +171,11 @@ The following rows are measured in every run and stay on the pending list of the
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
-| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 5.01 dB worst, 25 of 30 outside | tt, sample 16, R1 | out of reach |
-| carrier phase under mismatch | 65 to 115 deg in every one of 30 samples | 62.43 deg worst, 2 of 30 outside | tt, sample 16, R1 | missed |
-| saturation margin (headroom) | at least 50 mV | -45.3 mV | slow_cold, code 15, R1 | missed |
-| f_o at code 0, stretch | at most 1.0 MHz | 1.012 MHz at tt, 1.260 MHz at fast_hot | R1 | missed |
-| f_o at code 15, stretch | at least 4.0 MHz | 3.927 MHz at tt, 3.182 MHz at slow_cold | R1 | missed |
-| THD, stretch | at most 2 % | 2.02 % | slow_cold, R1 | missed |
+| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 6.45 dB worst, 27 of 30 outside | tt, sample 14, R1 | out of reach |
+| carrier phase under mismatch | 65 to 115 deg in every one of 30 samples | 64.45 deg worst, 1 of 30 outside | tt, sample 14, R1 | out of reach |
+| saturation margin (headroom) | at least 50 mV | -45.3 mV | slow_cold, code 15, R1 | out of reach |
+| phase at 2 f_o at codes 0, 5 and 15, stretch | 51 to 55 deg | 49.91 deg, 7 of 9 outside | fast_hot, code 15, R1 | missed |
+| THD, stretch | at most 2 % | 2.01 % | slow_cold, R1 | missed |
 
 **Gain error under mismatch.** The low-frequency gain error of the core is 2 e1 - e0 - e2 + 2 (e4 - e3) plus the mirror terms, where e is the area error of each npn13G2 device. Its sigma is about 10 % sqrt(6/nf + 4/n3 + 4/n4), with nf units per follower device and n3 and n4 units in the integrator, plus the PMOS mirrors. An error of 0.8 dB is about 9 % in gain, and holding it in every one of 30 samples needs a sigma near 3 %. That takes at least 67 units per follower device even with an unlimited integrator, and so much capacitance at the input node breaks the phase at 2 f_o. The npn arrays alone cannot reach it, because the PMOS mirror terms stay near 8 % with infinite npn arrays. Three designs were run on the schematic with `signoff sim signoff/timephase.toml ac --corner tt`, and each is kept as an attempt record of gain_flatness_mismatch with its design, its command and its 30 values.
 
@@ -188,19 +187,13 @@ The following rows are measured in every run and stay on the pending list of the
 
 The row is marked out of reach in the locked limits of the specification and is printed as unmet in every run.
 
-**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves the crossing by about delta, so the carrier phase spreads with the gain error in the mismatch table, and f_o has a sigma of 23 % against 7 % for Io. The best of three designs, with the bias, DC and feed mirrors at four times the area, still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept.
+**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves the crossing by about delta, so the carrier phase spreads with the gain error in the mismatch table, and f_o has a sigma of 21 % against 7 % for Io. A design with the bias, DC and feed mirrors at four times the area still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept. The row carries out_of_reach with three attempt records.
 
-**Saturation margin.** On the diode side of each LV-cascoded mirror the main device and its cascode share the main device's VSG. Both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV, and at fast_hot that window is -75 to -95 mV. A lower W/L would raise VSG but takes the diode nodes below the headroom of the common-gate stages at slow_cold. The worst device is xdut.xcore.x0 at slow_cold and code 15. The circuit meets every other row with these margins.
+**Saturation margin.** On the diode side of each LV-cascoded mirror the main device and its cascode share the main device's VSG. Both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV, and at fast_hot that window is -75 to -95 mV. A lower W/L would raise VSG but takes the diode nodes below the headroom of the common-gate stages at slow_cold. The worst device is a half of the gate-stack source (xdut.xcore.x1 in the extracted core) at slow_cold and code 15. A direct mirror whose diode side has no cascode reached -34.5 mV on the schematic but broke the mirror ratio. The circuit meets every other row with these margins, and the row carries out_of_reach with three attempt records.
 
-**Tuning range.** The specified ratio law 0.5 + 0.1 code fixes the span of the code at 0.5 to 2 times f_o at code 5, so the range moves with the RC product. f_o at code 5 moves by -19 % at slow_cold and +24 % at fast_hot. No corner covers the whole 1 to 4 MHz range. The tt corner comes closest and misses it by 1.2 % at code 0 and 1.8 % at code 15.
+**Phase at 2 f_o at codes 0, 5 and 15.** The stretch row asks for 51 to 55 deg. The phase sits 1.9 to 3.2 deg below the ideal 53.13 deg, lowest at code 15 and fast_hot. Most of the excess lies in the node poles at in and out, which the specified source and load set together with the follower and Q4 arrays. Resizing the direct mirror gained at most 0.23 deg, and a lead capacitor from in to out 0.8 deg at the cost of f_o and gain flatness, so neither was kept.
 
-| corner | code 0 | code 5 | code 15 |
-|---|---|---|---|
-| tt | 1.012 MHz | 2.000 MHz | 3.927 MHz |
-| slow_cold | 0.818 MHz | 1.621 MHz | 3.182 MHz |
-| fast_hot | 1.260 MHz | 2.477 MHz | 4.843 MHz |
-
-**THD.** The distortion is almost all second harmonic (hd2 2.019 %, hd3 0.025 % at slow_cold) and grows in proportion to the amplitude, so the stretch row of 2 % at 0.1 uA peak is missed by 0.02 % at slow_cold and met at tt and fast_hot.
+**THD.** The distortion is almost all second harmonic and grows in proportion to the amplitude, so the stretch row of 2 % at 0.1 uA peak is missed by 0.01 % at slow_cold and met at tt and fast_hot.
 
 ## Curves
 
@@ -216,7 +209,7 @@ Gain and phase at code 5 at the three corners, whole circuit with the extracted 
 
 ![f_o against code](tuning.png)
 
-f_o against the code at the three corners, whole circuit with the extracted core (R3, benches/ac.sp at codes 0 to 15). The band marks 1 to 4 MHz. The code steps are linear at every corner and match the figures of R1 tuning.
+f_o against the code in the three ranges at the three corners, whole circuit with the extracted core (R3, benches/tuning.sp over the 48 settings). The band marks 1 to 4 MHz, which some setting reaches at each end at every corner. The code steps are linear in every range and match the figures of R1 tuning.
 
 ### Temperature
 
@@ -226,8 +219,8 @@ f_o at code 5 from 0 to 85 C at tt (R3). The compensated curve is the whole circ
 
 | temperature (C) | 0 | 15 | 27 | 45 | 65 | 85 |
 |---|---|---|---|---|---|---|
-| compensated f_o (MHz) | 2.0067 | 2.0036 | 2.0004 | 1.9945 | 1.9868 | 1.9783 |
-| fixed-bias f_o (MHz) | 2.2209 | 2.1027 | 2.0163 | 1.8983 | 1.7816 | 1.6777 |
+| compensated f_o (MHz) | 1.9727 | 1.9696 | 1.9664 | 1.9606 | 1.9531 | 1.9447 |
+| fixed-bias f_o (MHz) | 2.1833 | 2.0671 | 1.9821 | 1.8661 | 1.7513 | 1.6491 |
 
 ### Distortion
 
@@ -237,7 +230,7 @@ THD at f_o and code 5 against the input amplitude, whole circuit with the extrac
 
 | amplitude (uA peak) | 0.05 | 0.1 | 0.2 | 0.5 | 1 |
 |---|---|---|---|---|---|
-| THD at tt (%) | 0.844 | 1.69 | 3.37 | 8.43 | 16.9 |
+| THD at tt (%) | 0.840 | 1.68 | 3.36 | 8.41 | 16.9 |
 
 The dashed curve is the real-number model with the tt parameters of the extracted core, from doc/records/model_thd.md (`make model-thd`). It gives 0.87 % at 0.05 uA, 1.74 % at 0.1 uA and 17.3 % at 1 uA peak, almost all of it second harmonic, within 3 % of the transistor figures over the whole sweep.
 
