@@ -11,8 +11,13 @@ iin 0 in dc 0
 save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
 set ripple_worst = 0
 
-* the setting of the run, then code 15 of the nominal range
-foreach pass 1 2
+* the setting of the run, then code 15 of the nominal range. a band-end run measures its own
+* setting alone, since code 15 is the same in every run
+set passes = ( 1 2 )
+if $band_setting > 0.5
+  set passes = ( 1 )
+end
+foreach pass $passes
   if $pass = 2
     alterparam range_low=0
     alterparam range_high=0
@@ -40,6 +45,8 @@ foreach pass 1 2
     set ripple_worst = "$&ripple_max"
   end
 end
-echo "supply_max_ua_per_v = $ripple_worst"
+if $band_setting < 0.5
+  echo "supply_max_ua_per_v = $ripple_worst"
+end
 .endc
 .end

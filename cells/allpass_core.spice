@@ -10,11 +10,12 @@ xbias vdd bias cascode bias pmos_branch wm=2u lm=0.4u
 xfollowerbias vdd biasf cascode in pmos_branch wm=2u lm=0.4u
 xdc vdd biasf cascode out pmos_branch wm=2u lm=0.4u
 
-* gate filter of the copies, 0.11 to 0.44 megohm over the corners and codes with 1 pf, a pole at
-* 0.3 to 1.5 mhz. w = 0.3 um, because the kit's device at 0.15 um breaks the metal1 spacing
+* gate filter of the copies
 * ripple on io (the ptat source's, and the current that the supply drives through the
 * collector capacitance of q4g while the bias node follows vdd) reaches out twice above f_o,
 * so the copies take their gate through this filter. no dc flows in the resistor.
+* 0.11 to 0.44 megohm over the corners and codes with 1 pf, a pole at 0.3 to 1.5 mhz.
+* w = 0.3 um, because the kit's device at 0.15 um breaks the metal1 spacing
 xgatefilter bias vss biasf vdd sg13_lv_pmos w=0.3u l=2u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdecouple biasf vdd cap_cmim w=25.8u l=25.8u

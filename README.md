@@ -125,7 +125,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 |---|---|
 | ac | fo_mhz, gain_error_db, phase_2fo_deg, io_ua, iout_dc_na |
 | drift | f_o at 0, 27 and 85 C in one deck, drift_pct |
-| ripple | supply_ua_per_v at the run's setting and supply_max_ua_per_v, the larger of codes 5 and 15 |
+| ripple | supply_ua_per_v at the run's setting and supply_max_ua_per_v, the larger of codes 5 and 15. A band-end run measures its own setting alone |
 | thd | thd_pct of a transient at the deck's own measured f_o |
 | tran | phase_deg and gain_db at a 2.0 MHz carrier |
 | tuning | f_o at the 48 settings (16 codes in 3 ranges), each code's error against the ideal ratio in the nominal range, fo_min_mhz and fo_max_mhz, and over every setting whose f_o lies within 1 to 4 MHz the lowest and highest phase at 2 f_o and the largest gain error, with f_o at code 5 in range_low and range_high against 0.625 and 1.6 times the nominal |
