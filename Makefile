@@ -3,7 +3,9 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-GDS ?= build/gds/allpass_core.gds
+BLOCKS := allpass_core
+GDS_DIR := build/gds
+GDS := $(BLOCKS:%=$(GDS_DIR)/%.gds)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -33,18 +35,23 @@ sim: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# magic returns 0 even when the script stops early, so the GDS is removed first and checked after
+# magic returns 0 even when the script stops early, so each GDS is removed first and checked after
 layout:
-	@mkdir -p $(dir $(GDS))
-	@rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/allpass_core.tcl < /dev/null > $(GDS:.gds=.log) 2>&1
-	@test -s $(GDS) || { tail -n 20 $(GDS:.gds=.log); echo "layout: $(GDS) was not written"; exit 1; }
+	@mkdir -p $(GDS_DIR)
+	@for block in $(BLOCKS); do \
+		gds=$(GDS_DIR)/$$block.gds; rm -f $$gds; \
+		echo "magic layout/$$block.tcl"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > $(GDS_DIR)/$$block.log 2>&1; \
+		test -s $$gds || { tail -n 20 $(GDS_DIR)/$$block.log; echo "layout: $$gds was not written"; exit 1; }; \
+	done
 
 plot: layout
-	$(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/allpass_core_layout.png -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(GDS_DIR)/allpass_core.gds -rd png=doc/allpass_core_layout.png -r layout/plot.py
 
 rules:
-	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+	@status=0; for gds in $(GDS); do \
+		echo "$$gds"; $(KLAYOUT_PYTHON) layout/rules.py $$gds || status=1; \
+	done; exit $$status
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
