@@ -64,3 +64,30 @@ def mos_devices(found, top, prefix):
 def probe_name(path, model):
     # the kit wraps each PSP device in a subcircuit whose device is N<model>
     return f"n.{path}.n{model}"
+
+
+def resistors(text, cell, model="rppd"):
+    """The parameters on the .subckt line of cell, and its instances of model, as logical lines."""
+    defaults, lines, inside = None, [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            if defaults is not None:
+                raise MeasureError(f"subcircuit {cell} is defined twice")
+            defaults = [word for word in words[2:] if "=" in word]
+            inside = True
+        elif words[0] == ".ends" and inside:
+            inside = False
+        elif inside and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if positional and positional[-1] == model:
+                if len(positional) != 4:
+                    raise MeasureError(f"{words[0]} in {cell} has {len(positional) - 1} nodes, {model} has three")
+                lines.append(line)
+    if defaults is None:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    if inside:
+        raise MeasureError(f"subcircuit {cell} has no .ends")
+    if not lines:
+        raise MeasureError(f"no {model} in subcircuit {cell}")
+    return defaults, lines
