@@ -506,6 +506,48 @@ rect m1 [expr {$gate_end - 0.3}] [expr {$gate_pad - 0.08}] $gate_end [expr {$y_n
 rect m2 [expr {[unit_x 0 7] - 0.15}] [expr {$y_nb - 0.1}] [expr {$gate_x0 + 1.4 * ($gate_parts - 1) + [source_x $size(gate_l)] + 0.1}] [expr {$y_nb + 0.1}]
 square via1 [unit_x 0 7] $y_nb 0.1
 
+# pads on the bottom edge, where the macro's straps land, all on Metal4
+set y_pad -11.0
+proc pad {x half} {
+    global y_pad
+    rect m4 [expr {$x - $half}] $y_pad [expr {$x + $half}] [expr {$y_pad + 1.0}]
+}
+proc drop {x y half} {
+    global y_pad
+    rect m4 [expr {$x - $half}] $y_pad [expr {$x + $half}] $y
+}
+set pad_vss_x 25.0
+set pad_bias_x 30.0
+set pad_out_x 37.5
+set pad_vdd_x 41.0
+set pad_low_x [expr {$s1low_x + 1.0}]
+set pad_high_x [expr {$invn_x + 1.0}]
+
+stack $in_x 2.5 3 4
+drop $in_x 2.5 0.2
+pad $in_x 0.5
+
+stack $pad_vss_x -9.09 1 4
+pad $pad_vss_x 1.0
+
+drop $pad_bias_x $y_filter_bias 0.2
+pad $pad_bias_x 0.5
+
+rect m3 [unit_x 0 6] [expr {$y_out - 0.15}] $pad_out_x [expr {$y_out + 0.15}]
+stack $pad_out_x $y_out 3 4
+drop $pad_out_x $y_out 0.2
+pad $pad_out_x 0.5
+
+stack $pad_vdd_x $y_rail 3 4
+drop $pad_vdd_x $y_rail 0.5
+pad $pad_vdd_x 1.0
+
+foreach x [list $pad_low_x $pad_high_x] {
+    stack $x $y_gate_line 1 4
+    drop $x $y_gate_line 0.2
+    pad $x 0.5
+}
+
 # ports
 label_at vdd m1 15.0 $y_rail
 label_at vss m1 20.3 [expr {$y_follower + 3.33}]
