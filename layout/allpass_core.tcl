@@ -528,6 +528,7 @@ drop $in_x 2.5 0.2
 pad $in_x 0.5
 
 stack $pad_vss_x -9.09 1 4
+drop $pad_vss_x -9.09 1.0
 pad $pad_vss_x 1.0
 
 drop $pad_bias_x $y_filter_bias 0.2
@@ -548,15 +549,13 @@ foreach x [list $pad_low_x $pad_high_x] {
     pad $x 0.5
 }
 
-# ports
-label_at vdd m1 15.0 $y_rail
-label_at vss m1 20.3 [expr {$y_follower + 3.33}]
-label_at in m1 20.3 [expr {$y_follower - 1.13}]
-label_at out m3 25.0 $y_out
-label_at bias m2 $bias_link 10.0
+# ports, on the pads
+set y_label [expr {$y_pad + 0.5}]
+foreach {name x} [list vdd $pad_vdd_x vss $pad_vss_x in $in_x out $pad_out_x bias $pad_bias_x \
+        range_low $pad_low_x range_high $pad_high_x] {
+    label_at $name m4 $x $y_label
+}
 label_at x m1 14.5 $x_base
-label_at range_low m1 [expr {$s1low_x + 1.0}] $y_gate_line
-label_at range_high m1 [expr {$invn_x + 1.0}] $y_gate_line
 
 finish $out_file
 quit -noprompt
