@@ -5,7 +5,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 BLOCKS := allpass_core
 GDS_DIR := build/gds
-GDS := $(BLOCKS:%=$(GDS_DIR)/%.gds)
+MACRO_GDS := $(GDS_DIR)/timephase.gds
+MACRO_LEF := build/lef/timephase.lef
+GDS := $(BLOCKS:%=$(GDS_DIR)/%.gds) $(MACRO_GDS)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -44,9 +46,14 @@ layout:
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > $(GDS_DIR)/$$block.log 2>&1; \
 		test -s $$gds || { tail -n 20 $(GDS_DIR)/$$block.log; echo "layout: $$gds was not written"; exit 1; }; \
 	done
+	@rm -f $(MACRO_GDS) $(MACRO_LEF)
+	@echo "magic layout/timephase.tcl"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/timephase.tcl < /dev/null > $(MACRO_GDS:.gds=.log) 2>&1
+	@test -s $(MACRO_GDS) -a -s $(MACRO_LEF) || { tail -n 20 $(MACRO_GDS:.gds=.log); echo "layout: the macro's GDS or LEF was not written"; exit 1; }
 
 plot: layout
 	$(KLAYOUT) -zz -rd gds=$(GDS_DIR)/allpass_core.gds -rd png=doc/allpass_core_layout.png -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(MACRO_GDS) -rd png=doc/timephase_layout.png -r layout/plot.py
 
 rules:
 	@status=0; for gds in $(GDS); do \

@@ -5,12 +5,4 @@ xptat vdd vss iptat ipull ptat_source
 xgain vdd vss ib1 ib2 iptat io isense ipull gain_cell
 xcore vdd vss in out io range_low range_high allpass_core
 
-* routes between the blocks
-xwire_ib1 ib1 vss cparasitic c=5f
-xwire_ib2 ib2 vss cparasitic c=5f
-xwire_iptat iptat vss cparasitic c=5f
-xwire_io io vss cparasitic c=5f
-xwire_isense isense vss cparasitic c=3f
-xwire_ipull ipull vss cparasitic c=3f
-
 .ends timephase
