@@ -100,9 +100,4 @@ xmholdn nhold ipull vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6
 xmholdu nhold ipull vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 xmhold servo nhold vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* array wiring
-xwe e vss cparasitic c=10f
-xwb1 ib1 vss cparasitic c=8f
-xwb3 iptat vss cparasitic c=8f
-
 .ends gain_loop
