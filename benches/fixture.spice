@@ -27,6 +27,16 @@ vmeas out load 0
 iload vdd load 1.3u
 xload load vdd vdd 0 follower
 
+* io, read from four npn13G2 units held at the base and collector voltages of Q4g, since the
+* extracted gain cell renames its devices. nominal runs match Q4g, a mismatch run draws its own
+ereplica_base replica_base 0 xdut.iptat 0 1
+ereplica_collector replica_collector 0 xdut.io 0 1
+vreplica replica_collector replica_sink 0
+xreplica1 replica_sink replica_base 0 0 npn13G2
+xreplica2 replica_sink replica_base 0 0 npn13G2
+xreplica3 replica_sink replica_base 0 0 npn13G2
+xreplica4 replica_sink replica_base 0 0 npn13G2
+
 * a starting guess for the PTAT cell and B3, since at fast_hot the operating point after a reset
 * otherwise fails in the npn arrays at zero current
 .nodeset v(xdut.xptat.gate)={vdd-0.5} v(xdut.xptat.base)=0.6 v(xdut.iptat)=0.6

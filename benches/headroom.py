@@ -21,10 +21,9 @@ TRIODE = (
     "xdut.xptat.xm4*",
     "xdut.xptat.xm5*",
     "xdut.xptat.xms*",
-    "xdut.xgain.xloop.xmservo",
-    "xdut.xgain.xloop.xmclamp",
-    "xdut.xgain.xloop.xmcompare",
-    "xdut.xgain.xloop.xmhold*",
+    # every gain cell mos is the servo, the clamp and its compare, the hold or a diode, and the
+    # extracted cell renames them, so the cell is matched as a whole
+    "xdut.xgain.*",
 )
 
 DECK = """timephase saturation margins

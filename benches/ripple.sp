@@ -8,7 +8,7 @@ vsupply vdd 0 dc {vdd} ac 1
 iin 0 in dc 0
 
 .control
-save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+save i(vmeas) i(vreplica)
 set ripple_worst = 0
 
 * the setting of the run, then code 15 of the nominal range. a band-end run measures its own
@@ -25,7 +25,7 @@ foreach pass $passes
     reset
   end
   op
-  let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+  let io_ua = 1e6*i(vreplica)
   if io_ua < 0.3
     echo "integrator bias is down"
     quit 1

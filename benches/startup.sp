@@ -14,10 +14,10 @@ iin 0 in dc 0
 .option trtol=1
 
 .control
-save @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+save i(vreplica)
 save xdut.io xdut.xcore.biasf
 tran 2n 41u 0 5n uic
-let io = (@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+let io = i(vreplica)
 set wr_singlescale
 set wr_vecnames
 * the integrator bias is the core's copy of io, whose gate comes through the gate filter.

@@ -7,9 +7,9 @@ vsupply vdd 0 {vdd}
 isignal 0 in dc 0 ac 1 sin(0 0.1u 2meg)
 
 .control
-save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+save i(vmeas) i(vreplica)
 op
-let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+let io_ua = 1e6*i(vreplica)
 echo "io_ua = $&io_ua" > op.txt
 if io_ua < 0.3
   echo "integrator bias is down"

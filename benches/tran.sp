@@ -8,9 +8,9 @@ isignal 0 signal dc 0 sin(0 0.1u 2meg)
 vsignal signal in 0
 
 .control
-save i(vmeas) i(vsignal) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+save i(vmeas) i(vsignal) i(vreplica)
 op
-let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+let io_ua = 1e6*i(vreplica)
 echo "io_ua = $&io_ua"
 if io_ua < 0.3
   echo "integrator bias is down"

@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 iin 0 in dc 0 ac 1
 
 .control
-save i(vmeas) @q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic] @q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic]
+save i(vmeas) i(vreplica)
 set wr_singlescale
 set wr_vecnames
 echo "* integrator bias at each code" > op.txt
@@ -24,7 +24,7 @@ foreach index 1 2 3
     alterparam code=$code
     reset
     op
-    let io_ua = 1e6*(@q.xdut.xgain.xloop.xq4_01.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_02.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_03.qnpn13g2[ic]+@q.xdut.xgain.xloop.xq4_04.qnpn13g2[ic])
+    let io_ua = 1e6*i(vreplica)
     if io_ua < 0.15
       echo "integrator bias is down at code $code in the $range range"
       quit 1
