@@ -37,7 +37,8 @@ array set base_net {1 ib1 2 ib1 3 iptat 4 iptat}
 array set collector_net {1 diode 2 ib2 3 diode 4 io}
 
 # rows alternate in orientation, so that the bases of two rows face one band and the
-# collectors of two rows the next. a flipped row has its base above the emitter
+# collectors of two rows the next. a flipped row has its base above the emitter, and the
+# rings of neighbouring rows coincide at 6.66 um across collectors and 5.76 um across bases
 set row_y {}
 set y 0.0
 for {set row 0} {$row < $rows} {incr row} {
@@ -113,6 +114,7 @@ proc loop_row {row} {
             continue
         }
 
+        # band centres lie 1.74 um past a base pin and 2.19 um past a collector pin
         stack $x $y0 2 3
         lappend emitters $x
         stub $x $base_y [expr {-$s}] 1.74 $base_net($unit)
@@ -163,6 +165,9 @@ set y_pmos 73.2
 set y_tap [expr {$y_pmos + 2.0}]
 set y_pad [expr {$y_tap + 1.6}]
 set pad_side 2.0
+
+# spines and buses end 1.4 um below the pads and reach them on Metal2, since no other
+# Metal3 to Metal5 may lie within 1 um of a pad where the macro's straps land
 set y_feed [expr {$y_pad - 1.6}]
 
 proc spine {net y_end} {
@@ -245,7 +250,7 @@ drop {*}$gate(sense) isense
 drop $drain(sense) [expr {$y_nmos + $strip_y}] isense
 bus isense [lindex $gate(compare) 0] $isense_x
 
-# pmos row in one well, the pull-up with its source strip on the left
+# pmos row in one well, the pull-up with its vdd strip on the left
 # the generator's gate contact bar on a 0.15 um device comes within 0.15 um of the source and
 # drain Metal1, so the pull-up is generated without one and gets a poly contact of its own
 # at the middle of its gate, with its strips where the generator puts them
@@ -321,13 +326,11 @@ foreach {name net y} [list b1 ib1 $cb1_y b3 iptat $cb3_y comp ib2 $comp_y] {
 }
 
 # pads on the top edge, fed from below on Metal2
-proc pad {net x {feed_y ""}} {
+proc pad {net x feed_y} {
     global y_pad pad_side
     set y [expr {$y_pad + $pad_side / 2.0}]
     rect m3 [expr {$x - $pad_side / 2.0}] $y_pad [expr {$x + $pad_side / 2.0}] [expr {$y_pad + $pad_side}]
-    if {$feed_y ne ""} {
-        rect m2 [expr {$x - 0.1}] $feed_y [expr {$x + 0.1}] $y
-    }
+    rect m2 [expr {$x - 0.1}] $feed_y [expr {$x + 0.1}] $y
     stack $x $y 2 3
     label_at $net m3 $x $y
 }
@@ -342,6 +345,7 @@ foreach {net x} [list ipull $ipull_x isense $isense_x] {
     pad $net $x [dict get $bus_y $net]
 }
 
+# supplies, vdd from the well tap and vss from the array's top ring
 set vdd_x 44.8
 stack $vdd_x $y_tap 1 2
 pad vdd $vdd_x $y_tap
