@@ -15,6 +15,13 @@ xwire_io io 0 cparasitic c=5f
 xwire_isense isense 0 cparasitic c=3f
 xwire_ipull ipull 0 cparasitic c=3f
 
+* wiring of the drawn gain cell, summed per net from its extraction and put to ground, since
+* this bench opens the servo inside the schematic loop and cannot use the extracted cell
+xcell_e xloop.e 0 cparasitic c=71f
+xcell_ib1 ib1 0 cparasitic c=58f
+xcell_ib2 ib2 0 cparasitic c=45f
+xcell_iptat iptat 0 cparasitic c=74f
+
 vsupply vdd 0 {vdd}
 rsource in 0 100meg
 iin 0 in dc 0
