@@ -3,7 +3,7 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-BLOCKS := allpass_core
+BLOCKS := allpass_core bias_dac
 GDS_DIR := build/gds
 GDS := $(BLOCKS:%=$(GDS_DIR)/%.gds)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
