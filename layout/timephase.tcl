@@ -160,12 +160,14 @@ foreach instance [dict keys $instances] {
     set macro_right [expr {max($macro_right, $right)}]
 }
 
-# pad of a port in macro um
+# pad of a port in macro um, on a 10 nm grid
+# a via off that grid is cut narrower than its 0.19 um square, and Magic then writes no cut
 proc pad {instance name} {
     global instances
     lassign [label_box [lindex [dict get $instances $instance] 0] $name] x1 y1 x2 y2
     load timephase
-    return [to_macro $instance [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    lassign [to_macro $instance [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] x y
+    return [list [expr {round($x * 100) / 100.0}] [expr {round($y * 100) / 100.0}]]
 }
 
 # a power via array sits on a 0.5 um grid, so that two arrays of one net that overlap share their cuts
@@ -201,26 +203,30 @@ proc stub {instance net x y_pad} {
 }
 
 # straps
-set extent [dict create]
-foreach {net ends} $joins {
-    set xs {}
-    foreach end $ends {
+# the tracks go down first, because Metal4 painted later over a via3 takes the cut away
+set ends [dict create]
+foreach {net joined} $joins {
+    foreach end $joined {
         lassign [split $end :] instance port
         if {$port eq ""} { set port $net }
-        lassign [pad $instance $port] x y
-        stub $instance $net $x $y
-        lappend xs $x
+        dict lappend ends $net [list $instance {*}[pad $instance $port]]
     }
-    dict set extent $net $xs
 }
 
 foreach {net kind} $tracks {
     set y [dict get $heights $net]
     set half [expr {$kind eq "power" ? $power_half : $signal_half}]
-    set xs [dict get $extent $net]
+    set xs [lmap end [dict get $ends $net] { lindex $end 1 }]
     set x1 [expr {$kind eq "power" ? $macro_left : [tcl::mathfunc::min {*}$xs] - $half}]
     set x2 [expr {$net in $right_pins ? $macro_right : [tcl::mathfunc::max {*}$xs] + $half}]
     rect m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+dict for {net joined} $ends {
+    foreach end $joined {
+        lassign $end instance x y
+        stub $instance $net $x $y
+    }
 }
 
 # pins
