@@ -3,7 +3,7 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-BLOCKS := allpass_core
+BLOCKS := allpass_core ptat_source
 GDS_DIR := build/gds
 GDS := $(BLOCKS:%=$(GDS_DIR)/%.gds)
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -43,6 +43,7 @@ layout:
 		echo "magic layout/$$block.tcl"; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > $(GDS_DIR)/$$block.log 2>&1; \
 		test -s $$gds || { tail -n 20 $(GDS_DIR)/$$block.log; echo "layout: $$gds was not written"; exit 1; }; \
+		if [ $$block = ptat_source ]; then $(KLAYOUT_PYTHON) layout/extblock.py $$gds || exit 1; fi; \
 	done
 
 plot: layout

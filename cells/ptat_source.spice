@@ -8,7 +8,7 @@ xm2l d2 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.
 xm2u base gate d2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same as xm1u
 
 * gate decoupling
-xcgate vdd gate cap_cmim w=52u l=52u $ 4 pF, gate ripple is set by about 100 fF of Qb collector load to vss
+xcgate gate vdd cap_cmim w=52u l=52u $ 4 pF, gate ripple is set by about 100 fF of Qb collector load to vss. Top plate on gate, so that the bottom plate's substrate capacitance falls on vdd
 
 * delta-vbe pair, 4 : 32 in a 6 x 6 common-centroid array with Qa at the centre
 xqa_01 base base vss vss npn13G2 Nx=1
@@ -70,9 +70,5 @@ xms3a kick vss pull vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0
 xms3b pull vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ as xms3a
 xms4 gate kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ kick, pulls the mirror gate down
 
-* array wiring
-xwgate gate vss cparasitic c=6f
-xweb eb vss cparasitic c=6f
-xwbase base vss cparasitic c=6f
 
 .ends ptat_source
