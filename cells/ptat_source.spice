@@ -70,5 +70,4 @@ xms3a kick vss pull vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0
 xms3b pull vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ as xms3a
 xms4 gate kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ kick, pulls the mirror gate down
 
-
 .ends ptat_source

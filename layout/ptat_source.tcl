@@ -26,8 +26,8 @@ if {![regexp -line {^\.subckt ptat_source .*lres=([0-9.]+)u} $netlist -> lres]} 
 
 # the schematic's xr is one rppd of four legs and three bends (b=3). It is drawn as four straight
 # legs in series, so each leg is longer than lres by a quarter of the length that the kit's model
-# adds for three bends (2 weff / 1.85 + 0.18 um each) and shorter by the sheet equivalent of the
-# six extra end contacts (35 ohm um each at 260 ohm per square)
+# adds for three bends (2 weff / 1.85 + 0.18 um each) and shorter by the six extra end contacts
+# (35 ohm um each, against 260 ohm per square)
 set weff [expr {$size(r_w) + 0.006}]
 set leg [expr {$lres + 0.75 * (2.0 * $weff / 1.85 + 0.18) - 1.5 * 35.0 * $weff / 260.0}]
 set leg [expr {round($leg * 100.0) / 100.0}]
@@ -253,16 +253,19 @@ proc contact_metal {x y l w} {
 proc stub {x y1 y2} { rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] [expr {$y2 + 0.08}] }
 
 # self-cascoded branches, the upper device shifted left so that its source meets the lower drain
-# name lower_x lower_w lower_l upper_w upper_l
 set branches {
-    m3 2.0  3 2.5 4 0.5
-    m1 8.0  3 2.5 4 0.5
-    m2 14.0 3 2.5 4 0.5
-    m4 28.0 0.2 10 0.2 1
-    m5 44.0 0.2 10 0.2 1
+    m3 2.0  lower upper
+    m1 8.0  lower upper
+    m2 14.0 lower upper
+    m4 28.0 weak_lower weak_upper
+    m5 44.0 weak_lower weak_upper
 }
 set drains [dict create]
-foreach {name x wl ll wu lu} $branches {
+foreach {name x lower upper} $branches {
+    set wl $size(${lower}_w)
+    set ll $size(${lower}_l)
+    set wu $size(${upper}_w)
+    set lu $size(${upper}_l)
     set lower_drain [expr {$x - [side $ll $wl]}]
     set upper_x [expr {$lower_drain - [side $lu $wu]}]
     set upper_drain [expr {$upper_x - [side $lu $wu]}]
