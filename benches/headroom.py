@@ -27,6 +27,28 @@ TRIODE = (
     "xdut.xgain.xloop.xmhold*",
 )
 
+# a drawn block keeps its net names but not its instance names, so the same devices are also
+# listed by the nets on their source and drain (either way round) or on their gate
+TRIODE_NETS = (
+    ("xdut.xptat.*", ("vdd", "d?"), "*"),
+    ("xdut.xptat.*", ("d[45]", "*"), "*"),
+    ("xdut.xptat.*", ("kick", "*"), "*"),
+    ("xdut.xptat.*", ("pull", "*"), "*"),
+    ("xdut.xptat.*", ("sense", "*"), "*"),
+    ("xdut.xptat.*", ("*", "*"), "kick"),
+)
+
+
+def by_nets(path, nodes):
+    drain, gate, source = nodes[0], nodes[1], nodes[2]
+    for rule, (one, other), gate_rule in TRIODE_NETS:
+        if not fnmatch.fnmatchcase(path, rule) or not fnmatch.fnmatchcase(gate, gate_rule):
+            continue
+        for a, b in ((drain, source), (source, drain)):
+            if fnmatch.fnmatchcase(a, one) and fnmatch.fnmatchcase(b, other):
+                return True
+    return False
+
 DECK = """timephase saturation margins
 .include {header}
 .include {netlist}
@@ -59,12 +81,14 @@ PROBE = """  unlet vds vdsat ids
 def devices(root, netlist_path):
     text = Path(netlist_path).read_text() + "\n" + (root / "cells" / "timephase.spice").read_text()
     found = netlist.subcircuits(text)
-    every = netlist.mos_devices(found, "timephase", "xdut")
+    every = netlist.mos_terminals(found, "timephase", "xdut")
 
     # a diode-connected device has vds = vgs and saturates by construction, whatever the model's vdss says
     kept = [
-        (path, model) for path, model, diode in every
-        if not diode and not any(fnmatch.fnmatchcase(path, rule) for rule in TRIODE)
+        (path, model) for path, model, nodes in every
+        if nodes[1] not in (nodes[0], nodes[2])
+        and not any(fnmatch.fnmatchcase(path, rule) for rule in TRIODE)
+        and not by_nets(path, nodes)
     ]
     if not kept:
         raise MeasureError("no MOS left to check")

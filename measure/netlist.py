@@ -45,8 +45,8 @@ def subcircuits(text):
     return found
 
 
-def mos_devices(found, top, prefix):
-    """Every kit MOS below subcircuit top, as (instance path, model, diode-connected)."""
+def mos_terminals(found, top, prefix):
+    """Every kit MOS below subcircuit top, as (instance path, model, nodes in its own subcircuit)."""
     if top not in found:
         raise MeasureError(f"no subcircuit {top} in the netlist")
     devices = []
@@ -55,10 +55,16 @@ def mos_devices(found, top, prefix):
         if model in MOS_MODELS:
             if len(nodes) != 4:
                 raise MeasureError(f"{path} has {len(nodes)} nodes, a MOS has drain, gate, source and bulk")
-            devices.append((path, model, nodes[0] == nodes[1]))
+            devices.append((path, model, nodes))
         elif model in found:
-            devices += mos_devices(found, model, path)
+            devices += mos_terminals(found, model, path)
     return devices
+
+
+def mos_devices(found, top, prefix):
+    """Every kit MOS below subcircuit top, as (instance path, model, diode-connected)."""
+    # an extracted device may list drain and source either way round
+    return [(path, model, nodes[1] in (nodes[0], nodes[2])) for path, model, nodes in mos_terminals(found, top, prefix)]
 
 
 def probe_name(path, model):

@@ -410,6 +410,16 @@ def test_netlist_devices_and_diodes():
     assert netlist.probe_name("xdut.xn", "sg13_lv_nmos") == "n.xdut.xn.nsg13_lv_nmos"
 
 
+def test_netlist_extracted_diode_and_terminals():
+    text = ".subckt a vdd g o\nx0 vdd g g vdd sg13_lv_pmos w=1u l=1u\nx1 o g vdd vdd sg13_lv_pmos w=1u l=1u\n.ends\n"
+    found = netlist.subcircuits(text)
+    assert netlist.mos_devices(found, "a", "xdut") == [
+        ("xdut.x0", "sg13_lv_pmos", True),
+        ("xdut.x1", "sg13_lv_pmos", False),
+    ]
+    assert netlist.mos_terminals(found, "a", "xdut")[1] == ("xdut.x1", "sg13_lv_pmos", ["o", "g", "vdd", "vdd"])
+
+
 @pytest.mark.parametrize(
     "text, reason",
     [
