@@ -3,7 +3,7 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-BLOCKS := allpass_core gain_cell bias_dac
+BLOCKS := allpass_core ptat_source gain_cell bias_dac
 GDS_DIR := build/gds
 MACRO_GDS := $(GDS_DIR)/timephase.gds
 MACRO_LEF := build/lef/timephase.lef
@@ -45,6 +45,7 @@ layout:
 		echo "magic layout/$$block.tcl"; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > $(GDS_DIR)/$$block.log 2>&1; \
 		test -s $$gds || { tail -n 20 $(GDS_DIR)/$$block.log; echo "layout: $$gds was not written"; exit 1; }; \
+		if [ $$block = ptat_source ]; then $(KLAYOUT_PYTHON) layout/extblock.py $$gds || exit 1; fi; \
 	done
 	@rm -f $(MACRO_GDS) $(MACRO_LEF)
 	@echo "magic layout/timephase.tcl"
