@@ -36,8 +36,8 @@ TRIODE_NETS = (
     ("xdut.xptat.*", ("sense", "*"), "*"),
     ("xdut.xptat.*", ("*", "*"), "kick"),
     ("xdut.xdac.*", ("vdd", "d*"), "*"),
-    ("xdut.xdac.*", ("sb?", "*"), "*"),
-    ("xdut.xdac.*", ("nb?", "*"), "*"),
+    ("xdut.xdac.*", ("sb?", "ib1"), "nb?"),
+    ("xdut.xdac.*", ("nb?", "*"), "code?"),
 )
 
 
