@@ -17,6 +17,7 @@ array set size {
     c_bias 25.8
     filter_w 0.3    filter_l 2
     c_cascode 18.3
+    c_lead 3.65
 }
 
 # npn13G2 unit arrays: D dummy, d diode (collector on base), o output
@@ -505,6 +506,17 @@ rect m1 [expr {$gate_x0 - [gate_half $size(gate_l)]}] [expr {$gate_pad - 0.08}] 
 rect m1 [expr {$gate_end - 0.3}] [expr {$gate_pad - 0.08}] $gate_end [expr {$y_ncg + 0.08}]
 rect m2 [expr {[unit_x 0 7] - 0.15}] [expr {$y_nb - 0.1}] [expr {$gate_x0 + 1.4 * ($gate_parts - 1) + [source_x $size(gate_l)] + 0.1}] [expr {$y_nb + 0.1}]
 square via1 [unit_x 0 7] $y_nb 0.1
+
+# lead capacitor over the integrator array, in on its bottom plate, out on its top plate
+set lead_x 7.0
+set lead_y 19.0
+set lead_out_x 8.0
+cap $size(c_lead) $lead_x $lead_y
+stack $in_x $y_in 3 4
+rect m4 [expr {$in_x - 0.2}] $y_in [expr {$in_x + 0.2}] [expr {$lead_y - 1.5}]
+stack $in_x [expr {$lead_y - 1.5}] 4 5
+stack $lead_out_x $y_out 3 6
+rect m6 [expr {$lead_out_x - 0.82}] $y_out [expr {$lead_out_x + 0.82}] $lead_y
 
 # pads on the bottom edge, where the macro's straps land, all on Metal4
 set y_pad -11.0
