@@ -203,7 +203,6 @@ proc stub {instance net x y_pad} {
 }
 
 # straps
-# the tracks go down first, because Metal4 painted later over a via3 takes the cut away
 set ends [dict create]
 foreach {net joined} $joins {
     foreach end $joined {

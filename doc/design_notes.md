@@ -99,6 +99,27 @@ The ripple figures below come from `signoff sim signoff/timephase.toml ripple --
 | the start-up testbench at the range_high band end always stopped with no code reaching 4 MHz | the supply was a PWL source at zero at time zero, so the operating points of the band-end search had no supply | the source has a DC value for the operating points, and the transient still starts from zero with uic |
 | the start-up testbench read only Io at the gain cell, which no longer shows when the core's copies settle | the gate filter delays the copies by about 0.5 us | the testbench estimates the copies' current from the gate difference across the filter, with the largest gm/I that the devices can have (1/VT at 0 C), and measures the settling of that estimate: 9.2 to 11.1 us at the three corners |
 
+## Drawn blocks and the macro
+
+Figures in this section are from the extracted layouts, by the run named in each entry.
+
+| failure | cause | fix |
+|---|---|---|
+| gate contact of the 0.15 and 0.2 um PMOS of the PTAT start-up and clamp pull-up within 0.15 um of the source and drain contacts (M1.b) | the kit generator's gate contact bar is wider than a narrow device | the gate contact covers half the gate length (polycov 50), and xms3a and xms3b stay 0.15/40 um |
+| M1.d, M2.d and via enclosure errors on the small PTAT devices and on the 0.16 um gate lines | a contact of a small device holds too little metal | Metal1 under every contact, the NMOS strips 0.7 um longer and their ends 0.15 um longer, Metal1 pads under the vias |
+| Rppd.c and then EXTB.b on the PTAT resistor | EXTBlock taken from the rppd cell's pSD covered the guard-ring contacts, and one grown from SalBlock and poly left 0.12 um notches between the heads | layout/extblock.py adds one EXTBlock box over each rppd cell after Magic writes the GDS |
+| the planted resistor-length fault was not caught once the PTAT source was extracted | the patch changed the schematic's lres, and without a rebuild the drawn legs kept their length | the script reads lres from the schematic, and the fault rebuilds the layout (model_fo reads 1.80 MHz under it) |
+| headroom jumped from -45.3 to -523 mV with the PTAT source extracted | extraction renames devices, so the list of triode devices by instance name missed them, and extraction writes drain and source either way round | benches/headroom.py also leaves out devices by the nets on their terminals, with a symmetric diode test. The same rules by net cover the DAC's lower fingers, switches and inverters |
+| Magic stopped on the gain cell script with no GDS | the script's own variable top overwrote the cell name that the shared helpers reload after each generated device | the array edges are named ring_* in that script |
+| ipull and isense pads of the gain cell were open in LVS | the pad's Metal2 feed passed under its bus without a via | a via stack at the bus |
+| every whole-circuit testbench failed on the Q4g probes | the extracted gain cell renames its npn units | benches/fixture.spice reads Io from four npn13G2 units driven at the base and collector voltages of Q4g (1.41847 against 1.41846 uA on the schematic) |
+| Magic's extraction of the DAC ran for over 10 minutes | the vss pad's Metal1 stub stopped 0.05 um short of the tap column's Metal1, so the pad sat on floating metal | the stub overlaps the column by 0.3 um, and extraction takes about 1 s |
+| 42 pSD.l errors between the DAC's two device rows | a 0.42 um gap between each lower drain and upper source left pSD holes | the upper device shares the lower drain diffusion |
+| the macro's LVS refused the schematic | cells/timephase.spice held the estimated wire loads between the blocks, which are ideal elements | the wire loads were removed, and the macro's straps are extracted with it |
+| the macro's LVS found iptat and ipull open between the gain cell and the PTAT source | a label centre off the 10 nm grid put the strap via off grid, so its area was cut below the 0.19 um square and Magic wrote no cut | pad centres are rounded to 10 nm |
+| the core's vss pad was a net of its own in LVS | the pad was drawn without its drop to the array ring | Metal4 drop from the ring's via stack |
+| band_phase_low fell from 49.07 to 48.97 deg at fast_hot, range_high code 5, with all four blocks extracted | the core's pad routes added 1.1 fF on in and 2.1 fF on out, at 0.023 and 0.030 deg per fF there (`signoff sim signoff/allpass_core.toml core_ac --corner fast_hot --at range_high=1` with 3 fF added in the testbench) | a 20 fF capacitor from in to out feeds the signal forward past the node poles, and the row reads 49.13 deg. R retrimmed for 2.00 MHz at tt then gives 49.10 deg |
+
 ## Attempts on unmet limits
 
 headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and 15, at least 50 mV at every corner). VDSAT is the PSP model's vdss.
