@@ -171,7 +171,7 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - The PTAT resistor fault escapes once the source is drawn. The patch edits only the schematic's leg length, and LVS does not compare resistor bodies, so model_fo stays at 2.004 MHz.
      - serious
      - The layout takes the leg length from the same value as the schematic, the fault rebuilds the layout, and a small own check holds the extracted R to the schematic's.
-     - the planted resistor fault and a pending row starting with 'tool:', with the drawn PTAT source (pending key ptat_source_drawn)
+     - ``make layout`` builds the legs from the schematic's lres. The planted fault ptat_resistor_length rebuilds the layout and fails model_fo, ptat_leg_uncorrected fails the row ptat_resistor of signoff/ptat_source.toml (benches/resistor.py), and the pending row ptat_resistor_body, whose reason starts with 'tool:', says why that row stands in for LVS
    * - 31
      - Section B's power was under-counted. It adds the I path (2 Io), IB1, IB2 with its sense, its DAC reference and a PTAT copy, about 46 uW at code 15, so the generator draws about 92 uW, not 78 uW.
      - serious

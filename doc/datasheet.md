@@ -26,10 +26,10 @@ and VT drops out. Code 5 gives the nominal 2 MHz. Every figure in this datasheet
 
 | block | function |
 |---|---|
-| ptat_source | I_PTAT = VT ln(8) / R from a 4 and 32 unit npn13G2 pair with an rppd R of 38.0 kOhm, with its own start-up |
+| ptat_source | I_PTAT = VT ln(8) / R from a 4 and 32 unit npn13G2 pair with an rppd R of 37.3 kOhm, with its own start-up |
 | bias_dac | IB2 and IB1 = (0.5 + 0.1 code) IB2 from unit PMOS sources of 0.1 IB2, mirrored from the current drawn at ibias |
 | gain_cell | Io = I_PTAT IB1 / IB2 from an alternating translinear loop with an NMOS servo, and a clamp that holds Io off while IB2 is absent |
-| allpass_core | npn13G2 current follower, integrator of Q3, Q4 and a 4 pF cap_cmim, LV-cascoded PMOS mirrors and the DC source |
+| allpass_core | npn13G2 current follower, integrator of Q3, Q4 and a 4 pF cap_cmim, LV-cascoded PMOS mirrors, the DC source and a 20 fF lead capacitor from in to out |
 
 ## Pins
 
@@ -55,7 +55,7 @@ The range pins switch two sections of the integrator capacitance at X by their b
 | 1 | 0 | low | 6.4 pF | 0.625 |
 | 0 | 1 | high | 2.5 pF | 1.6 |
 
-The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench (`signoff sim signoff/timephase.toml model --corner tt`) measures an effective capacitance at X of 4.27, 6.90 and 2.61 pF in the nominal, low and high ranges on the extracted core alone, and f_o at code 5 of 1.966, 1.231 and 3.143 MHz on the whole circuit with the extracted core, which are factors of 0.626 and 1.598. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
+The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench of R1 measures an effective capacitance at X of 4.32, 6.96 and 2.67 pF in the nominal, low and high ranges on the extracted core alone, and the tuning testbench of R1 f_o at code 5 of 1.999, 1.257 and 3.174 MHz on the whole circuit with all four blocks extracted, which are factors of 0.629 and 1.588. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
 
 ## Operating conditions
 
@@ -83,12 +83,14 @@ Every figure below names the run that printed it, by the label in the first colu
 
 | run | command | what is simulated |
 |---|---|---|
-| R1 | `signoff run signoff/timephase.toml --release` | whole circuit, allpass core extracted from its layout, PTAT source, gain cell and DAC from their schematics with junction areas and estimated wire loads |
+| R1 | `signoff run signoff/timephase.toml --release` | whole circuit with all four blocks (allpass core, PTAT source, gain cell and DAC) extracted from their layouts |
 | R2 | `signoff run signoff/allpass_core.toml --release` | allpass core alone, extracted, with a PTAT bench bias, and its DRC and LVS |
 | R3 | `make plots` | the testbenches of benches/datasheet.toml through `signoff sim`, on the same netlists as R1, and benches/blocks/fixed_bias.sp on the extracted core alone |
-| R4 | `make rules` | layout/rules.py on the GDS built by `make layout` |
+| R4 | `make rules` | layout/rules.py on every GDS built by `make layout` |
+| R5 | `signoff run signoff/ptat_source.toml --release`, the same for signoff/gain_cell.toml and signoff/bias_dac.toml | each bias block alone, extracted, with its next stage as load, and its DRC and LVS |
+| R6 | `signoff run signoff/macro.toml --release` | the whole macro extracted with its straps, and its DRC, LVS and LEF |
 
-The source column of the tables reads "extracted" for the whole circuit with the extracted core of R1 and R3, and "extracted core" for the core alone. Note that signoff labels the figures of R1 "schematic" in its spec/values.csv, because the bias blocks are simulated from their schematics there. Figures marked "model" come from the real-number model (model/timephase.sv) with the parameters that the model testbench (benches/model.py) took from the block runs of R1 at the same corner.
+The source column of the tables reads "extracted" for the whole circuit with the four extracted blocks of R1 and R3, "extracted core" for the core alone, "extracted block" for a bias block alone and "extracted macro" for R6. Figures marked "model" come from the real-number model (model/timephase.sv) with the parameters that the model testbench (benches/model.py) took from the block runs of R1 at the same corner.
 
 ## Electrical characteristics
 
@@ -96,74 +98,79 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| pole frequency f_o | phase through 90 deg | 1.596 | 1.966 | 2.431 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
-| f_o drift | 0 to 85 C, from the 27 C value | 1.10 | 1.10 | 1.20 | % | at most 4 (stretch 2) | extracted | R1 drift |
-| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.070 | 0.095 | 0.284 | dB | at most 0.8 | extracted | R1 ac |
-| phase at 2 f_o | | 50.55 | 50.81 | 51.00 | deg | 49 to 57 | extracted | R1 ac |
-| phase at 2 f_o, core alone | | 50.62 | 50.80 | 50.94 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
-| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 76.67 | 88.99 | 101.46 | deg | 65 to 115 | extracted | R1 tran, main_corners |
-| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.193 | -0.041 | 0.009 | dB | | extracted | R1 tran |
-| supply ripple to output | 10 kHz to 20 MHz | 1.293 | 1.293 | 1.321 | uA/V | at most 3 | extracted | R1 ripple |
-| supply ripple to output, larger of codes 5 and 15 | 10 kHz to 20 MHz | 1.491 | 1.491 | 1.998 | uA/V | at most 3 (project) | extracted | R1 ripple |
-| supply ripple to output at the band ends | range_low code 0, range_high at the first code that reaches 4 MHz | 1.146 | 1.308 | 1.382 | uA/V | at most 3 (project) | extracted | R1 ripple |
-| THD at f_o | 0.1 uA peak | 1.26 | 1.68 | 2.01 | % | at most 3 (stretch 2) | extracted | R1 thd |
-| f_o at code 0 | nominal range | 0.805 | 0.995 | 1.236 | MHz | | extracted | R1 tuning |
-| f_o at code 15 | nominal range | 3.133 | 3.862 | 4.756 | MHz | | extracted | R1 tuning |
-| lowest f_o | range_low, code 0 | 0.502 | 0.621 | 0.774 | MHz | at most 1.0 (project) | extracted | R1 tuning |
-| highest f_o | range_high, code 15 | 4.997 | 6.134 | 7.505 | MHz | at least 4.0 (project) | extracted | R1 tuning |
-| phase at 2 f_o, every setting with f_o in 1 to 4 MHz | 48 settings | 49.07 | | 51.76 | deg | 49 to 57 (project) | extracted | R1 tuning |
-| gain error, every setting with f_o in 1 to 4 MHz | 48 settings | | 0.167 | 0.388 | dB | at most 0.8 (project) | extracted | R1 tuning |
-| f_o at code 5, range_low against 0.625 times nominal | | | +0.19 | | % | within 3 at tt (project) | extracted | R1 tuning |
-| f_o at code 5, range_high against 1.6 times nominal | | | -0.10 | | % | within 3 at tt (project) | extracted | R1 tuning |
-| phase at 2 f_o, codes 0, 5 and 15 | nominal range | 49.91 | | 51.23 | deg | 51 to 55 (stretch, project) | extracted | R1 ac |
-| code 0 against half of code 5 | | | 1.18 | | % | within 8 at tt | extracted | R1 tuning |
-| code 15 against twice code 5 | | | -1.80 | | % | within 8 at tt | extracted | R1 tuning |
-| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | | 0.92 | | % | within 8 at tt (project) | extracted | R1 tuning |
-| integrator bias Io | | 1.159 | 1.418 | 1.896 | uA | | extracted | R1 ac |
-| DC output current | no mismatch | 18.4 | 23.4 | 31.6 | nA | | extracted | R1 ac |
-| supply current | | 22.25 | 25.67 | 31.76 | uA | | extracted | R1 bias_fault |
-| power, largest over codes 0 to 15 | code 15 | | 47.7 | | uW | at most 80 at tt | extracted | R1 power |
-| servo phase margin | codes 0 and 15 | 76.72 | 77.10 | 77.80 | deg | at least 45 | extracted | R1 loop |
-| servo loop gain at 1 kHz | codes 0 and 15 | 48.65 | 49.80 | 49.80 | dB | at least 20 (project) | extracted | R1 loop |
-| servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 47.17 | | dB | at least 20 (project) | extracted | R1 loop |
-| start-up, the core's copies of Io within 2 % | from the start of a 10 us supply ramp | 9.19 | 10.26 | 10.83 | us | at most 20 | extracted | R1 startup |
-| start-up at codes 0 and 15 | as above | 9.28 | 10.22 | 11.12 | us | at most 20 (project) | extracted | R1 startup |
-| start-up at the band ends | as above | 9.16 | 10.22 | 10.99 | us | at most 20 (project) | extracted | R1 startup |
-| smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -45.3 | -35.6 | -35.6 | mV | at least 50 (project) | extracted | R1 headroom |
-| f_o of the real-number model | code 5, sine at its own 2 f_o | | 1.970 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
-| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.0019 | 0.0019 | 0.0025 | deg | at most 3 | model against extracted | R1 model, model_agreement |
+| pole frequency f_o | phase through 90 deg | 1.625 | 1.999 | 2.465 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
+| f_o drift | 0 to 85 C, from the 27 C value | 1.18 | 1.18 | 1.26 | % | at most 4 (stretch 2) | extracted | R1 drift |
+| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.048 | 0.098 | 0.287 | dB | at most 0.8 | extracted | R1 ac |
+| phase at 2 f_o | | 50.51 | 50.77 | 50.97 | deg | 49 to 57 | extracted | R1 ac |
+| phase at 2 f_o, core alone | | 50.60 | 50.78 | 50.93 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
+| phase at 2 f_o, whole macro with its straps | | 50.16 | 50.50 | 50.75 | deg | 49 to 57 (project) | extracted macro | R6 macro_ac |
+| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.72 | 89.95 | 102.24 | deg | 65 to 115 | extracted | R1 tran, main_corners |
+| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.192 | -0.052 | -0.014 | dB | | extracted | R1 tran |
+| supply ripple to output | 10 kHz to 20 MHz | 1.401 | 1.401 | 1.429 | uA/V | at most 3 | extracted | R1 ripple |
+| supply ripple to output, larger of codes 5 and 15 | 10 kHz to 20 MHz | 1.569 | 1.569 | 2.121 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| supply ripple to output at the band ends | range_low code 0, range_high at the first code that reaches 4 MHz | 1.277 | 1.393 | 1.457 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| THD at f_o | 0.1 uA peak | 1.21 | 1.62 | 1.94 | % | at most 3 (stretch 2) | extracted | R1 thd |
+| f_o at code 0 | nominal range | 0.822 | 1.014 | 1.258 | MHz | | extracted | R1 tuning |
+| f_o at code 15 | nominal range | 3.176 | 3.904 | 4.787 | MHz | | extracted | R1 tuning |
+| lowest f_o | range_low, code 0 | 0.514 | 0.636 | 0.791 | MHz | at most 1.0 (project) | extracted | R1 tuning |
+| highest f_o | range_high, code 15 | 5.024 | 6.144 | 7.473 | MHz | at least 4.0 (project) | extracted | R1 tuning |
+| phase at 2 f_o, every setting with f_o in 1 to 4 MHz | 48 settings | 49.10 | | 51.76 | deg | 49 to 57 (project) | extracted | R1 tuning |
+| gain error, every setting with f_o in 1 to 4 MHz | 48 settings | | 0.213 | 0.395 | dB | at most 0.8 (project) | extracted | R1 tuning |
+| f_o at code 5, range_low against 0.625 times nominal | | | +0.62 | | % | within 3 at tt (project) | extracted | R1 tuning |
+| f_o at code 5, range_high against 1.6 times nominal | | | -0.76 | | % | within 3 at tt (project) | extracted | R1 tuning |
+| phase at 2 f_o, codes 0, 5 and 15 | nominal range | 49.91 | | 51.20 | deg | 51 to 55 (stretch, project) | extracted | R1 ac |
+| code 0 against half of code 5 | | | 1.48 | | % | within 8 at tt | extracted | R1 tuning |
+| code 15 against twice code 5 | | | -2.33 | | % | within 8 at tt | extracted | R1 tuning |
+| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | | 1.16 | | % | within 8 at tt (project) | extracted | R1 tuning |
+| integrator bias Io | | 1.193 | 1.459 | 1.949 | uA | | extracted | R1 ac |
+| DC output current | no mismatch | 19.1 | 24.0 | 32.5 | nA | | extracted | R1 ac |
+| supply current | | 22.65 | 26.16 | 32.41 | uA | | extracted | R1 bias_fault |
+| power, largest over codes 0 to 15 | code 15 | | 48.8 | | uW | at most 80 at tt | extracted | R1 power |
+| servo phase margin | codes 0 and 15 | 76.48 | 76.71 | 77.34 | deg | at least 45 | extracted | R1 loop |
+| servo loop gain at 1 kHz | codes 0 and 15 | 48.49 | 49.62 | 49.62 | dB | at least 20 (project) | extracted | R1 loop |
+| servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 46.93 | | dB | at least 20 (project) | extracted | R1 loop |
+| start-up, the core's copies of Io within 2 % | from the start of a 10 us supply ramp | 9.48 | 10.36 | 10.88 | us | at most 20 | extracted | R1 startup |
+| start-up at codes 0 and 15 | as above | 9.31 | 10.44 | 11.15 | us | at most 20 (project) | extracted | R1 startup |
+| start-up at the band ends | as above | 9.31 | 10.37 | 11.02 | us | at most 20 (project) | extracted | R1 startup |
+| smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -47.3 | -34.9 | -34.9 | mV | at least 50 (project) | extracted | R1 headroom |
+| I_PTAT at 27 C, PTAT source alone | into the gain cell's Q3g diodes and the clamp's compare device | 1.330 | 1.472 | 1.645 | uA | 1.0 to 2.0 (project) | extracted block | R5 ptat |
+| drawn R of the PTAT source against the schematic's | operating point of both, eb to vss | -0.026 | +0.010 | +0.032 | % | within 1 (project) | extracted block | R5 resistor |
+| Io at code 5 against I_PTAT IB1/IB2, gain cell alone | bench IB1, IB2 and I_PTAT, core as load | -1.32 | -0.72 | -0.72 | % | within 2 (project) | extracted block | R5 gain |
+| IB1/IB2 at code 5 against 1.0, DAC alone | into the gain cell's input diodes | -0.027 | -0.020 | +0.006 | % | within 2 (project) | extracted block | R5 dac |
+| f_o of the real-number model | code 5, sine at its own 2 f_o | | 2.002 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
+| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.0007 | 0.0007 | 0.0034 | deg | at most 3 | model against extracted | R1 model, model_agreement |
 
-The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.2 uW at code 0 to 47.7 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
+The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.6 uW at code 0 to 48.8 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
 
 ### Bias faults
 
-The ratios are the supply current in each case over the supply current in operation, from R1 bias_fault on the extracted whole circuit. All limits are the project's.
+The ratios are the supply current in each case over the supply current in operation, from R1 bias_fault on the whole circuit with the four blocks extracted. All limits are the project's.
 
 | case | min | typ | max | limit |
 |---|---|---|---|---|
-| host sink off, its 10 MOhm left on ibias | 0.338 | 0.355 | 0.368 | at most 0.5 |
-| ibias open | 0.309 | 0.325 | 0.339 | at most 1 |
-| IB2 at half its value | 0.910 | 0.922 | 0.935 | at most 1 |
-| IB2 at twice its value | 1.127 | 1.156 | 1.180 | not bound |
-| peak while IB2 ramps from zero in 10 us | 1.016 | 1.386 | 1.386 | at most 2 |
+| host sink off, its 10 MOhm left on ibias | 0.336 | 0.353 | 0.366 | at most 0.5 |
+| ibias open | 0.308 | 0.323 | 0.337 | at most 1 |
+| IB2 at half its value | 0.912 | 0.923 | 0.936 | at most 1 |
+| IB2 at twice its value | 1.125 | 1.154 | 1.177 | not bound |
+| peak while IB2 ramps from zero in 10 us | 1.001 | 1.341 | 1.341 | at most 2 |
 | peak while IB2 ramps from zero in 100 us | 1.000 | 1.000 | 1.000 | at most 2 |
 
 The current at twice IB2 is printed and not bound, because the DAC branches carry twice their current there while Io keeps its value.
 
 ### Mismatch
 
-The mismatch run draws 30 samples with signoff's fixed seeds at tt, on the whole circuit with the extracted core. R1 and R3 print the same samples.
+The mismatch run draws 30 samples with signoff's fixed seeds at tt, on the whole circuit with the four blocks extracted. Every figure of the table is read from the logs of R1's 30 ac and tran samples, and R3 runs the same samples for the histograms.
 
 | parameter | min | mean | max | sigma | unit | limit | run |
 |---|---|---|---|---|---|---|---|
-| gain error, f_o/20 to 5 f_o | 0.46 | 1.84 | 6.45 | 1.20 | dB | at most 0.8 in every sample | R1 ac, R3 |
-| phase at a 2.0 MHz carrier | 64.45 | 90.95 | 108.46 | 12.60 | deg | 65 to 115 in every sample (project) | R1 tran, R3 |
-| f_o | 1.252 | 2.076 | 2.775 | 0.427 | MHz | | R3 ac |
-| phase at 2 f_o | 49.88 | 50.84 | 53.23 | 0.71 | deg | | R3 ac |
-| DC output current | -729 | -41 | 703 | 368 | nA | | R3 ac |
-| integrator bias Io | 1.225 | 1.405 | 1.603 | 0.104 | uA | | R3 ac |
+| gain error, f_o/20 to 5 f_o | 0.23 | 1.94 | 7.56 | 1.39 | dB | at most 0.8 in every sample | R1 ac |
+| phase at a 2.0 MHz carrier | 54.04 | 89.37 | 115.56 | 14.01 | deg | 65 to 115 in every sample (project) | R1 tran |
+| f_o | 0.992 | 2.035 | 3.139 | 0.492 | MHz | | R1 ac |
+| phase at 2 f_o | 49.48 | 50.91 | 54.44 | 0.91 | deg | | R1 ac |
+| DC output current | -1176 | -38 | 799 | 463 | nA | | R1 ac |
+| integrator bias Io | 1.191 | 1.439 | 1.685 | 0.125 | uA | | R1 ac |
 
-The spread comes from the npn13G2 units and PMOS mirrors of the core. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 368 nA, 26 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
+The spread comes mostly from the npn13G2 units and PMOS mirrors of the core, with the extracted bias blocks adding their own spread of Io. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 463 nA, 32 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
 
 ## Limits not met
 
@@ -171,11 +178,10 @@ The following rows are measured in every run and stay on the pending list of the
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
-| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 6.45 dB worst, 27 of 30 outside | tt, sample 14, R1 | out of reach |
-| carrier phase under mismatch | 65 to 115 deg in every one of 30 samples | 64.45 deg worst, 1 of 30 outside | tt, sample 14, R1 | out of reach |
-| saturation margin (headroom) | at least 50 mV | -45.3 mV | slow_cold, code 15, R1 | out of reach |
+| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 7.56 dB worst, 26 of 30 outside | tt, sample 25, R1 | out of reach |
+| carrier phase under mismatch | 65 to 115 deg in every one of 30 samples | 54.04 and 115.56 deg, 2 of 30 outside | tt, samples 25 and 6, R1 | out of reach |
+| saturation margin (headroom) | at least 50 mV | -47.3 mV | slow_cold, code 15, R1 | out of reach |
 | phase at 2 f_o at codes 0, 5 and 15, stretch | 51 to 55 deg | 49.91 deg, 7 of 9 outside | fast_hot, code 15, R1 | missed |
-| THD, stretch | at most 2 % | 2.01 % | slow_cold, R1 | missed |
 
 **Gain error under mismatch.** The low-frequency gain error of the core is 2 e1 - e0 - e2 + 2 (e4 - e3) plus the mirror terms, where e is the area error of each npn13G2 device. Its sigma is about 10 % sqrt(6/nf + 4/n3 + 4/n4), with nf units per follower device and n3 and n4 units in the integrator, plus the PMOS mirrors. An error of 0.8 dB is about 9 % in gain, and holding it in every one of 30 samples needs a sigma near 3 %. That takes at least 67 units per follower device even with an unlimited integrator, and so much capacitance at the input node breaks the phase at 2 f_o. The npn arrays alone cannot reach it, because the PMOS mirror terms stay near 8 % with infinite npn arrays. Three designs were run on the schematic with `signoff sim signoff/timephase.toml ac --corner tt`, and each is kept as an attempt record of gain_flatness_mismatch with its design, its command and its 30 values.
 
@@ -187,13 +193,11 @@ The following rows are measured in every run and stay on the pending list of the
 
 The row is marked out of reach in the locked limits of the specification and is printed as unmet in every run.
 
-**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves the crossing by about delta, so the carrier phase spreads with the gain error in the mismatch table, and f_o has a sigma of 21 % against 7 % for Io. A design with the bias, DC and feed mirrors at four times the area still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept. The row carries out_of_reach with three attempt records.
+**Carrier phase under mismatch.** The same path-gain mismatch moves the 90 deg crossing. A gain error of 2 delta between the two paths moves the crossing by about delta, so the carrier phase spreads with the gain error in the mismatch table, and f_o has a sigma of 24 % against 9 % for Io. A design with the bias, DC and feed mirrors at four times the area still left 1 of 30 samples outside and raised the nominal gain error at tt from 0.09 to 0.41 dB, so it was not kept. The row carries out_of_reach with three attempt records.
 
 **Saturation margin.** On the diode side of each LV-cascoded mirror the main device and its cascode share the main device's VSG. Both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV, and at fast_hot that window is -75 to -95 mV. A lower W/L would raise VSG but takes the diode nodes below the headroom of the common-gate stages at slow_cold. The worst device is a half of the gate-stack source (xdut.xcore.x1 in the extracted core) at slow_cold and code 15. A direct mirror whose diode side has no cascode reached -34.5 mV on the schematic but broke the mirror ratio. The circuit meets every other row with these margins, and the row carries out_of_reach with three attempt records.
 
-**Phase at 2 f_o at codes 0, 5 and 15.** The stretch row asks for 51 to 55 deg. The phase sits 1.9 to 3.2 deg below the ideal 53.13 deg, lowest at code 15 and fast_hot. Most of the excess lies in the node poles at in and out, which the specified source and load set together with the follower and Q4 arrays. Resizing the direct mirror gained at most 0.23 deg, and a lead capacitor from in to out 0.8 deg at the cost of f_o and gain flatness, so neither was kept.
-
-**THD.** The distortion is almost all second harmonic and grows in proportion to the amplitude, so the stretch row of 2 % at 0.1 uA peak is missed by 0.01 % at slow_cold and met at tt and fast_hot.
+**Phase at 2 f_o at codes 0, 5 and 15.** The stretch row asks for 51 to 55 deg. The phase sits 1.9 to 3.2 deg below the ideal 53.13 deg, lowest at code 15 and fast_hot. Most of the excess lies in the node poles at in and out, which the specified source and load set together with the follower and Q4 arrays. Resizing the direct mirror gained at most 0.23 deg and was not kept. A lead capacitor from in to out gained 0.39 deg at 50 fF and 0.79 deg at 100 fF, at a cost of 2 to 8 % of f_o and up to 0.6 dB of gain error, so only 20 fF is kept, enough to hold the in-band phase of range_high at fast_hot above 49 deg with the pad routes of the drawn blocks.
 
 ## Curves
 
@@ -242,27 +246,63 @@ The 30 mismatch samples at tt, whole circuit with the extracted core (R3, benche
 
 ## Layout
 
+![layout of the macro](timephase_layout.png)
+
+The macro is drawn in Magic with the kit's device generators. Each block has a script of its own (layout/allpass_core.tcl, layout/ptat_source.tcl, layout/gain_cell.tcl and layout/bias_dac.tcl), and layout/timephase.tcl places the four block layouts and joins them. The core sits top left, the DAC, turned by 180 degrees, top right, the gain cell bottom left and the PTAT source bottom right. The nets between the blocks run on Metal4 tracks in the channel between the rows, each block pad reaching its track with a straight Metal3 strap. The picture is drawn by `make plot` from build/gds/timephase.gds.
+
+| block | matching | area (um2) | DRC, LVS | run |
+|---|---|---|---|---|
+| allpass_core | follower and integrator arrays and the capacitor sections in common centroid between dummies, mirrors interdigitated, substrate rings around the arrays | 11299 | 0 errors, match | R2 |
+| ptat_source | the 4 : 32 delta-VBE array in common centroid with dummies and a substrate ring, the rppd legs side by side with a dummy leg at each end, the 4 pF decoupling capacitor beside the mirror gate | 7997 | 0 errors, match | R5 |
+| gain_cell | the 4, 32, 32 and 4 unit loop array in common centroid with a ring of dummies and a substrate ring, the servo's compensation capacitor and the 1 pF shunts of ib1 and iptat beside the array | 7219 | 0 errors, match | R5 |
+| bias_dac | the unit PMOS sources in one row in an order that spreads each bit over the row, with a dummy at each end, and the code slices at its left | 1981 | 0 errors, match | R5 |
+| timephase (macro) | the four blocks and their straps | 43391 | 0 errors, match, LEF passes | R6 |
+
 ![layout of the allpass core](allpass_core_layout.png)
 
-The allpass core is drawn in Magic from layout/allpass_core.tcl with the kit's device generators. The follower and integrator arrays are in common centroid between dummies, the mirrors are interdigitated, and substrate rings surround the arrays. The picture is drawn by `make plot`.
+The allpass core alone, as `make plot` draws it from build/gds/allpass_core.gds.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| area | 11207 um2 | | R2 (allpass_core.area_um2 = 11207) |
-| DRC (kit deck) | 0 errors | 0 | R2 |
-| LVS against cells/allpass_core.spice | match | match | R2 |
-| largest distance of N+ outside a well to a substrate tie (LU.b) | 9.70 um | at most 20 um | R4 |
-| Metal1 space beside a line wider than 0.3 um | 0.375 um | at least 0.22 um | R4 |
-| Metal2 space beside a line wider than 0.39 um | 0.245 um | at least 0.24 um | R4 |
-| Metal3 to Metal5 space beside a wide line | no neighbour within 2.4 um | at least 0.24 um | R4 |
-| space where width and run pass 10 um, Metal1 to Metal5 | no such line, or no neighbour within 6 um | at least 0.6 um | R4 |
-| TopMetal2 wide-line space | not drawn | at least 5 um | R4 |
+### Macro size and pins
+
+The macro is 214.6 x 202.06 um with its origin at the lower left corner. The pin shapes are those of build/lef/timephase.lef, as `make layout` writes it (R6 checks it), in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
+
+| pin | layer | edge | x from | x to | y from | y to |
+|---|---|---|---|---|---|---|
+| vdd | Metal4 | left | 0.000 | 47.400 | 94.260 | 96.260 |
+| vss | Metal4 | left | 0.000 | 53.900 | 90.060 | 92.060 |
+| in | Metal4 | right | 36.330 | 214.600 | 100.860 | 101.260 |
+| out | Metal4 | right | 68.200 | 214.600 | 99.660 | 100.060 |
+| range_low | Metal4 | right | 78.700 | 214.600 | 98.460 | 98.860 |
+| range_high | Metal4 | right | 88.700 | 214.600 | 97.260 | 97.660 |
+| ibias | Metal3 | right | 213.400 | 214.600 | 108.860 | 109.860 |
+| code3 | Metal3 | right | 213.400 | 214.600 | 112.260 | 113.260 |
+| code2 | Metal3 | right | 213.400 | 214.600 | 115.360 | 116.360 |
+| code1 | Metal3 | right | 213.400 | 214.600 | 118.460 | 119.460 |
+| code0 | Metal3 | right | 213.400 | 214.600 | 121.560 | 122.560 |
+
+### Layout rules
+
+layout/rules.py (R4) measures on every GDS the largest distance from an N+ area outside a well to a substrate tie (LU.b) and the spacing beside wide metal.
+
+| figure | allpass_core | ptat_source | gain_cell | bias_dac | timephase | limit |
+|---|---|---|---|---|---|---|
+| LU.b | 9.70 um | 4.88 um | 2.33 um | 1.66 um | 9.70 um | at most 20 um |
+| Metal1 space beside a line wider than 0.3 um | 0.355 um | 0.375 um | 0.375 um | no neighbour within 2.2 um | 0.355 um | at least 0.22 um |
+| Metal2 space beside a line wider than 0.39 um | 0.245 um | no neighbour within 2.4 um | no neighbour within 2.4 um | 2.035 um | 0.245 um | at least 0.24 um |
+| Metal3 space beside a wide line | no neighbour within 2.4 um | 1.550 um | no neighbour within 2.4 um | 2.050 um | 1.550 um | at least 0.24 um |
+| Metal4 space beside a wide line | 1.800 um | no neighbour within 2.4 um | no neighbour within 2.4 um | not drawn | 1.800 um | at least 0.24 um |
+| space where width and run pass 10 um, Metal1 to Metal5 | no such line, or no neighbour within 6 um | the same | the same | no such line | the same | at least 0.6 um |
+| TopMetal2 wide-line space | not drawn | not drawn | not drawn | not drawn | not drawn | at least 5 um |
 
 ## Sign-off status
 
 | configuration | command | verdict |
 |---|---|---|
-| signoff/timephase.toml | `signoff run signoff/timephase.toml --release` | SIGNOFF FAIL |
+| signoff/timephase.toml | `signoff run signoff/timephase.toml --release` | SIGNOFF OPEN |
 | signoff/allpass_core.toml | `signoff run signoff/allpass_core.toml --release` | SIGNOFF PASS |
+| signoff/ptat_source.toml | `signoff run signoff/ptat_source.toml --release` | SIGNOFF PASS |
+| signoff/gain_cell.toml | `signoff run signoff/gain_cell.toml --release` | SIGNOFF PASS |
+| signoff/bias_dac.toml | `signoff run signoff/bias_dac.toml --release` | SIGNOFF PASS |
+| signoff/macro.toml | `signoff run signoff/macro.toml --release` | SIGNOFF PASS |
 
-In the release run of signoff/timephase.toml the lock and the three planted faults pass, and the spec check fails on three rows: gain_flatness_mismatch (out of reach, 5.01 dB), headroom (-45.3 mV) and main_mismatch (62.43 deg), the rows of the section Limits not met. model_agreement is met at 0.015 deg or less. A release run does not accept pending rows, so this configuration cannot be released while any of them stands. Without --release it ends in SIGNOFF OPEN, because each failing row is on the pending list. The release run of signoff/allpass_core.toml passes its lock, LVS, extraction, spec, DRC and planted fault checks.
+In the release run of signoff/timephase.toml the lock and the three planted faults pass, and the spec check is open on three rows: gain_flatness_mismatch (7.56 dB), headroom (-47.3 mV) and main_mismatch (54.04 deg), the rows of the section Limits not met. Each carries out_of_reach with three attempt records in doc/attempts/ and stands on the pending list, so the release ends in SIGNOFF OPEN and not SIGNOFF PASS. Without those rows on the pending list it ends in SIGNOFF FAIL. model_agreement is met at 0.0034 deg or less. The release runs of the other five configurations pass their lock, DRC, LVS, extraction, spec and planted fault checks, and that of the macro its LEF check as well. signoff/bias_dac.toml holds no planted fault of its own, since the macro's fault swaps the DAC's outputs where they meet the gain cell.
