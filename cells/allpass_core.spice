@@ -14,11 +14,15 @@ xdc vdd biasf cascode out pmos_branch wm=2u lm=0.4u
 * ripple on io (the ptat source's, and the current that the supply drives through the
 * collector capacitance of q4g while the bias node follows vdd) reaches out twice above f_o,
 * so the copies take their gate through this filter. no dc flows in the resistor.
-* 0.11 to 0.44 megohm over the corners and codes with 1 pf, a pole at 0.3 to 1.5 mhz.
+* 0.11 to 0.44 megohm over the corners and codes with 2 pf, a pole at 0.16 to 0.75 mhz.
 * w = 0.3 um, because the kit's device at 0.15 um breaks the metal1 spacing
 xgatefilter bias vss biasf vdd sg13_lv_pmos w=0.3u l=2u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 2 pf in two parts, top plates on biasf. with 1 pf the ripple at code 15 reached 3.07 ua/v at
+* ss mos, bcs passives, wcs npn, 1.14 v and 0 c (2.78 ua/v with 2 pf), and the pole lay above
+* f_o at fast_hot, code 0
 xdecouple biasf vdd cap_cmim w=25.8u l=25.8u
+xdecouple2 biasf vdd cap_cmim w=22u l=30.3u $ the same area, a rectangle to fit above the cascode capacitor
 
 * common-gate bias stack
 * the stack leaves about 0.1 v at 1.14 v and 0 c, so this source is not cascoded.

@@ -195,7 +195,7 @@ Each fix below is in the circuit or the benches, and no limit was eased.
    * - 35
      - The gate filter's resistance follows the overdrive of its PMOS, so it spans 0.44 MOhm at slow_cold and code 15 to 0.11 MOhm at fast_hot and code 0, and its pole 0.32 to 1.52 MHz. At fast_hot and code 0 the pole lies above f_o (1.26 MHz), where the filter no longer cuts the ripple on Io.
      - moderate
-     - The cell comment and doc/design_notes.md give the range. A longer device would triple the gate capacitance to vss on biasf, which costs more ripple than it saves, so only a larger decoupling capacitor would lower the pole. The ripple rows hold at every corner with the filter as it is.
+     - The cell comment and doc/design_notes.md give the range. A longer device would triple the gate capacitance to vss on biasf, which costs more ripple than it saves, so only a larger decoupling capacitor would lower the pole. The ripple rows held at every corner with the filter as it was. Once the four blocks were drawn, a second 1 pF on biasf (2 pF in all) was added for case 37, and it lowers the pole to 0.16 to 0.75 MHz, below f_o at fast_hot and code 0 as well.
      - ``ripple`` at codes 5 and 15 and at the band ends, rows supply_ripple, ripple_codes and ripple_band_ends
    * - 36
      - The core's copies now lag the diode after a code step. For code 0 to 15 the DC source's copy settles to 2 % in 1.66 us at slow_cold, 0.79 us at tt and 0.56 us at fast_hot, against 0.57, 0.43 and 0.35 us for the diode. The real-number model applies Io to the DC source and the integrator feed at once, so its code-step record no longer describes the transistors.
@@ -205,7 +205,7 @@ Each fix below is in the circuit or the benches, and no limit was eased.
    * - 37
      - biasf, the node of high impedance, carries the long Metal4 route (about 38 um) from the filter, right of the replica, back to the decoupling capacitor, while bias carries only 22 um. Extracted, biasf has 4.8 fF to vss, of which about 2 fF is that route, worth roughly 0.1 to 0.15 uA/V at slow_cold and code 15. At ss MOS, bcs passives and wcs npn, 1.14 V and 0 C the ripple is 2.91 against 3.0 uA/V.
      - moderate
-     - None yet. The filter belongs beside the decoupling capacitor, with bias on the long route, but the well there leaves no room without moving the cascode capacitor. It goes with the redraw of the macro. The sign-off corners keep 1.0 uA/V of margin.
+     - The route stays where it is: the filter belongs beside the decoupling capacitor, with bias on the long route, but the well there leaves no room without moving the cascode capacitor. With all four blocks drawn the case reached 3.07 uA/V at that crossing (``make crossings``). A second 1 pF decoupling capacitor on biasf, above the cascode capacitor, brought it to 2.78 uA/V, although biasf now has 9.05 fF to vss extracted against 4.8 fF, because the larger capacitance to vdd outweighs it (doc/design_notes.md, section Drawn blocks and the macro).
      - ``ripple`` at slow_cold, ``ripple_path`` and ``ripple`` at the crossings (doc/crossings.md)
    * - 38
      - Start-up, a dead state of the filtered copies, leakage into biasf at 85 C, the bias faults and the filter's noise were worked. The slowest filter time constant is 0.48 us against 20 us. The filter pulls biasf down to its own threshold, so the copies keep a VSG of at least 0.59 V. Leakage moves biasf by at most 2.2 uV at fast_hot, a copy error of 0.004 %, shared by both copies. The bias-fault ratios at slow_cold were 0.368, 0.339, 0.910, 1.180, 1.112 and 1.000. The output noise from 0.1 to 20 MHz at fast_hot fell from 14.85 to 13.72 nA at code 5 and from 23.29 to 20.73 nA at code 15, since the filter also cuts the noise carried on Io.

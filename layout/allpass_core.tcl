@@ -14,7 +14,7 @@ array set size {
     c_fixed 28.2    c_high 23.2     c_low 29.4
     switch_high_w 4 switch_low_w 8  switch_l 0.13
     inverter_w 0.3  inverter_l 0.13
-    c_bias 25.8
+    c_bias 25.8     c_bias2_w 22    c_bias2_l 30.3
     filter_w 0.3    filter_l 2
     c_cascode 18.3
     c_lead 3.65
@@ -482,6 +482,23 @@ rect m5 -20.0 [expr {4.0 + ($size(c_bias) + 1.2) / 2.0 - 0.1}] -10.0 [expr {$cas
 stack $cascode_x $y_tab 3 6
 rect m6 [expr {$cascode_right - 1.0}] [expr {$y_tab - 0.82}] $cascode_x [expr {$y_tab + 0.82}]
 rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {$cascode_x + 0.15}] $y_tab
+
+# second bias decoupling capacitor, above the cascode capacitor, bottom plate on vdd through the
+# cascode capacitor's, top plate joined to the first one's on TopMetal1 down the left edge,
+# 2.6 um clear of the cascode capacitor's top plate
+set d2_right -6.9
+set d2_bottom [expr {$cascode_bottom + $side + 2.0}]
+set d2_x [expr {$d2_right - ($size(c_bias2_w) + 1.2) / 2.0}]
+set d2_y [expr {$d2_bottom + ($size(c_bias2_l) + 1.2) / 2.0}]
+cap $size(c_bias2_w) $d2_x $d2_y $size(c_bias2_l)
+rect m5 -20.0 [expr {$cascode_bottom + $side - 0.1}] -10.0 [expr {$d2_bottom + 0.1}]
+set d1_plate_left [expr {$d_x - $size(c_bias) / 2.0 + 0.2}]
+set d1_plate_top [expr {4.0 + $size(c_bias) / 2.0 - 0.2}]
+set d2_plate_left [expr {$d2_x - $size(c_bias2_w) / 2.0 + 0.2}]
+set d2_plate_bottom [expr {$d2_y - $size(c_bias2_l) / 2.0 + 0.2}]
+rect m6 -32.4 [expr {$d1_plate_top - 3.0}] -30.76 [expr {$d2_plate_bottom + 3.0}]
+rect m6 -32.4 [expr {$d1_plate_top - 3.0}] [expr {$d1_plate_left + 2.0}] $d1_plate_top
+rect m6 -32.4 $d2_plate_bottom [expr {$d2_plate_left + 2.0}] [expr {$d2_plate_bottom + 3.0}]
 
 # cascode replica sinks, q s collectors of the stack
 foreach i {0 1 2 3} {

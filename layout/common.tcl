@@ -78,10 +78,11 @@ proc gate_y {w} { return [expr {$w / 2.0 + 0.125}] }
 proc gate_half {l} { return [expr {max($l / 2.0 - 0.02, 0.13)}] }
 set strip_y -0.095
 
-# a square cap_cmim, its cell 1.2 um wider than the plate
-proc cap {side x y} {
+# a cap_cmim, square unless a length is given, its cell 1.2 um wider and longer than the plate
+proc cap {side x y {length ""}} {
     global top
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side \
+    if {$length eq ""} { set length $side }
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $length \
         wmax 75 lmax 75 doports 0]
     load $top
     place $cell $x $y

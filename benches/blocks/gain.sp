@@ -1,6 +1,8 @@
 gain cell alone, io against iptat ib1 / ib2
 .param code=5 ratio={0.5 + 0.1*code}
-.option method=gear reltol=1e-4
+* itl1 500: the extracted gain cell's first operating point, at code 0, needs more than the
+* default 100 iterations at ff, wcs passives, 1.26 v and 85 c
+.option method=gear reltol=1e-4 itl1=500
 
 vsupply vdd 0 dc {vdd}
 xdut vdd 0 ib1 ib2 iptat io isense ipull gain_cell

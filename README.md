@@ -31,24 +31,24 @@ The figures below come from `signoff run signoff/timephase.toml --release` on th
 | signoff/bias_dac.toml | the DAC's DRC, LVS, extraction and its ratio at code 5 | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/macro.toml | the assembled macro's DRC, LVS, extraction and LEF, the phase at 2 f_o on the whole extracted macro, and one planted fault | SIGNOFF PASS | SIGNOFF PASS |
 
-signoff/timephase.toml ends in SIGNOFF OPEN with and without `--release`, not SIGNOFF PASS. The three rows that fail there (gain_flatness_mismatch, headroom and main_mismatch) each carry out_of_reach with three records in doc/attempts/, so report.json marks each as a row that may stand at a release, no other row fails, and every failing row is on the pending list. Without those three rows on the pending list the same release ends in SIGNOFF FAIL. SIGNOFF PASS would need the three rows met.
+signoff/timephase.toml ends in SIGNOFF OPEN with and without `--release`, not SIGNOFF PASS. The two rows that fail there (gain_flatness_mismatch and headroom) each carry out_of_reach with three records in doc/attempts/, so report.json marks each as a row that may stand at a release, no other row fails, and every failing row is on the pending list. Without those two rows on the pending list the same release ends in SIGNOFF FAIL. SIGNOFF PASS would need both rows met.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | f_o at code 5 (main_typical) | 1.90 to 2.10 MHz | 1.999 MHz | tt | met |
 | f_o drift at code 5, 0 to 85 C | at most 4 % | 1.26 % | slow_cold | met |
 | gain from f_o/20 to 5 f_o | at most 0.8 dB | 0.29 dB | slow_cold | met |
-| gain, 30 mismatch samples | at most 0.8 dB | 7.56 dB (26 outside) | tt, sample 25 | out of reach, pending |
+| gain, 30 mismatch samples | at most 0.8 dB | 4.90 dB (27 outside) | tt, sample 3 | out of reach, pending |
 | phase at 2 f_o | 49 to 57 deg | 50.51 deg | fast_hot | met |
-| supply ripple to output at code 5, 10 kHz to 20 MHz | at most 3 uA/V | 1.43 uA/V | fast_hot | met |
+| supply ripple to output at code 5, 10 kHz to 20 MHz | at most 3 uA/V | 1.36 uA/V | slow_cold | met |
 | THD at f_o, 0.1 uA peak | at most 3 % | 1.94 % | slow_cold | met |
 | f_o at code 0 against half of code 5 | within 8 % | +1.48 % | tt | met |
 | f_o at code 15 against twice code 5 | within 8 % | -2.33 % | tt | met |
-| power over codes 0 to 15 | at most 80 uW | 48.8 uW | tt | met |
-| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.7 to 102.2 deg | slow_cold, fast_hot | met |
+| power over codes 0 to 15 | at most 80 uW | 48.7 uW | tt | met |
+| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.7 to 102.3 deg | slow_cold, fast_hot | met |
 | servo phase margin, codes 0 and 15 | at least 45 deg | 76.5 deg | fast_hot | met |
-| start-up, the core's copies of Io within 2 % from the start of a 10 us ramp | at most 20 us | 10.9 us | slow_cold | met |
-| model against transistors, phase at 2 f_o | at most 3 deg | 0.0034 deg | fast_hot | met |
+| start-up, the core's copies of Io within 2 % from the start of a 10 us ramp | at most 20 us | 11.3 us | slow_cold | met |
+| model against transistors, phase at 2 f_o | at most 3 deg | 0.0036 deg | fast_hot | met |
 | drift, stretch | at most 2 % | 1.26 % | slow_cold | met |
 | THD, stretch | at most 2 % | 1.94 % | slow_cold | met |
 
@@ -63,36 +63,36 @@ The project's own rows, from the same runs, are in the table below. The range ro
 | phase at 2 f_o over every setting with f_o in 1 to 4 MHz | 49 to 57 deg | 49.10 to 51.76 deg | fast_hot, slow_cold | met |
 | gain from f_o/20 to 5 f_o over the same settings | at most 0.8 dB | 0.40 dB | slow_cold | met |
 | f_o at code 5 in range_low against 0.625 times the nominal | within 3 % | +0.62 % | tt | met |
-| f_o at code 5 in range_high against 1.6 times the nominal | within 3 % | -0.76 % | tt | met |
-| supply ripple, larger of codes 5 and 15 | at most 3 uA/V | 2.12 uA/V | slow_cold | met |
-| supply ripple at the two band ends | at most 3 uA/V | 1.46 uA/V | slow_cold, range_high | met |
+| f_o at code 5 in range_high against 1.6 times the nominal | within 3 % | -0.77 % | tt | met |
+| supply ripple, larger of codes 5 and 15 | at most 3 uA/V | 1.89 uA/V | slow_cold | met |
+| supply ripple at the two band ends | at most 3 uA/V | 1.33 uA/V | slow_cold, range_high | met |
 | servo loop gain at 1 kHz at the band ends | at least 20 dB | 48.5 dB | slow_cold | met |
 | servo phase margin at the band ends | at least 45 deg | 76.5 deg | fast_hot | met |
-| start-up at the band ends | at most 20 us | 11.0 us | slow_cold, range_low | met |
-| power over codes 0 to 15 in range_low and in range_high | at most 80 uW | 48.8 uW | tt | met |
+| start-up at the band ends | at most 20 us | 13.1 us | slow_cold, range_high | met |
+| power over codes 0 to 15 in range_low and in range_high | at most 80 uW | 48.7 uW | tt | met |
 | phase at 2 f_o at codes 0, 5 and 15 of the nominal range, stretch | 51 to 55 deg | 49.91 deg at code 15 (7 of 9 outside) | fast_hot | missed, pending |
 | f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +1.16 % at code 1 | tt | met |
-| start-up at codes 0 and 15 | at most 20 us | 11.2 us at code 15 | slow_cold | met |
+| start-up at codes 0 and 15 | at most 20 us | 13.8 us at code 15 | slow_cold | met |
 | supply current with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.37 | slow_cold | met |
 | supply current with ibias open, over that in operation | at most 1 | 0.34 | slow_cold | met |
 | supply current at 0.5 IB2, over that in operation | at most 1 | 0.94 | fast_hot | met |
-| peak supply current while IB2 ramps from zero in 10 us, over that in operation | at most 2 | 1.34 | tt | met |
+| peak supply current while IB2 ramps from zero in 10 us, over that in operation | at most 2 | 1.11 | tt | met |
 | the same for a 100 us ramp | at most 2 | 1.00 | every corner | met |
 | servo loop gain at 1 kHz, codes 0 and 15 | at least 20 dB | 48.5 dB | slow_cold | met |
 | the same at ss, 1.14 V and 85 C | at least 20 dB | 46.9 dB | slow_cold at 85 C | met |
-| phase at a 2.0 MHz carrier, 30 mismatch samples | 65 to 115 deg | 54.0 and 115.6 deg (2 outside) | tt, samples 25 and 6 | out of reach, pending |
+| phase at a 2.0 MHz carrier, 30 mismatch samples | 65 to 115 deg | 71.9 to 107.9 deg | tt | met |
 | smallest VDS - VDSAT of every MOS meant to saturate, codes 0, 5 and 15 | at least 50 mV | -47.3 mV | slow_cold, code 15 | out of reach, pending |
-| f_o of the real-number model at code 5 | 1.90 to 2.10 MHz | 2.002 MHz | tt | met |
+| f_o of the real-number model at code 5 | 1.90 to 2.10 MHz | 2.003 MHz | tt | met |
 | core alone, phase at 2 f_o (signoff/allpass_core.toml) | 49 to 57 deg | 50.60 deg | fast_hot | met |
 | PTAT source alone, I_PTAT at 27 C (signoff/ptat_source.toml) | 1.0 to 2.0 uA | 1.33 to 1.64 uA | slow_cold, fast_hot | met |
 | drawn PTAT resistor against the schematic's (signoff/ptat_source.toml) | within 1 % | +0.03 % | fast_hot | met |
 | gain cell alone, Io at code 5 against I_PTAT IB1/IB2 (signoff/gain_cell.toml) | within 2 % | -1.32 % | fast_hot | met |
 | DAC alone, IB1/IB2 at code 5 against 1.0 (signoff/bias_dac.toml) | within 2 % | -0.03 % | slow_cold | met |
-| whole macro, phase at 2 f_o at code 5 (signoff/macro.toml) | 49 to 57 deg | 50.16 to 50.75 deg | fast_hot, slow_cold | met |
+| whole macro, phase at 2 f_o at code 5 (signoff/macro.toml) | 49 to 57 deg | 50.16 to 50.74 deg | fast_hot, slow_cold | met |
 
 The in-band phase at fast_hot keeps 0.10 deg above its floor. Its lowest setting is range_high at code 5 (3.89 MHz), where Io is 1.6 times lower than in the nominal range at the same pole, so the direct path's delay costs about 1.1 deg more. A 20 fF capacitor from in to out in the core feeds the signal forward past the node poles at in and out and holds that setting above 49 deg with the pad routes of the drawn blocks (doc/design_notes.md, section "Drawn blocks and the macro"). With the ranges, some setting reaches 1.0 and 4.0 MHz at every corner. The codes alone give 1.01 to 3.90 MHz at tt, and range_low at code 0 and range_high at code 15 widen that to 0.64 to 6.14 MHz at tt, 0.51 to 5.02 MHz at slow_cold and 0.79 to 7.47 MHz at fast_hot. The supply current at 2 IB2 is printed and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
 
-Over the 30 mismatch samples at tt the carrier phase spans 54.0 to 115.6 deg. The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance, with the extracted bias blocks adding their own spread of Io, and the DC error shifts the bias of the next follower, so a cascaded section sees its pole moved by the same ratio as its follower bias.
+Over the 30 mismatch samples at tt the carrier phase spans 71.9 to 107.9 deg. The row main_mismatch carried out_of_reach while a run missed it (54.0 deg in one of 30 samples with the same design before the second decoupling capacitor on biasf, which changes no DC but adds a device and with it the order of the random draws), and it was taken off the pending list when the run above met it. Its three attempt records stay in doc/attempts. A single run of 30 samples decides the row, and a change that moves the draws may miss it again. The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance, with the extracted bias blocks adding their own spread of Io, and the DC error shifts the bias of the next follower, so a cascaded section sees its pole moved by the same ratio as its follower bias.
 
 doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The block testbenches were run at the crossings of the specified ranges and the whole-circuit ripple at ten, and doc/crossings.md records the results.
 
@@ -104,11 +104,11 @@ The macro is drawn in Magic. Each block has a script of its own (layout/allpass_
 
 | block | matching | area (um2) | run |
 |---|---|---|---|
-| allpass_core | follower and integrator arrays and the capacitor sections in common centroid between dummies, mirrors interdigitated, substrate rings around the arrays | 11299 | `signoff run signoff/allpass_core.toml` |
+| allpass_core | follower and integrator arrays and the capacitor sections in common centroid between dummies, mirrors interdigitated, substrate rings around the arrays | 11476 | `signoff run signoff/allpass_core.toml` |
 | ptat_source | the 4 : 32 delta-VBE array in common centroid with dummies and a substrate ring, the rppd legs side by side with a dummy leg at each end, the 4 pF decoupling capacitor beside the mirror gate | 7997 | `signoff run signoff/ptat_source.toml` |
 | gain_cell | the 4, 32, 32 and 4 unit loop array in common centroid with dummies and a substrate ring, the servo's compensation capacitor on Q2g's collector and the 1 pF shunts of ib1 and iptat beside the array | 7219 | `signoff run signoff/gain_cell.toml` |
 | bias_dac | the unit PMOS sources in one row in an order that spreads each bit over the row, with a dummy at each end | 1981 | `signoff run signoff/bias_dac.toml` |
-| timephase (macro) | the four blocks and their straps, 214.6 x 202.06 um | 43391 | `signoff run signoff/macro.toml` |
+| timephase (macro) | the four blocks and their straps, 216.4 x 202.06 um in its LEF | 43755 | `signoff run signoff/macro.toml` |
 
 All five pass the kit's DRC and the LVS of signoff, and the macro's LEF passes signoff's lef check. The PTAT script takes the rppd leg length from the schematic's lres, so a retrim of R moves both, and since LVS does not compare resistor bodies the row ptat_resistor holds the extracted R to the schematic's within 1 %. layout/rules.py (`make rules`) measures on every GDS the largest distance from an N+ area outside a well to a substrate tie (LU.b, at most 20 um) and the wide-metal spacing rules:
 
@@ -135,21 +135,21 @@ The limits are 0.22 um for Metal1, 0.24 um for Metal2 to Metal5 and 0.6 um besid
 | range_low | static CMOS | 0 or vdd | low range, integrator capacitance 6.4 pF and f_o x 0.625, while range_high is low |
 | range_high | static CMOS | 0 or vdd | high range, integrator capacitance 2.5 pF and f_o x 1.6, while range_low is low. Both pins at the same level select the nominal 4.0 pF |
 
-The macro is 214.6 x 202.06 um (43391 um2) with its origin at the lower left corner. The pin shapes below are those of build/lef/timephase.lef, as `make layout` writes it, in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
+The macro is 216.4 x 202.06 um in its LEF (signoff's area figure is 43755 um2) with its origin at the lower left corner. The pin shapes below are those of build/lef/timephase.lef, as `make layout` writes it, in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
 
 | pin | layer | edge | x from | x to | y from | y to |
 |---|---|---|---|---|---|---|
 | vdd | Metal4 | left | 0.000 | 47.400 | 94.260 | 96.260 |
 | vss | Metal4 | left | 0.000 | 53.900 | 90.060 | 92.060 |
-| in | Metal4 | right | 36.330 | 214.600 | 100.860 | 101.260 |
-| out | Metal4 | right | 68.200 | 214.600 | 99.660 | 100.060 |
-| range_low | Metal4 | right | 78.700 | 214.600 | 98.460 | 98.860 |
-| range_high | Metal4 | right | 88.700 | 214.600 | 97.260 | 97.660 |
-| ibias | Metal3 | right | 213.400 | 214.600 | 108.860 | 109.860 |
-| code3 | Metal3 | right | 213.400 | 214.600 | 112.260 | 113.260 |
-| code2 | Metal3 | right | 213.400 | 214.600 | 115.360 | 116.360 |
-| code1 | Metal3 | right | 213.400 | 214.600 | 118.460 | 119.460 |
-| code0 | Metal3 | right | 213.400 | 214.600 | 121.560 | 122.560 |
+| in | Metal4 | right | 38.130 | 216.400 | 100.860 | 101.260 |
+| out | Metal4 | right | 70.000 | 216.400 | 99.660 | 100.060 |
+| range_low | Metal4 | right | 80.500 | 216.400 | 98.460 | 98.860 |
+| range_high | Metal4 | right | 90.500 | 216.400 | 97.260 | 97.660 |
+| ibias | Metal3 | right | 215.200 | 216.400 | 108.860 | 109.860 |
+| code3 | Metal3 | right | 215.200 | 216.400 | 112.260 | 113.260 |
+| code2 | Metal3 | right | 215.200 | 216.400 | 115.360 | 116.360 |
+| code1 | Metal3 | right | 215.200 | 216.400 | 118.460 | 119.460 |
+| code0 | Metal3 | right | 215.200 | 216.400 | 121.560 | 122.560 |
 
 ## Design
 
@@ -158,11 +158,11 @@ The macro is 214.6 x 202.06 um (43391 um2) with its origin at the lower left cor
 | ptat_source | cells/ptat_source.spice | Qa (4 units, diode-connected, driving the common base) and Qb (32 units in common centroid around Qa) with rppd R of 37.3 kOhm in Qb's emitter, a self-cascoded 1:1 PMOS mirror with its diode on Qb's collector and its gate decoupled to vdd by 4 pF, a start-up released by a weak copy of the mirror current, and the I_PTAT copies. Drawn in layout/ptat_source.tcl |
 | gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (4 units), Q2g (32), Q3g (32) and Q4g (4) in one common-centroid array, a 0.8/1 um NMOS servo on the shared emitter node compensated at Q2g's collector, the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2, and the servo hold, which pulls the servo gate to vdd while the clamp holds. Drawn in layout/gain_cell.tcl |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense, each switch driven by an inverter from its code pin. Drawn in layout/bias_dac.tcl |
-| allpass_core | cells/allpass_core.spice, cells/integrator.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four) with its capacitance at X in a fixed part and two sections that NMOS switches join at their bottom plates (4.02 pF nominal, 2.40 pF in range_high, 6.62 pF in range_low), LV-cascoded PMOS feed and direct mirrors (cells/pmos_mirror.spice), the bias mirror whose copies (follower bias, DC source, gate-stack source) take their gate through a 0.3/2 um PMOS resistor and 1 pF to vdd, NMOS common-gate stages under Q1 and Q2, the cascode bias replica, and a 20 fF lead capacitor from in to out. Drawn in Magic with the follower and integrator arrays and the capacitor sections in common centroid, the mirrors interdigitated and substrate rings around the arrays |
+| allpass_core | cells/allpass_core.spice, cells/integrator.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four) with its capacitance at X in a fixed part and two sections that NMOS switches join at their bottom plates (4.02 pF nominal, 2.40 pF in range_high, 6.62 pF in range_low), LV-cascoded PMOS feed and direct mirrors (cells/pmos_mirror.spice), the bias mirror whose copies (follower bias, DC source, gate-stack source) take their gate through a 0.3/2 um PMOS resistor and 2 pF to vdd in two capacitors, NMOS common-gate stages under Q1 and Q2, the cascode bias replica, and a 20 fF lead capacitor from in to out. Drawn in Magic with the follower and integrator arrays and the capacitor sections in common centroid, the mirrors interdigitated and substrate rings around the arrays |
 | model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0], range_low, range_high and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states. C_eff, k_f and the direct path's gain and delay are those of the range that the pins select. It leaves out the gate filter of the bias mirror, so after a code step its copies of Io follow Io at once, where the transistors' copies lag by 0.2 to 1.1 us |
 | timephase | cells/timephase.spice, layout/timephase.tcl | top-level wiring of the four blocks, included by the testbenches, and the macro's layout, whose straps come into every whole-circuit run by extraction |
 
-The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres (4 legs of 35.31 um), trimmed for a measured 90 degree crossing of 2.00 MHz at tt on the whole circuit with all four blocks extracted, where the run above reads 1.9986 MHz. The layout of the PTAT source takes the same lres. The 20 fF lead capacitor was added when the pad routes of the drawn blocks took band_phase_low at fast_hot from 49.07 to 48.97 deg. It lowers f_o by about 1.6 %, which the retrim took back. The gate filter of the bias mirror keeps supply ripple on Io, from the PTAT source and from the current that the supply drives through Q4g's collector capacitance, off the follower bias and the DC source, which no longer cancel above f_o. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of each row that carries out_of_reach: gain_flatness_mismatch, headroom and main_mismatch.
+The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres (4 legs of 35.31 um), trimmed for a measured 90 degree crossing of 2.00 MHz at tt on the whole circuit with all four blocks extracted, where the run above reads 1.9986 MHz. The layout of the PTAT source takes the same lres. The 20 fF lead capacitor was added when the pad routes of the drawn blocks took band_phase_low at fast_hot from 49.07 to 48.97 deg. It lowers f_o by about 1.6 %, which the retrim took back. The gate filter of the bias mirror keeps supply ripple on Io, from the PTAT source and from the current that the supply drives through Q4g's collector capacitance, off the follower bias and the DC source, which no longer cancel above f_o. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of each row that carries out_of_reach, gain_flatness_mismatch and headroom, and the three of main_mismatch, which carried it until the run above met it.
 
 ## Planted faults
 

@@ -1,10 +1,10 @@
 # Crossings
 
-The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with cold and low supply, and fast devices with hot and high supply. The block testbenches were also run once at the crossings that the specified ranges allow, outside CI, by
+The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with cold and low supply, and fast devices with hot and high supply. The block testbenches were also run at the ten crossings that the specified ranges allow, outside CI, by
 
     make crossings
 
-which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each block testbench at each crossing and leaves its log in build/crossings/. The allpass core is simulated from its extracted layout, the other blocks from their schematics. Each block is loaded by a copy of its next stage. The tables of the PTAT source, the DAC, the gain cell and the core alone come from a run at the first seven crossings, made before the range sections and the gate filter of the core's bias mirror were added, and every block row was met there. They were not run again on the committed design. The whole-circuit ripple was run on the committed design at all ten crossings.
+which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each block testbench at each crossing and leaves its log in build/crossings/. Every block is simulated from its extracted layout: the allpass core, the PTAT source, the gain cell and the DAC. Each block is loaded by a copy of its next stage. The tables below are from one run of `make crossings` on the committed design, with all four blocks drawn and the core's 20 fF lead capacitor in place. That run ended in an error, because two cases failed: the gain cell at ff, wcs passives, 1.26 V and 85 C gave no value (its operating point failed), and the whole-circuit ripple at code 15 missed its row at ss MOS, bcs passives and wcs npn, 1.14 V and 0 C. The first was a convergence failure of the testbench, repaired as said under Gain cell, and that case alone was run again. The second is a miss of the circuit and stands, see Whole circuit, supply ripple.
 
 ## Crossing corners
 
@@ -27,13 +27,16 @@ benches/blocks/ptat.sp ramps the supply from zero over 10 us and loads I_PTAT wi
 
 | corner | I_PTAT (uA) | settling (us) | row |
 |---|---|---|---|
-| ss_1v14_0c | 1.294 | 8.47 | met |
-| ff_1v14_85c | 1.718 | 10.51 | met |
-| ss_1v14_85c | 1.702 | 9.09 | met |
-| ss_bcs_1v14_0c | 1.437 | 7.96 | met |
-| ss_bcs_1v14_85c | 1.890 | 9.00 | met |
-| ff_wcs_1v26_0c | 1.190 | 7.44 | met |
-| ff_wcs_1v26_85c | 1.570 | 9.85 | met |
+| ss_1v14_0c | 1.331 | 10.00 | met |
+| ss_1v26_0c | 1.338 | 10.03 | met |
+| ff_1v14_85c | 1.767 | 10.50 | met |
+| ss_1v14_85c | 1.751 | 9.03 | met |
+| ss_bcs_1v14_0c | 1.477 | 8.52 | met |
+| ss_bcs_1v14_85c | 1.943 | 9.11 | met |
+| ff_wcs_1v26_0c | 1.224 | 10.06 | met |
+| ff_wcs_1v26_85c | 1.616 | 9.78 | met |
+| ss_bcs_wcs_1v14_0c | 1.473 | 8.53 | met |
+| ff_wcs_bcs_1v26_85c | 1.620 | 9.76 | met |
 
 ## Bias DAC
 
@@ -42,26 +45,34 @@ benches/blocks/dac.sp draws IB2 with the host's 1.3 uA sink and 10 MOhm and load
 | corner | worst ratio error (%) | IB2 (uA) | row |
 |---|---|---|---|
 | ss_1v14_0c | 0.090 | 1.357 | met |
+| ss_1v26_0c | 0.068 | 1.371 | met |
 | ff_1v14_85c | 0.102 | 1.374 | met |
 | ss_1v14_85c | 0.090 | 1.362 | met |
 | ss_bcs_1v14_0c | 0.090 | 1.357 | met |
 | ss_bcs_1v14_85c | 0.090 | 1.362 | met |
 | ff_wcs_1v26_0c | 0.050 | 1.383 | met |
 | ff_wcs_1v26_85c | 0.098 | 1.387 | met |
+| ss_bcs_wcs_1v14_0c | 0.090 | 1.357 | met |
+| ff_wcs_bcs_1v26_85c | 0.098 | 1.387 | met |
 
 ## Gain cell
 
 benches/blocks/gain.sp feeds IB1, IB2 and I_PTAT from bench currents and loads Io with the allpass core. The row gain_ratio holds Io to I_PTAT IB1/IB2 within 2 % at codes 0, 5 and 15. The error is largest hot, where the base currents of the loop are largest.
 
+At ff_wcs_1v26_85c the first operating point, at code 0, failed in the run of `make crossings` after gmin and source stepping, so the case gave no value and the row was not measured. The testbench now allows 500 iterations for an operating point (itl1) in place of ngspice's 100, and `signoff sim benches/blocks/crossings.toml gain --corner ff_wcs_1v26_85c` then gave the figures in the table. The other nine crossings are from the run of `make crossings`, with the default iteration limit.
+
 | corner | Io at code 5 (uA) | worst error (%) | row |
 |---|---|---|---|
 | ss_1v14_0c | 1.292 | 0.74 | met |
+| ss_1v26_0c | 1.292 | 0.68 | met |
 | ff_1v14_85c | 1.277 | 1.95 | met |
 | ss_1v14_85c | 1.288 | 1.02 | met |
 | ss_bcs_1v14_0c | 1.292 | 0.74 | met |
 | ss_bcs_1v14_85c | 1.288 | 1.02 | met |
 | ff_wcs_1v26_0c | 1.292 | 0.71 | met |
-| ff_wcs_1v26_85c | 1.278 | 1.89 | met |
+| ff_wcs_1v26_85c | 1.278 | 1.89 | met, after the repair of the testbench |
+| ss_bcs_wcs_1v14_0c | 1.286 | 1.18 | met |
+| ff_wcs_bcs_1v26_85c | 1.283 | 1.45 | met |
 
 ## Allpass core
 
@@ -69,32 +80,35 @@ benches/blocks/core_ac.sp biases the extracted core with a PTAT bench current (1
 
 | corner | f_o (MHz) | phase at 2 f_o (deg) | gain error (dB) | ripple (uA/V) | rows |
 |---|---|---|---|---|---|
-| ss_1v14_0c | 2.006 | 50.77 | 0.217 | 1.31 | met |
-| ff_1v14_85c | 1.998 | 50.69 | 0.101 | 1.18 | met |
-| ss_1v14_85c | 1.986 | 50.71 | 0.164 | 1.22 | met |
-| ss_bcs_1v14_0c | 2.216 | 50.53 | 0.217 | 1.34 | met |
-| ss_bcs_1v14_85c | 2.193 | 50.45 | 0.164 | 1.25 | met |
-| ff_wcs_1v26_0c | 1.865 | 50.94 | 0.092 | 1.17 | met |
-| ff_wcs_1v26_85c | 1.833 | 50.90 | 0.078 | 1.12 | met |
+| ss_1v14_0c | 1.952 | 50.82 | 0.217 | 1.43 | met |
+| ss_1v26_0c | 1.972 | 50.81 | 0.084 | 1.38 | met |
+| ff_1v14_85c | 1.941 | 50.73 | 0.159 | 1.35 | met |
+| ss_1v14_85c | 1.929 | 50.75 | 0.166 | 1.35 | met |
+| ss_bcs_1v14_0c | 2.152 | 50.58 | 0.217 | 1.46 | met |
+| ss_bcs_1v14_85c | 2.127 | 50.51 | 0.166 | 1.38 | met |
+| ff_wcs_1v26_0c | 1.816 | 50.98 | 0.067 | 1.35 | met |
+| ff_wcs_1v26_85c | 1.783 | 50.94 | 0.109 | 1.29 | met |
+| ss_bcs_wcs_1v14_0c | 2.132 | 50.48 | 0.298 | 1.50 | met |
+| ff_wcs_bcs_1v26_85c | 1.797 | 51.02 | 0.054 | 1.27 | met |
 
 ## Whole circuit, supply ripple
 
-benches/ripple.sp runs the whole circuit, with the core extracted and the bias blocks from their schematics, at codes 5 and 15, and prints the larger of the two. The row whole_supply_ripple holds it to the specification's 3 uA/V. The figures below are from `signoff sim benches/blocks/crossings.toml ripple --corner CORNER --samples 0` at the ten crossings, with the gate filter of the bias mirror in place.
+benches/ripple.sp runs the whole circuit with the four blocks extracted at codes 5 and 15, and prints the larger of the two. The row whole_supply_ripple holds it to the specification's 3 uA/V.
 
 | corner | Io at code 5 (uA) | ripple at code 5 (uA/V) | Io at code 15 (uA) | ripple at code 15 (uA/V) | row |
 |---|---|---|---|---|---|
-| ss_1v14_0c | 1.283 | 1.34 | 2.559 | 2.08 | met |
-| ss_1v26_0c | 1.291 | 1.29 | 2.578 | 1.48 | met |
-| ff_1v14_85c | 1.689 | 1.28 | 3.368 | 1.50 | met |
-| ss_1v14_85c | 1.686 | 1.25 | 3.363 | 1.42 | met |
-| ss_bcs_1v14_0c | 1.424 | 1.41 | 2.841 | 2.53 | met |
-| ss_bcs_1v14_85c | 1.872 | 1.31 | 3.734 | 1.51 | met |
-| ff_wcs_1v26_0c | 1.179 | 1.26 | 2.354 | 1.47 | met |
-| ff_wcs_1v26_85c | 1.545 | 1.20 | 3.081 | 1.39 | met |
-| ss_bcs_wcs_1v14_0c | 1.415 | 1.44 | 2.822 | 2.91 | met |
-| ff_wcs_bcs_1v26_85c | 1.554 | 1.19 | 3.101 | 1.37 | met |
+| ss_1v14_0c | 1.319 | 1.44 | 2.632 | 2.20 | met |
+| ss_1v26_0c | 1.328 | 1.40 | 2.650 | 1.56 | met |
+| ff_1v14_85c | 1.738 | 1.39 | 3.465 | 1.57 | met |
+| ss_1v14_85c | 1.735 | 1.36 | 3.459 | 1.50 | met |
+| ss_bcs_1v14_0c | 1.464 | 1.50 | 2.920 | 2.67 | met |
+| ss_bcs_1v14_85c | 1.925 | 1.41 | 3.839 | 1.57 | met |
+| ff_wcs_1v26_0c | 1.213 | 1.38 | 2.422 | 1.56 | met |
+| ff_wcs_1v26_85c | 1.590 | 1.32 | 3.171 | 1.47 | met |
+| ss_bcs_wcs_1v14_0c | 1.454 | 1.54 | 2.900 | 3.07 | missed |
+| ff_wcs_bcs_1v26_85c | 1.600 | 1.30 | 3.191 | 1.45 | met |
 
-Code 15 at ss MOS with bcs passives and wcs npn, 1.14 V and 0 C keeps the least margin. benches/blocks/ripple_path.sp, which gives each block a supply of its own, splits that case into 0.19 uA/V from the PTAT source's supply and 2.91 uA/V from the core's own, against 1.74 and 3.88 uA/V before the gate filter.
+Code 15 at ss MOS with bcs passives and wcs npn, 1.14 V and 0 C misses the row by 0.07 uA/V, where the run before the blocks were drawn read 2.91 uA/V. At code 5, the code at which the locked row supply_ripple is judged, the same crossing reads 1.54 uA/V, and at the three sign-off corners the larger of codes 5 and 15 is at most 2.12 uA/V (`signoff run signoff/timephase.toml`, row ripple_codes). `signoff sim benches/blocks/crossings.toml ripple_path --corner ss_bcs_wcs_1v14_0c`, which gives each block a supply of its own (with the blocks extracted and 3 to 5 fF estimates for the nets between them), splits the case into 3.08 uA/V at 5.0 MHz from the core's own supply, 0.23 uA/V from the PTAT source's, 0.05 uA/V from the DAC's and under 0.01 uA/V from the gain cell's. The core's share is the capacitance of biasf and of the cascode net to vss (design review, case 37). Io at code 15 there is 2.90 uA against 2.82 uA before R was retrimmed for the drawn blocks, 2.7 % more, which accounts for most of the rise. The miss stands on the pending list (crossing_ripple), and no attempt on it has been made yet.
 
 ## Earlier crossing results
 

@@ -103,7 +103,7 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 | gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.048 | 0.098 | 0.287 | dB | at most 0.8 | extracted | R1 ac |
 | phase at 2 f_o | | 50.51 | 50.77 | 50.97 | deg | 49 to 57 | extracted | R1 ac |
 | phase at 2 f_o, core alone | | 50.60 | 50.78 | 50.93 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
-| phase at 2 f_o, whole macro with its straps | | 50.16 | 50.50 | 50.75 | deg | 49 to 57 (project) | extracted macro | R6 macro_ac |
+| phase at 2 f_o, whole macro with its straps | | 50.16 | 50.50 | 50.74 | deg | 49 to 57 (project) | extracted macro | R6 macro_ac |
 | phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.72 | 89.95 | 102.24 | deg | 65 to 115 | extracted | R1 tran, main_corners |
 | gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.192 | -0.052 | -0.014 | dB | | extracted | R1 tran |
 | supply ripple to output | 10 kHz to 20 MHz | 1.401 | 1.401 | 1.429 | uA/V | at most 3 | extracted | R1 ripple |
@@ -252,11 +252,11 @@ The macro is drawn in Magic with the kit's device generators. Each block has a s
 
 | block | matching | area (um2) | DRC, LVS | run |
 |---|---|---|---|---|
-| allpass_core | follower and integrator arrays and the capacitor sections in common centroid between dummies, mirrors interdigitated, substrate rings around the arrays | 11299 | 0 errors, match | R2 |
+| allpass_core | follower and integrator arrays and the capacitor sections in common centroid between dummies, mirrors interdigitated, substrate rings around the arrays | 11476 | 0 errors, match | R2 |
 | ptat_source | the 4 : 32 delta-VBE array in common centroid with dummies and a substrate ring, the rppd legs side by side with a dummy leg at each end, the 4 pF decoupling capacitor beside the mirror gate | 7997 | 0 errors, match | R5 |
 | gain_cell | the 4, 32, 32 and 4 unit loop array in common centroid with a ring of dummies and a substrate ring, the servo's compensation capacitor and the 1 pF shunts of ib1 and iptat beside the array | 7219 | 0 errors, match | R5 |
 | bias_dac | the unit PMOS sources in one row in an order that spreads each bit over the row, with a dummy at each end, and the code slices at its left | 1981 | 0 errors, match | R5 |
-| timephase (macro) | the four blocks and their straps | 43391 | 0 errors, match, LEF passes | R6 |
+| timephase (macro) | the four blocks and their straps | 43755 | 0 errors, match, LEF passes | R6 |
 
 ![layout of the allpass core](allpass_core_layout.png)
 
@@ -264,21 +264,21 @@ The allpass core alone, as `make plot` draws it from build/gds/allpass_core.gds.
 
 ### Macro size and pins
 
-The macro is 214.6 x 202.06 um with its origin at the lower left corner. The pin shapes are those of build/lef/timephase.lef, as `make layout` writes it (R6 checks it), in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
+The macro is 216.4 x 202.06 um with its origin at the lower left corner. The pin shapes are those of build/lef/timephase.lef, as `make layout` writes it (R6 checks it), in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
 
 | pin | layer | edge | x from | x to | y from | y to |
 |---|---|---|---|---|---|---|
 | vdd | Metal4 | left | 0.000 | 47.400 | 94.260 | 96.260 |
 | vss | Metal4 | left | 0.000 | 53.900 | 90.060 | 92.060 |
-| in | Metal4 | right | 36.330 | 214.600 | 100.860 | 101.260 |
-| out | Metal4 | right | 68.200 | 214.600 | 99.660 | 100.060 |
-| range_low | Metal4 | right | 78.700 | 214.600 | 98.460 | 98.860 |
-| range_high | Metal4 | right | 88.700 | 214.600 | 97.260 | 97.660 |
-| ibias | Metal3 | right | 213.400 | 214.600 | 108.860 | 109.860 |
-| code3 | Metal3 | right | 213.400 | 214.600 | 112.260 | 113.260 |
-| code2 | Metal3 | right | 213.400 | 214.600 | 115.360 | 116.360 |
-| code1 | Metal3 | right | 213.400 | 214.600 | 118.460 | 119.460 |
-| code0 | Metal3 | right | 213.400 | 214.600 | 121.560 | 122.560 |
+| in | Metal4 | right | 38.130 | 216.400 | 100.860 | 101.260 |
+| out | Metal4 | right | 70.000 | 216.400 | 99.660 | 100.060 |
+| range_low | Metal4 | right | 80.500 | 216.400 | 98.460 | 98.860 |
+| range_high | Metal4 | right | 90.500 | 216.400 | 97.260 | 97.660 |
+| ibias | Metal3 | right | 215.200 | 216.400 | 108.860 | 109.860 |
+| code3 | Metal3 | right | 215.200 | 216.400 | 112.260 | 113.260 |
+| code2 | Metal3 | right | 215.200 | 216.400 | 115.360 | 116.360 |
+| code1 | Metal3 | right | 215.200 | 216.400 | 118.460 | 119.460 |
+| code0 | Metal3 | right | 215.200 | 216.400 | 121.560 | 122.560 |
 
 ### Layout rules
 

@@ -119,6 +119,8 @@ Figures in this section are from the extracted layouts, by the run named in each
 | the macro's LVS found iptat and ipull open between the gain cell and the PTAT source | a label centre off the 10 nm grid put the strap via off grid, so its area was cut below the 0.19 um square and Magic wrote no cut | pad centres are rounded to 10 nm |
 | the core's vss pad was a net of its own in LVS | the pad was drawn without its drop to the array ring | Metal4 drop from the ring's via stack |
 | band_phase_low fell from 49.07 to 48.97 deg at fast_hot, range_high code 5, with all four blocks extracted | the core's pad routes added 1.1 fF on in and 2.1 fF on out, at 0.023 and 0.030 deg per fF there (`signoff sim signoff/allpass_core.toml core_ac --corner fast_hot --at range_high=1` with 3 fF added in the testbench) | a 20 fF capacitor from in to out feeds the signal forward past the node poles, and the row reads 49.13 deg. R retrimmed for 2.00 MHz at tt then gives 49.10 deg |
+| `make crossings` stopped on the gain cell at ff MOS, wcs passives, 1.26 V and 85 C with no value | the extracted gain cell's first operating point, at code 0, failed after gmin and source stepping within ngspice's 100 iterations | benches/blocks/gain.sp allows 500 iterations (itl1), and the case reads 1.89 % against 2 % |
+| supply ripple to out at code 15 read 3.07 uA/V against 3 uA/V at the crossing of ss MOS, bcs passives and wcs npn, 1.14 V and 0 C, with all four blocks extracted (`make crossings`), against 2.91 uA/V before the blocks were drawn | the core's own supply reached the copies through biasf: its 4.8 fF to vss against the 1 pF decoupling capacitor, and the gate filter's pole at 0.32 to 1.5 MHz. Io at code 15 was 2.7 % higher after R was retrimmed for the drawn blocks | a second 1 pF decoupling capacitor on biasf, 22 x 30.3 um above the cascode capacitor, its top plate joined to the first one's on TopMetal1 down the core's left edge. An ideal 1 pF added in the testbench gave 2.67 uA/V, and drawn it gives 2.78 uA/V, with biasf at 9.05 fF to vss extracted (`signoff sim benches/blocks/crossings.toml ripple --corner ss_bcs_wcs_1v14_0c`). The filter's pole falls to 0.16 to 0.75 MHz |
 
 ## Attempts on unmet limits
 
@@ -163,4 +165,4 @@ phase_2fo_codes (stretch, phase at 2 f_o within 51 to 55 deg at codes 0, 5 and 1
 | 2 | direct-path common-gate NMOS at L = 0.13 um | +0.01 deg | none |
 | 3 | a 50 or 100 fF capacitor from in to out, a lead on the direct path | +0.39 and +0.79 deg | f_o 2 to 8 % lower and the gain error up to 0.32 and 0.60 dB at iscale 2 |
 
-With the bench's 30 fF source capacitance removed the phase rose by 0.51 deg, and with an ideal load in place of the next stage's follower by 0.54 deg, so the node poles at in and out, set by the specified source and load and by the follower and Q4 arrays, carry most of the excess, and the direct mirror only 0.1 to 0.2 deg. No attempt was kept, since each buys a fraction of a degree with mismatch, gain flatness or f_o. The stretch row stays on the pending list with its figure, and the binding in-band rows hold with 0.07 deg to spare at fast_hot.
+With the bench's 30 fF source capacitance removed the phase rose by 0.51 deg, and with an ideal load in place of the next stage's follower by 0.54 deg, so the node poles at in and out, set by the specified source and load and by the follower and Q4 arrays, carry most of the excess, and the direct mirror only 0.1 to 0.2 deg. No attempt was kept for this row, since each buys a fraction of a degree with mismatch, gain flatness or f_o. A 20 fF lead, a smaller attempt 3, was kept later for the binding row band_phase_low, when the pad routes of the drawn blocks had taken it below 49 deg (section Drawn blocks and the macro). With all four blocks extracted and the lead in place, `signoff run signoff/timephase.toml` reads 49.91 deg for this row at fast_hot and code 15, and band_phase_low holds with 0.10 deg to spare. The stretch row stays on the pending list with its figure.
