@@ -4,7 +4,9 @@ The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with 
 
     make crossings
 
-which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each block testbench at each crossing and leaves its log in build/crossings/. Every block is simulated from its extracted layout: the allpass core, the PTAT source, the gain cell and the DAC. Each block is loaded by a copy of its next stage. The tables below are from one run of `make crossings` on the committed design, with all four blocks drawn and the core's 20 fF lead capacitor in place. That run ended in an error, because two cases failed: the gain cell at ff, wcs passives, 1.26 V and 85 C gave no value (its operating point failed), and the whole-circuit ripple at code 15 missed its row at ss MOS, bcs passives and wcs npn, 1.14 V and 0 C. The first was a convergence failure of the testbench, repaired as said under Gain cell, and that case alone was run again. The second is a miss of the circuit and stands, see Whole circuit, supply ripple.
+which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each block testbench at each crossing and leaves its log in build/crossings/. Every block is simulated from its extracted layout: the allpass core, the PTAT source, the gain cell and the DAC. Each block is loaded by a copy of its next stage. The tables below are from one run of `make crossings` on the committed design, with all four blocks drawn, the core's 20 fF lead capacitor and its 2 pF decoupling of biasf in place, and every row was met there.
+
+An earlier run of `make crossings`, with the four blocks drawn but 1 pF on biasf and ngspice's default iteration limit, ended in an error on two cases. The gain cell at ff, wcs passives, 1.26 V and 85 C gave no value, since its first operating point failed, and the whole-circuit ripple at code 15 read 3.07 uA/V against 3 uA/V at ss MOS, bcs passives and wcs npn, 1.14 V and 0 C. Both were repaired (the sections Gain cell and Whole circuit, supply ripple), and doc/design_notes.md keeps both failures.
 
 ## Crossing corners
 
@@ -59,7 +61,7 @@ benches/blocks/dac.sp draws IB2 with the host's 1.3 uA sink and 10 MOhm and load
 
 benches/blocks/gain.sp feeds IB1, IB2 and I_PTAT from bench currents and loads Io with the allpass core. The row gain_ratio holds Io to I_PTAT IB1/IB2 within 2 % at codes 0, 5 and 15. The error is largest hot, where the base currents of the loop are largest.
 
-At ff_wcs_1v26_85c the first operating point, at code 0, failed in the run of `make crossings` after gmin and source stepping, so the case gave no value and the row was not measured. The testbench now allows 500 iterations for an operating point (itl1) in place of ngspice's 100, and `signoff sim benches/blocks/crossings.toml gain --corner ff_wcs_1v26_85c` then gave the figures in the table. The other nine crossings are from the run of `make crossings`, with the default iteration limit.
+In the earlier run the first operating point at ff_wcs_1v26_85c, at code 0, failed after gmin and source stepping, so the case gave no value. The testbench now allows 500 iterations for an operating point (itl1) in place of ngspice's 100, and the case reads 1.89 %.
 
 | corner | Io at code 5 (uA) | worst error (%) | row |
 |---|---|---|---|
@@ -70,7 +72,7 @@ At ff_wcs_1v26_85c the first operating point, at code 0, failed in the run of `m
 | ss_bcs_1v14_0c | 1.292 | 0.74 | met |
 | ss_bcs_1v14_85c | 1.288 | 1.02 | met |
 | ff_wcs_1v26_0c | 1.292 | 0.71 | met |
-| ff_wcs_1v26_85c | 1.278 | 1.89 | met, after the repair of the testbench |
+| ff_wcs_1v26_85c | 1.278 | 1.89 | met |
 | ss_bcs_wcs_1v14_0c | 1.286 | 1.18 | met |
 | ff_wcs_bcs_1v26_85c | 1.283 | 1.45 | met |
 
@@ -80,16 +82,16 @@ benches/blocks/core_ac.sp biases the extracted core with a PTAT bench current (1
 
 | corner | f_o (MHz) | phase at 2 f_o (deg) | gain error (dB) | ripple (uA/V) | rows |
 |---|---|---|---|---|---|
-| ss_1v14_0c | 1.952 | 50.82 | 0.217 | 1.43 | met |
-| ss_1v26_0c | 1.972 | 50.81 | 0.084 | 1.38 | met |
-| ff_1v14_85c | 1.941 | 50.73 | 0.159 | 1.35 | met |
-| ss_1v14_85c | 1.929 | 50.75 | 0.166 | 1.35 | met |
-| ss_bcs_1v14_0c | 2.152 | 50.58 | 0.217 | 1.46 | met |
-| ss_bcs_1v14_85c | 2.127 | 50.51 | 0.166 | 1.38 | met |
-| ff_wcs_1v26_0c | 1.816 | 50.98 | 0.067 | 1.35 | met |
-| ff_wcs_1v26_85c | 1.783 | 50.94 | 0.109 | 1.29 | met |
-| ss_bcs_wcs_1v14_0c | 2.132 | 50.48 | 0.298 | 1.50 | met |
-| ff_wcs_bcs_1v26_85c | 1.797 | 51.02 | 0.054 | 1.27 | met |
+| ss_1v14_0c | 1.952 | 50.81 | 0.217 | 1.36 | met |
+| ss_1v26_0c | 1.972 | 50.81 | 0.084 | 1.30 | met |
+| ff_1v14_85c | 1.941 | 50.73 | 0.159 | 1.26 | met |
+| ss_1v14_85c | 1.929 | 50.75 | 0.166 | 1.29 | met |
+| ss_bcs_1v14_0c | 2.153 | 50.58 | 0.217 | 1.38 | met |
+| ss_bcs_1v14_85c | 2.127 | 50.50 | 0.166 | 1.31 | met |
+| ff_wcs_1v26_0c | 1.817 | 50.98 | 0.068 | 1.26 | met |
+| ff_wcs_1v26_85c | 1.783 | 50.94 | 0.109 | 1.21 | met |
+| ss_bcs_wcs_1v14_0c | 2.133 | 50.48 | 0.298 | 1.41 | met |
+| ff_wcs_bcs_1v26_85c | 1.797 | 51.03 | 0.056 | 1.20 | met |
 
 ## Whole circuit, supply ripple
 
@@ -97,18 +99,18 @@ benches/ripple.sp runs the whole circuit with the four blocks extracted at codes
 
 | corner | Io at code 5 (uA) | ripple at code 5 (uA/V) | Io at code 15 (uA) | ripple at code 15 (uA/V) | row |
 |---|---|---|---|---|---|
-| ss_1v14_0c | 1.319 | 1.44 | 2.632 | 2.20 | met |
-| ss_1v26_0c | 1.328 | 1.40 | 2.650 | 1.56 | met |
-| ff_1v14_85c | 1.738 | 1.39 | 3.465 | 1.57 | met |
-| ss_1v14_85c | 1.735 | 1.36 | 3.459 | 1.50 | met |
-| ss_bcs_1v14_0c | 1.464 | 1.50 | 2.920 | 2.67 | met |
-| ss_bcs_1v14_85c | 1.925 | 1.41 | 3.839 | 1.57 | met |
-| ff_wcs_1v26_0c | 1.213 | 1.38 | 2.422 | 1.56 | met |
-| ff_wcs_1v26_85c | 1.590 | 1.32 | 3.171 | 1.47 | met |
-| ss_bcs_wcs_1v14_0c | 1.454 | 1.54 | 2.900 | 3.07 | missed |
-| ff_wcs_bcs_1v26_85c | 1.600 | 1.30 | 3.191 | 1.45 | met |
+| ss_1v14_0c | 1.319 | 1.36 | 2.632 | 1.95 | met |
+| ss_1v26_0c | 1.328 | 1.30 | 2.650 | 1.38 | met |
+| ff_1v14_85c | 1.738 | 1.27 | 3.465 | 1.36 | met |
+| ss_1v14_85c | 1.735 | 1.29 | 3.459 | 1.35 | met |
+| ss_bcs_1v14_0c | 1.464 | 1.39 | 2.920 | 2.39 | met |
+| ss_bcs_1v14_85c | 1.925 | 1.31 | 3.839 | 1.39 | met |
+| ff_wcs_1v26_0c | 1.213 | 1.26 | 2.422 | 1.35 | met |
+| ff_wcs_1v26_85c | 1.590 | 1.21 | 3.171 | 1.28 | met |
+| ss_bcs_wcs_1v14_0c | 1.454 | 1.43 | 2.900 | 2.78 | met |
+| ff_wcs_bcs_1v26_85c | 1.599 | 1.19 | 3.191 | 1.26 | met |
 
-Code 15 at ss MOS with bcs passives and wcs npn, 1.14 V and 0 C misses the row by 0.07 uA/V, where the run before the blocks were drawn read 2.91 uA/V. At code 5, the code at which the locked row supply_ripple is judged, the same crossing reads 1.54 uA/V, and at the three sign-off corners the larger of codes 5 and 15 is at most 2.12 uA/V (`signoff run signoff/timephase.toml`, row ripple_codes). `signoff sim benches/blocks/crossings.toml ripple_path --corner ss_bcs_wcs_1v14_0c`, which gives each block a supply of its own (with the blocks extracted and 3 to 5 fF estimates for the nets between them), splits the case into 3.08 uA/V at 5.0 MHz from the core's own supply, 0.23 uA/V from the PTAT source's, 0.05 uA/V from the DAC's and under 0.01 uA/V from the gain cell's. The core's share is the capacitance of biasf and of the cascode net to vss (design review, case 37). Io at code 15 there is 2.90 uA against 2.82 uA before R was retrimmed for the drawn blocks, 2.7 % more, which accounts for most of the rise. The miss stands on the pending list (crossing_ripple), and no attempt on it has been made yet.
+Code 15 at ss MOS with bcs passives and wcs npn, 1.14 V and 0 C keeps the least margin, 2.78 uA/V. With 1 pF on biasf it read 3.07 uA/V once the four blocks were drawn, against 2.91 uA/V before. `signoff sim benches/blocks/crossings.toml ripple_path --corner ss_bcs_wcs_1v14_0c`, which gives each block a supply of its own (with the blocks extracted and 3 to 5 fF estimates for the nets between them), split that case into 3.08 uA/V at 5.0 MHz from the core's own supply, 0.23 uA/V from the PTAT source's, 0.05 uA/V from the DAC's and under 0.01 uA/V from the gain cell's. Io at code 15 there was 2.7 % higher than before R was retrimmed for the drawn blocks. The core's share comes through biasf, the filtered gate of the bias mirror's copies (design review, case 37): an ideal 2 fF added from biasf to vss in the testbench raised the case by 0.10 uA/V, 2 fF on the cascode net or 20 fF on ncg moved it by under 0.01 uA/V, and an ideal 1 pF from biasf to vdd lowered it to 2.67 uA/V. The drawn second capacitor gives 2.78 uA/V, since its plate edges and TopMetal1 strap take biasf from 4.8 to 9.05 fF to vss.
 
 ## Earlier crossing results
 
