@@ -15,7 +15,7 @@ def write_record(path, title, command, args, lines, failure):
     made = f"`{args.target}` (`{command}`)" if args.target else f"`{command}`"
     text = [f"# {title}", "", f"Written by {made} from the real-number model, with the parameter file {args.parameters}."]
     if args.source:
-        text.append(f"The parameter file was written by `{args.source}` at tt, with the allpass core extracted.")
+        text.append(f"The parameter file was written by `{args.source}` at tt, with the allpass core, the PTAT source, the gain cell and the DAC extracted.")
     text.append("")
     text += lines
     if failure:

@@ -159,7 +159,7 @@ The macro is 216.4 x 202.06 um in its LEF (signoff's area figure is 43755 um2) w
 | gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (4 units), Q2g (32), Q3g (32) and Q4g (4) in one common-centroid array, a 0.8/1 um NMOS servo on the shared emitter node compensated at Q2g's collector, the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2, and the servo hold, which pulls the servo gate to vdd while the clamp holds. Drawn in layout/gain_cell.tcl |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense, each switch driven by an inverter from its code pin. Drawn in layout/bias_dac.tcl |
 | allpass_core | cells/allpass_core.spice, cells/integrator.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four) with its capacitance at X in a fixed part and two sections that NMOS switches join at their bottom plates (4.02 pF nominal, 2.40 pF in range_high, 6.62 pF in range_low), LV-cascoded PMOS feed and direct mirrors (cells/pmos_mirror.spice), the bias mirror whose copies (follower bias, DC source, gate-stack source) take their gate through a 0.3/2 um PMOS resistor and 2 pF to vdd in two capacitors, NMOS common-gate stages under Q1 and Q2, the cascode bias replica, and a 20 fF lead capacitor from in to out. Drawn in Magic with the follower and integrator arrays and the capacitor sections in common centroid, the mirrors interdigitated and substrate rings around the arrays |
-| model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0], range_low, range_high and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states. C_eff, k_f and the direct path's gain and delay are those of the range that the pins select. It leaves out the gate filter of the bias mirror, so after a code step its copies of Io follow Io at once, where the transistors' copies lag by 0.2 to 1.1 us |
+| model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0], range_low, range_high and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states. C_eff, k_f and the direct path's gain and delay are those of the range that the pins select. It leaves out the gate filter of the bias mirror, so after a code step its copies of Io follow Io at once, where the transistors' copies lagged by 0.2 to 1.1 us with 1 pF on the filter. The 2 pF now drawn doubles the filter's time constant, and the lag was not measured again |
 | timephase | cells/timephase.spice, layout/timephase.tcl | top-level wiring of the four blocks, included by the testbenches, and the macro's layout, whose straps come into every whole-circuit run by extraction |
 
 The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres (4 legs of 35.31 um), trimmed for a measured 90 degree crossing of 2.00 MHz at tt on the whole circuit with all four blocks extracted, where the run above reads 1.9986 MHz. The layout of the PTAT source takes the same lres. The 20 fF lead capacitor was added when the pad routes of the drawn blocks took band_phase_low at fast_hot from 49.07 to 48.97 deg. It lowers f_o by about 1.6 %, which the retrim took back. The gate filter of the bias mirror keeps supply ripple on Io, from the PTAT source and from the current that the supply drives through Q4g's collector capacitance, off the follower bias and the DC source, which no longer cancel above f_o. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of each row that carries out_of_reach, gain_flatness_mismatch and headroom, and the three of main_mismatch, which carried it until the run above met it.

@@ -55,7 +55,7 @@ The range pins switch two sections of the integrator capacitance at X by their b
 | 1 | 0 | low | 6.4 pF | 0.625 |
 | 0 | 1 | high | 2.5 pF | 1.6 |
 
-The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench of R1 measures an effective capacitance at X of 4.32, 6.96 and 2.67 pF in the nominal, low and high ranges on the extracted core alone, and the tuning testbench of R1 f_o at code 5 of 1.999, 1.257 and 3.174 MHz on the whole circuit with all four blocks extracted, which are factors of 0.629 and 1.588. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
+The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench of R1 measures an effective capacitance at X of 4.32, 6.96 and 2.66 pF in the nominal, low and high ranges on the extracted core alone, and the tuning testbench of R1 f_o at code 5 of 1.999, 1.257 and 3.174 MHz on the whole circuit with all four blocks extracted, which are factors of 0.629 and 1.588. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
 
 ## Operating conditions
 
@@ -206,42 +206,42 @@ All curves are drawn by `make plots` (R3), which runs the simulations into build
 
 ![gain and phase against frequency at code 5](response.png)
 
-Gain and phase at code 5 at the three corners, whole circuit with the extracted core (R3, benches/ac.sp). The dotted lines mark 0.8 dB. The fall above 20 MHz lies outside the band f_o/20 to 5 f_o.
+Gain and phase at code 5 at the three corners, whole circuit with the four blocks extracted (R3, benches/ac.sp). The dotted lines mark 0.8 dB. The fall above 20 MHz lies outside the band f_o/20 to 5 f_o.
 
 ### Tuning
 
 ![f_o against code](tuning.png)
 
-f_o against the code in the three ranges at the three corners, whole circuit with the extracted core (R3, benches/tuning.sp over the 48 settings). The band marks 1 to 4 MHz, which some setting reaches at each end at every corner. The code steps are linear in every range and match the figures of R1 tuning.
+f_o against the code in the three ranges at the three corners, whole circuit with the four blocks extracted (R3, benches/tuning.sp over the 48 settings). The band marks 1 to 4 MHz, which some setting reaches at each end at every corner. The code steps are linear in every range and match the figures of R1 tuning.
 
 ### Temperature
 
 ![f_o against temperature](drift.png)
 
-f_o at code 5 from 0 to 85 C at tt (R3). The compensated curve is the whole circuit with the extracted core (benches/ac.sp), whose drift is -1.10 % at 85 C. The fixed-bias curve is the extracted core alone with a constant 1.43 uA bench current in place of the PTAT bias (benches/blocks/fixed_bias.sp), whose drift is +10.1 % at 0 C and -16.8 % at 85 C. The band marks 4 % of the compensated 27 C value.
+f_o at code 5 from 0 to 85 C at tt (R3). The compensated curve is the whole circuit with the four blocks extracted (benches/ac.sp), whose drift is -1.17 % at 85 C. The fixed-bias curve is the extracted core alone with a constant 1.43 uA bench current in place of the PTAT bias (benches/blocks/fixed_bias.sp), whose drift is +10.2 % at 0 C and -16.8 % at 85 C. The band marks 4 % of the compensated 27 C value.
 
 | temperature (C) | 0 | 15 | 27 | 45 | 65 | 85 |
 |---|---|---|---|---|---|---|
-| compensated f_o (MHz) | 1.9727 | 1.9696 | 1.9664 | 1.9606 | 1.9531 | 1.9447 |
-| fixed-bias f_o (MHz) | 2.1833 | 2.0671 | 1.9821 | 1.8661 | 1.7513 | 1.6491 |
+| compensated f_o (MHz) | 2.0061 | 2.0026 | 1.9990 | 1.9927 | 1.9846 | 1.9756 |
+| fixed-bias f_o (MHz) | 2.1597 | 2.0447 | 1.9606 | 1.8458 | 1.7323 | 1.6313 |
 
 ### Distortion
 
 ![THD against input amplitude](thd.png)
 
-THD at f_o and code 5 against the input amplitude, whole circuit with the extracted core (R3). The line is benches/thd_amplitude.sp at tt over 0.05 to 1 uA peak, and the squares are benches/thd.sp at 0.1 uA peak at each corner. The dotted line marks 3 % and the dashed line 2 %.
+THD at f_o and code 5 against the input amplitude, whole circuit with the four blocks extracted (R3). The line is benches/thd_amplitude.sp at tt over 0.05 to 1 uA peak, and the squares are benches/thd.sp at 0.1 uA peak at each corner. The dotted line marks 3 % and the dashed line 2 %.
 
 | amplitude (uA peak) | 0.05 | 0.1 | 0.2 | 0.5 | 1 |
 |---|---|---|---|---|---|
-| THD at tt (%) | 0.840 | 1.68 | 3.36 | 8.41 | 16.9 |
+| THD at tt (%) | 0.810 | 1.62 | 3.24 | 8.09 | 16.2 |
 
-The dashed curve is the real-number model with the tt parameters of the extracted core, from doc/records/model_thd.md (`make model-thd`). It gives 0.87 % at 0.05 uA, 1.74 % at 0.1 uA and 17.3 % at 1 uA peak, almost all of it second harmonic, within 3 % of the transistor figures over the whole sweep.
+The dashed curve is the real-number model with the tt parameters of the extracted blocks, from doc/records/model_thd.md (`make model-thd`). It gives 0.84 % at 0.05 uA, 1.68 % at 0.1 uA and 16.7 % at 1 uA peak, almost all of it second harmonic, 3 to 4 % above the transistor figures over the whole sweep.
 
 ### Mismatch
 
 ![histograms of f_o, carrier phase and DC output current](mismatch.png)
 
-The 30 mismatch samples at tt, whole circuit with the extracted core (R3, benches/ac.sp and benches/tran.sp). The dotted lines on the carrier phase mark 65 and 115 deg.
+The 30 mismatch samples at tt, whole circuit with the four blocks extracted (R3, benches/ac.sp and benches/tran.sp), the same samples as R1. The dotted lines on the carrier phase mark 65 and 115 deg.
 
 ## Layout
 

@@ -121,6 +121,7 @@ Figures in this section are from the extracted layouts, by the run named in each
 | band_phase_low fell from 49.07 to 48.97 deg at fast_hot, range_high code 5, with all four blocks extracted | the core's pad routes added 1.1 fF on in and 2.1 fF on out, at 0.023 and 0.030 deg per fF there (`signoff sim signoff/allpass_core.toml core_ac --corner fast_hot --at range_high=1` with 3 fF added in the testbench) | a 20 fF capacitor from in to out feeds the signal forward past the node poles, and the row reads 49.13 deg. R retrimmed for 2.00 MHz at tt then gives 49.10 deg |
 | `make crossings` stopped on the gain cell at ff MOS, wcs passives, 1.26 V and 85 C with no value | the extracted gain cell's first operating point, at code 0, failed after gmin and source stepping within ngspice's 100 iterations | benches/blocks/gain.sp allows 500 iterations (itl1), and the case reads 1.89 % against 2 % |
 | supply ripple to out at code 15 read 3.07 uA/V against 3 uA/V at the crossing of ss MOS, bcs passives and wcs npn, 1.14 V and 0 C, with all four blocks extracted (`make crossings`), against 2.91 uA/V before the blocks were drawn | the core's own supply reached the copies through biasf: its 4.8 fF to vss against the 1 pF decoupling capacitor, and the gate filter's pole at 0.32 to 1.5 MHz. Io at code 15 was 2.7 % higher after R was retrimmed for the drawn blocks | a second 1 pF decoupling capacitor on biasf, 22 x 30.3 um above the cascode capacitor, its top plate joined to the first one's on TopMetal1 down the core's left edge. An ideal 1 pF added in the testbench gave 2.67 uA/V, and drawn it gives 2.78 uA/V, with biasf at 9.05 fF to vss extracted (`signoff sim benches/blocks/crossings.toml ripple --corner ss_bcs_wcs_1v14_0c`). The filter's pole falls to 0.16 to 0.75 MHz |
+| the curves of `make plots` came from the whole circuit with the PTAT source, gain cell and DAC from their schematics, which signoff said in its line "Schematic of bias_dac, ptat_source, gain_cell" | benches/datasheet.toml listed the layout of the core alone | it lists the layouts of all four blocks, as signoff/timephase.toml does |
 
 ## Attempts on unmet limits
 
