@@ -94,7 +94,7 @@ The in-band phase at fast_hot keeps 0.10 deg above its floor. Its lowest setting
 
 Over the 30 mismatch samples at tt the carrier phase spans 71.9 to 107.9 deg. The row main_mismatch carried out_of_reach while a run missed it (54.0 deg in one of 30 samples with the same design before the second decoupling capacitor on biasf, which changes no DC but adds a device and with it the order of the random draws), and it was taken off the pending list when the run above met it. Its three attempt records stay in doc/attempts. A single run of 30 samples decides the row, and a change that moves the draws may miss it again. The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance, with the extracted bias blocks adding their own spread of Io, and the DC error shifts the bias of the next follower, so a cascaded section sees its pole moved by the same ratio as its follower bias.
 
-doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The block testbenches were run at the crossings of the specified ranges and the whole-circuit ripple at ten, and doc/crossings.md records the results.
+doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The block testbenches and the whole-circuit ripple were run at ten crossings of the specified ranges with the four blocks extracted, every row met there, and doc/crossings.md records the results with the two failures of the first run and their repairs.
 
 ## Layout
 
