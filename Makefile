@@ -22,7 +22,7 @@ MODEL_PARAMETERS := $(MODEL_TT)/spec/model/tt/timephase.par
 MODEL_SOURCE := signoff sim $(CONFIG) model --corner tt --samples 0
 
 CROSSINGS := benches/blocks/crossings.toml
-CROSSING_BENCHES := ptat dac gain core_ac ripple
+CROSSING_BENCHES := ptat dac gain core_ac ripple tuning
 CROSSING_CORNERS := ss_1v14_0c ss_1v26_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c \
 	ss_bcs_wcs_1v14_0c ff_wcs_bcs_1v26_85c
 

@@ -20,9 +20,12 @@ rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
 
-* nominal range
-rrange_low range_low 0 1k
-rrange_high range_high 0 1k
+* range pins, static
+.param range_low=0 range_high=0
+vrange_low range_low_drive 0 {vdd*range_low}
+vrange_high range_high_drive 0 {vdd*range_high}
+rrange_low range_low_drive range_low 1k
+rrange_high range_high_drive range_high 1k
 
 * next stage, a copy of the follower
 .include cells/follower.spice

@@ -68,6 +68,6 @@ xintegrator x out vdd vss range_low range_high integrator
 * lead from in to out
 * the node poles at in and out, set by the source, the load and the follower and q4 arrays, lose the
 * most phase at 2 f_o in range_high at fast_hot, so a small capacitor feeds in forward to out
-xlead out in cap_cmim w=3.65u l=3.65u $ 20 ff, 0.18 deg more at 2 f_o there, f_o 1.6 % lower
+xlead out in cap_cmim w=5.11u l=5.11u $ 40 ff, sized on the whole macro with its straps
 
 .ends allpass_core

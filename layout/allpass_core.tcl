@@ -17,7 +17,7 @@ array set size {
     c_bias 25.8     c_bias2_w 22    c_bias2_l 30.3
     filter_w 0.3    filter_l 2
     c_cascode 18.3
-    c_lead 3.65
+    c_lead 5.11
 }
 
 # npn13G2 unit arrays: D dummy, d diode (collector on base), o output

@@ -18,7 +18,8 @@ set instances {
 set gap 8.0
 
 # channel tracks on Metal4, the first nearest the top row
-# in, out and the range pins leave to the right edge, vdd and vss to the left edge
+# in and out leave to the left edge, short and clear of the range tracks, since every fF on them costs
+# phase at 2 f_o. the range pins leave to the right edge, vdd and vss to the left edge
 set tracks {
     in          signal
     out         signal
@@ -53,7 +54,8 @@ set joins {
     range_low   {xcore}
     range_high  {xcore}
 }
-set right_pins {in out range_low range_high}
+set left_pins {in out}
+set right_pins {range_low range_high}
 set host_pins {ibias code3 code2 code1 code0}
 
 source [file join [file dirname [info script]] common.tcl]
@@ -216,7 +218,7 @@ foreach {net kind} $tracks {
     set y [dict get $heights $net]
     set half [expr {$kind eq "power" ? $power_half : $signal_half}]
     set xs [lmap end [dict get $ends $net] { lindex $end 1 }]
-    set x1 [expr {$kind eq "power" ? $macro_left : [tcl::mathfunc::min {*}$xs] - $half}]
+    set x1 [expr {$kind eq "power" || $net in $left_pins ? $macro_left : [tcl::mathfunc::min {*}$xs] - $half}]
     set x2 [expr {$net in $right_pins ? $macro_right : [tcl::mathfunc::max {*}$xs] + $half}]
     rect m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
@@ -241,7 +243,11 @@ foreach net {vdd vss} use {power ground} {
     set y [dict get $heights $net]
     pin $net m4 $macro_left [expr {$y - $power_half}] [expr {$macro_left + 2.0}] [expr {$y + $power_half}] $use inout
 }
-foreach net $right_pins class {input output input input} {
+foreach net $left_pins class {input output} {
+    set y [dict get $heights $net]
+    pin $net m4 $macro_left [expr {$y - $signal_half}] [expr {$macro_left + 1.0}] [expr {$y + $signal_half}] signal $class
+}
+foreach net $right_pins class {input input} {
     set y [dict get $heights $net]
     pin $net m4 [expr {$macro_right - 1.0}] [expr {$y - $signal_half}] $macro_right [expr {$y + $signal_half}] signal $class
 }

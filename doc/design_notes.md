@@ -122,6 +122,7 @@ Figures in this section are from the extracted layouts, by the run named in each
 | `make crossings` stopped on the gain cell at ff MOS, wcs passives, 1.26 V and 85 C with no value | the extracted gain cell's first operating point, at code 0, failed after gmin and source stepping within ngspice's 100 iterations | benches/blocks/gain.sp allows 500 iterations (itl1), and the case reads 1.89 % against 2 % |
 | supply ripple to out at code 15 read 3.07 uA/V against 3 uA/V at the crossing of ss MOS, bcs passives and wcs npn, 1.14 V and 0 C, with all four blocks extracted (`make crossings`), against 2.91 uA/V before the blocks were drawn | the core's own supply reached the copies through biasf: its 4.8 fF to vss against the 1 pF decoupling capacitor, and the gate filter's pole at 0.32 to 1.5 MHz. Io at code 15 was 2.7 % higher after R was retrimmed for the drawn blocks | a second 1 pF decoupling capacitor on biasf, 22 x 30.3 um above the cascode capacitor, its top plate joined to the first one's on TopMetal1 down the core's left edge. An ideal 1 pF added in the testbench gave 2.67 uA/V, and drawn it gives 2.78 uA/V, with biasf at 9.05 fF to vss extracted (`signoff sim benches/blocks/crossings.toml ripple --corner ss_bcs_wcs_1v14_0c`). The filter's pole falls to 0.16 to 0.75 MHz |
 | the curves of `make plots` came from the whole circuit with the PTAT source, gain cell and DAC from their schematics, which signoff said in its line "Schematic of bias_dac, ptat_source, gain_cell" | benches/datasheet.toml listed the layout of the core alone | it lists the layouts of all four blocks, as signoff/timephase.toml does |
+| the whole extracted macro read 48.62 deg at 2 f_o at fast_hot in range_high at code 5, against 49 deg, and band_phase_low read 48.93 and 48.95 deg at two crossings (ss MOS with bcs passives at 1.14 V, at 0 C with wcs npn and at 85 C) | the macro's channel ran in and out beside each other and beside the range tracks to the right edge, adding 17.5 fF on in and 20.3 fF on out, and the 20 fF lead had been sized on the four blocks without the straps | in and out leave to the left edge, 38 and 70 um from their pads and clear of the range tracks, which gave 48.95 deg, and the lead is 40 fF (5.11 um square) with R retrimmed (lres 34.96 um, f_o 1.999 MHz at tt). The macro reads 49.14 deg there (`signoff sim signoff/macro.toml macro_ac --corner fast_hot --at range_high=1`), and signoff/macro.toml holds that setting as the row macro_phase_2fo_high. A lead of 30 fF gave 49.05 deg |
 
 ## Attempts on unmet limits
 
