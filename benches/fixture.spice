@@ -38,6 +38,7 @@ xreplica3 replica_sink replica_base 0 0 npn13G2
 xreplica4 replica_sink replica_base 0 0 npn13G2
 
 * a starting guess for the PTAT cell and B3, since at fast_hot the operating point after a reset
-* otherwise fails in the npn arrays at zero current
-.nodeset v(xdut.xptat.gate)={vdd-0.5} v(xdut.xptat.base)=0.6 v(xdut.iptat)=0.6
+* otherwise fails in the npn arrays at zero current. 0.65 v rather than 0.6 v, because with the
+* extracted ptat source the guess of 0.6 v failed at ss, 1.14 v and 0 c
+.nodeset v(xdut.xptat.gate)={vdd-0.5} v(xdut.xptat.base)=0.65 v(xdut.iptat)=0.65
 .option method=gear reltol=1e-4

@@ -1,4 +1,4 @@
-* timephase supply ripple to output current, code 5 and code 15
+* timephase supply ripple to output current, code 5, code 15 and code 15 in range_low
 .include cells/timephase.spice
 .include benches/fixture.spice
 .include benches/static_code.spice
@@ -11,9 +11,9 @@ iin 0 in dc 0
 save i(vmeas) i(vreplica)
 set ripple_worst = 0
 
-* the setting of the run, then code 15 of the nominal range. a band-end run measures its own
-* setting alone, since code 15 is the same in every run
-set passes = ( 1 2 )
+* the setting of the run, then code 15 of the nominal range and of range_low, the in-band setting
+* with the most Io and the lowest f_o. a band-end run measures its own setting alone
+set passes = ( 1 2 3 )
 if $band_setting > 0.5
   set passes = ( 1 )
 end
@@ -22,6 +22,10 @@ foreach pass $passes
     alterparam range_low=0
     alterparam range_high=0
     alterparam code=15
+    reset
+  end
+  if $pass = 3
+    alterparam range_low=1
     reset
   end
   op
@@ -37,9 +41,13 @@ foreach pass $passes
   if $pass = 1
     echo "io_ua = $io_value"
     echo "supply_ua_per_v = $&ripple_max"
-  else
+  end
+  if $pass = 2
     echo "io_code15_ua = $io_value"
     echo "supply_code15_ua_per_v = $&ripple_max"
+  end
+  if $pass = 3
+    echo "supply_low15_ua_per_v = $&ripple_max"
   end
   if ripple_max > $ripple_worst
     set ripple_worst = "$&ripple_max"

@@ -47,7 +47,7 @@ xqb_29 gate base eb vss npn13G2 Nx=1
 xqb_30 gate base eb vss npn13G2 Nx=1
 xqb_31 gate base eb vss npn13G2 Nx=1
 xqb_32 gate base eb vss npn13G2 Nx=1
-xr eb vss vss rppd w=1u l={lres} b=3 $ 4 legs of lres, 36.9 kohm trimmed for a measured 90 degree crossing of 2.00 mhz at tt, code 5
+xr eb vss vss rppd w=1u l={lres} b=3 $ 4 legs of lres, 37.0 kohm trimmed for a measured 90 degree crossing of 2.00 mhz at tt, code 5
 
 * copy to the gain cell
 xm3l d3 gate vdd vdd sg13_lv_pmos w=3u l=2.5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ same as xm1l

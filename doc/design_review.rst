@@ -11,6 +11,8 @@ The plan beyond the specification (range mode, drawn macro and quadrature genera
 
 A third review ran the landed circuit with the core extracted at the three corners and at five crossings (ff at 1.14 V and 85 C, ss at 1.26 V and 0 C, ss MOS with bcs passives and wcs npn at 1.14 V and 0 C, ff MOS with wcs passives and bcs npn at 1.26 V and 85 C, ss at 1.14 V and 85 C), over all 16 codes (cases 32 to 34). The fix of case 32 changed the core's bias mirror, so it was reviewed again by a reviewer who had no part in it (cases 35 onwards).
 
+Two changes were made to the core after the four blocks were drawn: a 20 fF lead capacitor from in to out with R retrimmed for 2.00 MHz at tt, and a second 1 pF decoupling capacitor on biasf. A reviewer who had no part in them read the specification, the architecture, the earlier reviews, the core's cell and the design notes, and worked cases 39 to 49 in a copy of the project. The layouts were built, DRC, LVS and extraction were run on the core and the macro, and signoff sim was run 20 times. Those runs covered the ac response with the lead and with the lead cancelled by an ideal replica at tt, slow_cold, fast_hot and one crossing, tuning at two crossings, the whole macro in range_high, supply ripple, the model, start-up, the bias faults, a code step and noise. The testbenches written for the review are not committed. Figures marked as the project's last run were read from its report and run folders and were not rerun. Cases 39 to 49 come from that review, and the fixes of cases 39, 40, 41, 43 and 45 were made after it.
+
 Each fix below is in the circuit or the benches, and no limit was eased.
 
 .. list-table::
@@ -212,4 +214,58 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - none found
      - None needed.
      - ``startup``, ``bias_fault`` and the operating point of every testbench
-
+   * - 39
+     - The lead was sized on signoff/timephase.toml, which extracts the four leaves without the macro's straps. The macro's Metal4 channel runs in, out, range_low and range_high side by side at 1.2 um pitch to the right edge. Extracted, the straps add 17.5 fF to in and 20.3 fF to out against the core alone, with 9.2 fF between in and out and 8.5 fF between out and range_low. At fast_hot in range_high the whole extracted macro reads 48.62 deg at 2 f_o at code 5 (f_o 3.82 MHz), 48.73 deg at code 4 and 48.86 deg at code 3, against 49 deg. The leaves alone give 49.10 deg at code 5. These figures come from the macro's ac testbench with its range pins driven and codes 3 to 6, run by ``signoff sim`` at fast_hot on a copy of signoff/macro.toml. The row macro_phase_2fo judges only code 5 of the nominal range, which reads 50.16 deg.
+     - serious
+     - in and out leave to the macro's left edge, 38 and 70 um from their pads, clear of the range tracks, which alone gave 48.95 deg. The lead was raised to 40 fF (5.11 um square) and R retrimmed for 2.00 MHz at tt (lres 34.96 um). The macro then reads 49.14 deg at fast_hot in range_high at code 5 (30 fF gave 49.05 deg), and band_phase_low on the four blocks reads 49.28 deg.
+     - ``macro_ac`` of signoff/macro.toml, rows macro_phase_2fo and macro_phase_2fo_high (range_high at code 5, the lowest in-band setting at fast_hot)
+   * - 40
+     - With the four leaves extracted and no straps, band_phase_low misses at two crossings that the specified ranges allow. At ss MOS, bcs passives, wcs npn, 1.14 V and 0 C the lowest in-band setting is range_high at code 5 (f_o 3.75 MHz), which reads 48.93 deg. At ss MOS with bcs passives, 1.14 V and 85 C the same setting (f_o 3.77 MHz) reads 48.95 deg. Both come from ``signoff sim`` of the tuning testbench on the crossing corners of benches/blocks/crossings.toml, at ss_bcs_wcs_1v14_0c and ss_bcs_1v14_85c. At the first crossing the lead gains 0.17 deg, with 48.76 deg when it is cancelled, and twice its value would give 49.08 deg. make crossings runs no whole-circuit ac testbench, so doc/crossings.md does not show the miss.
+     - serious
+     - The fix of case 39 raises the lead to 40 fF. ``make crossings`` now runs the tuning testbench at every crossing with the rows whole_band_phase_low, whole_band_phase_high, whole_band_gain, whole_band_low_end and whole_band_high_end, and doc/crossings.md records its figures.The lowest in-band phase at the crossings is then 49.06 deg at ss_bcs_wcs_1v14_0c and 49.13 deg at ss_bcs_1v14_85c.
+     - ``tuning`` at the ten crossings of ``make crossings`` (doc/crossings.md), outside CI
+   * - 41
+     - The second decoupling capacitor was judged at code 15 of the nominal range. At the crossing of ss MOS, bcs passives, wcs npn, 1.14 V and 0 C the review's run confirms 2.78 uA/V there, but that setting's f_o (4.61 MHz) lies above the band. The in-band setting with the highest Io and the lowest f_o is code 15 in range_low (f_o 2.93 MHz), where H stays near +1 over more of the ripple's peak. At that crossing it reads 3.58 uA/V at 3.9 MHz against 3 uA/V (``signoff sim benches/blocks/crossings.toml ripple --corner ss_bcs_wcs_1v14_0c --at range_low=1 --at code=15``), and the whole extracted macro reads 3.57 uA/V. At slow_cold it reads 2.39 uA/V against 1.89 uA/V at nominal code 15 (``signoff sim signoff/timephase.toml ripple --corner slow_cold --at range_low=1 --at code=15``). An ideal capacitor from biasf to vdd was added at the crossing to give 1, 2, 3 and 4 pF in all, and the ripple read 4.38, 3.58, 3.34 and 3.22 uA/V. Decoupling alone therefore does not reach 3 uA/V.
+     - serious
+     - The ripple testbench also measures code 15 in range_low, and the rows ripple_codes and whole_supply_ripple take the largest of code 5, code 15 and code 15 in range_low, which reads 2.43 uA/V at slow_cold. At the crossings it reads 3.12 uA/V at ss_bcs_1v14_0c and 3.63 uA/V at ss_bcs_wcs_1v14_0c, which stand on the pending list (crossing_ripple_range_low) with no attempt made yet.
+     - ``ripple`` at every corner, row ripple_codes, and at the crossings of ``make crossings``, row whole_supply_ripple
+   * - 42
+     - The testbench biases the next stage's follower at 1.3 uA, and there the lead gains 0.21 deg in range_high at code 5 at fast_hot. Both that phase and the lead's gain follow the load's bias. The phase reads 48.58 deg with the follower at 0.65 uA and 48.91 deg at 0.98 uA, which is the Io of a second section at code 0 at fast_hot. It reads 49.10 deg at 1.3 uA and 49.50 deg at 3.4 uA. At 0.98 uA the lead gains 0.29 deg. These figures come from the ac testbench over settings and load currents, with the lead and with it cancelled, run by ``signoff sim`` at fast_hot. At code 5 of the nominal range the phase stays at 50.09 deg or more, so phase_2fo holds.
+     - moderate
+     - The quadrature generator loads section A with section B's follower at section B's own Io. Its testbench should judge the in-band phase with that load at section B's lowest code at 85 C. The single-section testbenches keep 1.3 uA, as the architecture states.
+     - not covered. The quadrature generator is pending (key quadrature)
+   * - 43
+     - main_mismatch was taken off the pending list, and its out_of_reach removed, in the change that added xdecouple2. That capacitor changes no DC, but each cap_cmim instance draws its own mismatch and reorders the draws of every later instance. The run before it read 54.0 and 115.6 deg in two of 30 samples, and the run after reads 71.9 to 107.9 deg. The 30 values of the project's last run have a mean of 92.7 deg and a sigma of 10.7 deg. That puts 2.3 % of samples outside 65 to 115 deg, so a fresh set of 30 draws passes about one time in two. This was computed from the tran run folders of that run. doc/design_notes.md (section Attempts on unmet limits) and case 34 still say that the row carries out_of_reach.
+     - moderate
+     - out_of_reach with its three records is kept on main_mismatch while it is met, and the README and the datasheet say that a set of 30 draws passes about one time in two. The row reads 66.99 to 110.49 deg in the run with the 40 fF lead.
+     - ``tran`` with 30 samples, row main_mismatch
+   * - 44
+     - The model leaves the lead out, and the model testbench at fast_hot gives a phase error at 2 f_o of 0.004, 0.001 and 0.017 deg in the nominal range, range_low and range_high (``signoff sim signoff/timephase.toml model --corner fast_hot``). The fit to the extracted core takes the lead into k_direct and tau_direct. Away from code 5 the model's fixed delay does not follow the transistors, with or without the lead. The offsets were computed from the model's equations with the parameter files of the model testbench. The phase at 2 f_o is off by -2.0 deg at code 15 of the nominal range at tt (f_o 4.0 MHz, in band) and by +1.5 deg at code 0 of range_high. At code 15 of range_high it is off by -3.1 to -3.8 deg at the three corners (f_o 5.0 to 7.5 MHz, above the band). With the lead cancelled, the offsets at fast_hot are -2.16, +1.59 and -3.72 deg.
+     - minor
+     - None yet. The model's delay is fitted at code 5 of each range, where model_agreement judges it, and the offsets at other codes stay as stated here.
+     - ``model``, row model_agreement, at code 5 only. Other codes are not covered
+   * - 45
+     - With 2 pF the filtered copies lag Io further after a code step, and signoff/pending (model_gate_filter) says that this was not measured again. At slow_cold, after a step from code 0 to 15, Io settles to 2 % in 0.18 us and the copies settle in 4.26 us by the startup testbench's estimate. After the step back the figures are 0.50 and 3.43 us. The two copies share biasf, so the output's DC current moves by at most 0.42 uA and returns within 2 % of Io in 1.26 and 2.96 us. These figures come from a transient with the code pins stepped at 5 us, run by ``signoff sim`` at slow_cold. For the step from 15 to 0, the model's record at tt shows 4.37 uA and 0.66 us, since the model applies Io to the DC source at once.
+     - minor
+     - The pending row model_gate_filter gives these figures.
+     - signoff/pending (model_gate_filter)
+   * - 46
+     - The lead's effect on gain flatness, on the transfer at 20 MHz and on feedthrough above 5 f_o was compared against the same circuit with the lead cancelled. The comparison covered tt, slow_cold, fast_hot and the cold crossing of case 40, all three ranges, and load currents of 0.65, 0.98, 1.3 and 3.4 uA. The gain error at code 5 of the nominal range changes by at most 0.02 dB, and it reads 0.287 dB either way at slow_cold. At in-band settings the lead raises the gain error by at most 0.10 dB, and the largest in-band error is 0.46 dB. From 5 f_o to 200 MHz the gain stays at or below +0.15 dB, with or without the lead, so the lead adds no feedthrough peak. At 20 MHz it lowers the gain by 0.31 dB where f_o lies far below (range_low at code 0 at slow_cold, -1.26 against -0.95 dB). At range_high code 15 with the 0.65 uA load at fast_hot (f_o 7.2 MHz) it lowers the gain by 0.45 dB.
+     - none found
+     - None needed.
+     - ``ac`` and ``tuning``, rows gain_flatness and band_gain
+   * - 47
+     - The slower gate filter was checked in start-up and the bias faults at code 15, where the filter's resistance is highest. At ss MOS, bcs passives, wcs npn, 1.14 V and 0 C the startup testbench settles in 13.54 us from the start of the supply ramp, against 20 us. This is ``signoff sim`` of the startup testbench on the crossing corners of benches/blocks/crossings.toml with ``--at code=15``. The project's last run gives 13.76 us at slow_cold and code 15, and 13.07 us at the range_high band end. At slow_cold and code 15, bias_fault gives ratios of 0.923 at half IB2, 1.155 at double, 0.260 with the sink off, 0.225 with ibias open, and 1.001 and 1.000 for the 10 and 100 us ramps (``signoff sim signoff/timephase.toml bias_fault --corner slow_cold --at code=15``). The 10 us ramp at code 15, which case 25 recorded at 2.80, now stays at the current in operation. The range pins do not change Io, so code 15 also bounds the band ends.
+     - none found
+     - None needed.
+     - ``startup`` and ``bias_fault``, rows startup_code_ends, startup_band_ends and bias_ramp_fast
+   * - 48
+     - The kit models cap_cmim mismatch as 1 % divided by the square root of the area in um2. For the 13.3 um2 lead that is a sigma of 0.27 %, or 0.05 fF, worth about 0.001 deg at 2 f_o. The lead's value follows the cap corner (18 fF at bcs), which the corners already run. DRC and LVS pass on the core and the macro (``signoff run signoff/allpass_core.toml --only drc,lvs,pex``, and signoff/macro.toml with lef added). With c_lead set to 5 um in a copy of layout/allpass_core.tcl, LVS fails with an area of 25 against 13.322 um2, so signoff compares the capacitor's size. Extracted, biasf has 9.05 fF to vss, as stated, and the core alone has 0.74 fF of wiring from in to out beside the lead.
+     - none found
+     - None needed.
+     - lvs of signoff/allpass_core.toml and signoff/macro.toml
+   * - 49
+     - At fast_hot the output noise from 0.1 to 20 MHz is 13.54 nA at code 5 and 20.56 nA at code 15 with the lead, against 13.62 and 20.80 nA with it cancelled. These figures come from .noise of the whole circuit, run by ``signoff sim`` at fast_hot. Both are no higher than the 13.72 and 20.73 nA that case 38 gave with 1 pF on biasf.
+     - none found
+     - None needed.
+     - not covered. The specification has no noise row

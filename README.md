@@ -36,21 +36,21 @@ signoff/timephase.toml ends in SIGNOFF OPEN with and without `--release`, not SI
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | f_o at code 5 (main_typical) | 1.90 to 2.10 MHz | 1.999 MHz | tt | met |
-| f_o drift at code 5, 0 to 85 C | at most 4 % | 1.26 % | slow_cold | met |
+| f_o drift at code 5, 0 to 85 C | at most 4 % | 1.33 % | slow_cold | met |
 | gain from f_o/20 to 5 f_o | at most 0.8 dB | 0.29 dB | slow_cold | met |
-| gain, 30 mismatch samples | at most 0.8 dB | 4.90 dB (27 outside) | tt, sample 3 | out of reach, pending |
-| phase at 2 f_o | 49 to 57 deg | 50.51 deg | fast_hot | met |
-| supply ripple to output at code 5, 10 kHz to 20 MHz | at most 3 uA/V | 1.36 uA/V | slow_cold | met |
-| THD at f_o, 0.1 uA peak | at most 3 % | 1.94 % | slow_cold | met |
-| f_o at code 0 against half of code 5 | within 8 % | +1.48 % | tt | met |
-| f_o at code 15 against twice code 5 | within 8 % | -2.33 % | tt | met |
-| power over codes 0 to 15 | at most 80 uW | 48.7 uW | tt | met |
-| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.7 to 102.3 deg | slow_cold, fast_hot | met |
+| gain, 30 mismatch samples | at most 0.8 dB | 4.69 dB (27 outside) | tt, sample 3 | out of reach, pending |
+| phase at 2 f_o | 49 to 57 deg | 50.58 deg | fast_hot | met |
+| supply ripple to output at code 5, 10 kHz to 20 MHz | at most 3 uA/V | 1.38 uA/V | slow_cold | met |
+| THD at f_o, 0.1 uA peak | at most 3 % | 1.91 % | slow_cold | met |
+| f_o at code 0 against half of code 5 | within 8 % | +1.72 % | tt | met |
+| f_o at code 15 against twice code 5 | within 8 % | -2.74 % | tt | met |
+| power over codes 0 to 15 | at most 80 uW | 49.1 uW | tt | met |
+| phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.8 to 102.2 deg | slow_cold, fast_hot | met |
 | servo phase margin, codes 0 and 15 | at least 45 deg | 76.5 deg | fast_hot | met |
 | start-up, the core's copies of Io within 2 % from the start of a 10 us ramp | at most 20 us | 11.3 us | slow_cold | met |
-| model against transistors, phase at 2 f_o | at most 3 deg | 0.0036 deg | fast_hot | met |
-| drift, stretch | at most 2 % | 1.26 % | slow_cold | met |
-| THD, stretch | at most 2 % | 1.94 % | slow_cold | met |
+| model against transistors, phase at 2 f_o | at most 3 deg | 0.0081 deg | fast_hot | met |
+| drift, stretch | at most 2 % | 1.33 % | slow_cold | met |
+| THD, stretch | at most 2 % | 1.91 % | slow_cold | met |
 
 The THD row of the specification is judged on the schematic. Here it runs with all four blocks extracted, which is the stricter case.
 
@@ -58,41 +58,42 @@ The project's own rows, from the same runs, are in the table below. The range ro
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lowest f_o over the 48 settings (band_low_end) | at most 1.0 MHz | 0.791 MHz | fast_hot | met |
-| highest f_o over the 48 settings (band_high_end) | at least 4.0 MHz | 5.02 MHz | slow_cold | met |
-| phase at 2 f_o over every setting with f_o in 1 to 4 MHz | 49 to 57 deg | 49.10 to 51.76 deg | fast_hot, slow_cold | met |
+| lowest f_o over the 48 settings (band_low_end) | at most 1.0 MHz | 0.795 MHz | fast_hot | met |
+| highest f_o over the 48 settings (band_high_end) | at least 4.0 MHz | 4.98 MHz | slow_cold | met |
+| phase at 2 f_o over every setting with f_o in 1 to 4 MHz | 49 to 57 deg | 49.28 to 51.77 deg | fast_hot, slow_cold | met |
 | gain from f_o/20 to 5 f_o over the same settings | at most 0.8 dB | 0.40 dB | slow_cold | met |
-| f_o at code 5 in range_low against 0.625 times the nominal | within 3 % | +0.62 % | tt | met |
-| f_o at code 5 in range_high against 1.6 times the nominal | within 3 % | -0.77 % | tt | met |
-| supply ripple, larger of codes 5 and 15 | at most 3 uA/V | 1.89 uA/V | slow_cold | met |
-| supply ripple at the two band ends | at most 3 uA/V | 1.33 uA/V | slow_cold, range_high | met |
-| servo loop gain at 1 kHz at the band ends | at least 20 dB | 48.5 dB | slow_cold | met |
+| f_o at code 5 in range_low against 0.625 times the nominal | within 3 % | +0.97 % | tt | met |
+| f_o at code 5 in range_high against 1.6 times the nominal | within 3 % | -1.29 % | tt | met |
+| supply ripple, larger of codes 5 and 15 | at most 3 uA/V | 1.92 uA/V | slow_cold | met |
+| supply ripple at the two band ends | at most 3 uA/V | 1.32 uA/V | slow_cold, range_low | met |
+| servo loop gain at 1 kHz at the band ends | at least 20 dB | 48.4 dB | slow_cold | met |
 | servo phase margin at the band ends | at least 45 deg | 76.5 deg | fast_hot | met |
 | start-up at the band ends | at most 20 us | 13.1 us | slow_cold, range_high | met |
-| power over codes 0 to 15 in range_low and in range_high | at most 80 uW | 48.7 uW | tt | met |
-| phase at 2 f_o at codes 0, 5 and 15 of the nominal range, stretch | 51 to 55 deg | 49.91 deg at code 15 (7 of 9 outside) | fast_hot | missed, pending |
-| f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +1.16 % at code 1 | tt | met |
+| power over codes 0 to 15 in range_low and in range_high | at most 80 uW | 49.1 uW | tt | met |
+| phase at 2 f_o at codes 0, 5 and 15 of the nominal range, stretch | 51 to 55 deg | 50.07 deg at code 15 (6 of 9 outside) | fast_hot | missed, pending |
+| f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +1.35 % at code 1 | tt | met |
 | start-up at codes 0 and 15 | at most 20 us | 13.8 us at code 15 | slow_cold | met |
 | supply current with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.37 | slow_cold | met |
 | supply current with ibias open, over that in operation | at most 1 | 0.34 | slow_cold | met |
 | supply current at 0.5 IB2, over that in operation | at most 1 | 0.94 | fast_hot | met |
 | peak supply current while IB2 ramps from zero in 10 us, over that in operation | at most 2 | 1.11 | tt | met |
 | the same for a 100 us ramp | at most 2 | 1.00 | every corner | met |
-| servo loop gain at 1 kHz, codes 0 and 15 | at least 20 dB | 48.5 dB | slow_cold | met |
+| servo loop gain at 1 kHz, codes 0 and 15 | at least 20 dB | 48.4 dB | slow_cold | met |
 | the same at ss, 1.14 V and 85 C | at least 20 dB | 46.9 dB | slow_cold at 85 C | met |
-| phase at a 2.0 MHz carrier, 30 mismatch samples | 65 to 115 deg | 71.9 to 107.9 deg | tt | met |
-| smallest VDS - VDSAT of every MOS meant to saturate, codes 0, 5 and 15 | at least 50 mV | -47.3 mV | slow_cold, code 15 | out of reach, pending |
+| phase at a 2.0 MHz carrier, 30 mismatch samples | 65 to 115 deg | 67.0 to 110.5 deg | tt | met |
+| smallest VDS - VDSAT of every MOS meant to saturate, codes 0, 5 and 15 | at least 50 mV | -48.0 mV | slow_cold, code 15 | out of reach, pending |
 | f_o of the real-number model at code 5 | 1.90 to 2.10 MHz | 2.003 MHz | tt | met |
-| core alone, phase at 2 f_o (signoff/allpass_core.toml) | 49 to 57 deg | 50.60 deg | fast_hot | met |
-| PTAT source alone, I_PTAT at 27 C (signoff/ptat_source.toml) | 1.0 to 2.0 uA | 1.33 to 1.64 uA | slow_cold, fast_hot | met |
+| core alone, phase at 2 f_o (signoff/allpass_core.toml) | 49 to 57 deg | 50.66 deg | fast_hot | met |
+| PTAT source alone, I_PTAT at 27 C (signoff/ptat_source.toml) | 1.0 to 2.0 uA | 1.34 to 1.66 uA | slow_cold, fast_hot | met |
 | drawn PTAT resistor against the schematic's (signoff/ptat_source.toml) | within 1 % | +0.03 % | fast_hot | met |
 | gain cell alone, Io at code 5 against I_PTAT IB1/IB2 (signoff/gain_cell.toml) | within 2 % | -1.32 % | fast_hot | met |
 | DAC alone, IB1/IB2 at code 5 against 1.0 (signoff/bias_dac.toml) | within 2 % | -0.03 % | slow_cold | met |
-| whole macro, phase at 2 f_o at code 5 (signoff/macro.toml) | 49 to 57 deg | 50.16 to 50.74 deg | fast_hot, slow_cold | met |
+| whole macro, phase at 2 f_o at code 5 (signoff/macro.toml) | 49 to 57 deg | 50.48 to 50.94 deg | fast_hot, slow_cold | met |
+| whole macro, phase at 2 f_o at code 5 in range_high (signoff/macro.toml) | 49 to 57 deg | 49.14 to 49.74 deg | fast_hot, slow_cold | met |
 
-The in-band phase at fast_hot keeps 0.10 deg above its floor. Its lowest setting is range_high at code 5 (3.89 MHz), where Io is 1.6 times lower than in the nominal range at the same pole, so the direct path's delay costs about 1.1 deg more. A 20 fF capacitor from in to out in the core feeds the signal forward past the node poles at in and out and holds that setting above 49 deg with the pad routes of the drawn blocks (doc/design_notes.md, section "Drawn blocks and the macro"). With the ranges, some setting reaches 1.0 and 4.0 MHz at every corner. The codes alone give 1.01 to 3.90 MHz at tt, and range_low at code 0 and range_high at code 15 widen that to 0.64 to 6.14 MHz at tt, 0.51 to 5.02 MHz at slow_cold and 0.79 to 7.47 MHz at fast_hot. The supply current at 2 IB2 is printed and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
+The in-band phase at fast_hot keeps 0.28 deg above its floor on the four blocks and 0.14 deg on the whole macro with its straps. Its lowest setting is range_high at code 5 (3.86 MHz), where Io is 1.6 times lower than in the nominal range at the same pole, so the direct path's delay costs about 1.1 deg more. A 40 fF capacitor from in to out in the core feeds the signal forward past the node poles at in and out, and it was sized on the whole macro, whose in and out leave to the left edge clear of the other tracks (doc/design_notes.md, section Drawn blocks and the macro). With the ranges, some setting reaches 1.0 and 4.0 MHz at every corner. The codes alone give 1.02 to 3.89 MHz at tt, and range_low at code 0 and range_high at code 15 widen that to 0.64 to 6.08 MHz at tt, 0.52 to 4.98 MHz at slow_cold and 0.79 to 7.36 MHz at fast_hot. The supply current at 2 IB2 is printed and not bound, because the DAC's own branches carry twice their current there while Io stays at its value.
 
-Over the 30 mismatch samples at tt the carrier phase spans 71.9 to 107.9 deg. The row main_mismatch carried out_of_reach while a run missed it (54.0 deg in one of 30 samples with the same design before the second decoupling capacitor on biasf, which changes no DC but adds a device and with it the order of the random draws), and it was taken off the pending list when the run above met it. Its three attempt records stay in doc/attempts. A single run of 30 samples decides the row, and a change that moves the draws may miss it again. The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance, with the extracted bias blocks adding their own spread of Io, and the DC error shifts the bias of the next follower, so a cascaded section sees its pole moved by the same ratio as its follower bias.
+Over the 30 mismatch samples at tt the carrier phase spans 67.0 to 110.5 deg. The row main_mismatch keeps out_of_reach with its three attempt records in doc/attempts while it is met, since it is marginal. About 2 % of samples fall outside 65 to 115 deg, so a set of 30 draws passes about one time in two, and a change that adds or removes a device reorders the draws (a run before the second decoupling capacitor on biasf read 54.0 deg in one sample). The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance, with the extracted bias blocks adding their own spread of Io, and the DC error shifts the bias of the next follower, so a cascaded section sees its pole moved by the same ratio as its follower bias.
 
 doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The block testbenches and the whole-circuit ripple were run at ten crossings of the specified ranges with the four blocks extracted, every row met there, and doc/crossings.md records the results with the two failures of the first run and their repairs.
 
@@ -155,14 +156,14 @@ The macro is 216.4 x 202.06 um in its LEF (signoff's area figure is 43755 um2) w
 
 | cell | file | contents |
 |---|---|---|
-| ptat_source | cells/ptat_source.spice | Qa (4 units, diode-connected, driving the common base) and Qb (32 units in common centroid around Qa) with rppd R of 37.3 kOhm in Qb's emitter, a self-cascoded 1:1 PMOS mirror with its diode on Qb's collector and its gate decoupled to vdd by 4 pF, a start-up released by a weak copy of the mirror current, and the I_PTAT copies. Drawn in layout/ptat_source.tcl |
+| ptat_source | cells/ptat_source.spice | Qa (4 units, diode-connected, driving the common base) and Qb (32 units in common centroid around Qa) with rppd R of 37.0 kOhm in Qb's emitter, a self-cascoded 1:1 PMOS mirror with its diode on Qb's collector and its gate decoupled to vdd by 4 pF, a start-up released by a weak copy of the mirror current, and the I_PTAT copies. Drawn in layout/ptat_source.tcl |
 | gain_cell | cells/gain_cell.spice, cells/gain_loop.spice | alternating loop of Q1g (4 units), Q2g (32), Q3g (32) and Q4g (4) in one common-centroid array, a 0.8/1 um NMOS servo on the shared emitter node compensated at Q2g's collector, the bias-present clamp, which grounds B3 while the DAC sense current is below about 0.1 to 0.2 IB2, and the servo hold, which pulls the servo gate to vdd while the clamp holds. Drawn in layout/gain_cell.tcl |
 | bias_dac | cells/bias_dac.spice | PMOS diode at ibias and self-cascoded unit sources of 0.1 IB2: 10 for IB2, 5 fixed plus 1, 2, 4 and 8 switched for IB1, and one for the clamp sense, each switch driven by an inverter from its code pin. Drawn in layout/bias_dac.tcl |
-| allpass_core | cells/allpass_core.spice, cells/integrator.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four) with its capacitance at X in a fixed part and two sections that NMOS switches join at their bottom plates (4.02 pF nominal, 2.40 pF in range_high, 6.62 pF in range_low), LV-cascoded PMOS feed and direct mirrors (cells/pmos_mirror.spice), the bias mirror whose copies (follower bias, DC source, gate-stack source) take their gate through a 0.3/2 um PMOS resistor and 2 pF to vdd in two capacitors, NMOS common-gate stages under Q1 and Q2, the cascode bias replica, and a 20 fF lead capacitor from in to out. Drawn in Magic with the follower and integrator arrays and the capacitor sections in common centroid, the mirrors interdigitated and substrate rings around the arrays |
+| allpass_core | cells/allpass_core.spice, cells/integrator.spice, layout/allpass_core.tcl | follower (two units per device), integrator (Q3 two units, Q4 four) with its capacitance at X in a fixed part and two sections that NMOS switches join at their bottom plates (4.02 pF nominal, 2.40 pF in range_high, 6.62 pF in range_low), LV-cascoded PMOS feed and direct mirrors (cells/pmos_mirror.spice), the bias mirror whose copies (follower bias, DC source, gate-stack source) take their gate through a 0.3/2 um PMOS resistor and 2 pF to vdd in two capacitors, NMOS common-gate stages under Q1 and Q2, the cascode bias replica, and a 40 fF lead capacitor from in to out. Drawn in Magic with the follower and integrator arrays and the capacitor sections in common centroid, the mirrors interdigitated and substrate rings around the arrays |
 | model | model/timephase.sv | real-number SystemVerilog model for the chip's simulations, with real input and output currents in uA, code[3:0], range_low, range_high and a parameter file. It evaluates I_PTAT = VT ln 8 / R(T), the DAC ratio with each bit's measured weight, the gain-cell error, the integrator's large-signal law dI3/dt = I3 (Io + k_f i - I3) / (C_eff VT), the direct path's gain and delay and the 2x output, at the fixed step that the parameter file states. C_eff, k_f and the direct path's gain and delay are those of the range that the pins select. It leaves out the gate filter of the bias mirror, so after a code step its copies of Io follow Io at once, where the transistors' copies lagged by 0.2 to 1.1 us with 1 pF on the filter. The 2 pF now drawn doubles the filter's time constant, and the lag was not measured again |
 | timephase | cells/timephase.spice, layout/timephase.tcl | top-level wiring of the four blocks, included by the testbenches, and the macro's layout, whose straps come into every whole-circuit run by extraction |
 
-The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres (4 legs of 35.31 um), trimmed for a measured 90 degree crossing of 2.00 MHz at tt on the whole circuit with all four blocks extracted, where the run above reads 1.9986 MHz. The layout of the PTAT source takes the same lres. The 20 fF lead capacitor was added when the pad routes of the drawn blocks took band_phase_low at fast_hot from 49.07 to 48.97 deg. It lowers f_o by about 1.6 %, which the retrim took back. The gate filter of the bias mirror keeps supply ripple on Io, from the PTAT source and from the current that the supply drives through Q4g's collector capacitance, off the follower bias and the DC source, which no longer cancel above f_o. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of each row that carries out_of_reach, gain_flatness_mismatch and headroom, and the three of main_mismatch, which carried it until the run above met it.
+The PTAT mirror has its diode on the 32-unit side, because with the diode on the small side the loop gain around the cell is +3.1 and the operating point cannot hold, although .op finds it. R is set by the default of the parameter lres (4 legs of 34.96 um), trimmed for a measured 90 degree crossing of 2.00 MHz at tt on the whole circuit with all four blocks extracted, where the run above reads 1.9992 MHz. The layout of the PTAT source takes the same lres. The lead capacitor was added when the pad routes of the drawn blocks took band_phase_low at fast_hot from 49.07 to 48.97 deg, and it was raised from 20 to 40 fF when the macro's straps took range_high at code 5 to 48.62 deg. It lowers f_o by about 2 %, which the retrim took back. The gate filter of the bias mirror keeps supply ripple on Io, from the PTAT source and from the current that the supply drives through Q4g's collector capacitance, off the follower bias and the DC source, which no longer cancel above f_o. The servo hold lets the translinear loop leave the clamp from low Io when IB2 returns, so an IB2 ramp from zero never overshoots the current in operation by more than 1.3 times. The design review is kept in doc/design_review.rst and the design failures met on the way in doc/design_notes.md, with the attempts on each row that stays missed. doc/attempts holds the three records of each row that carries out_of_reach, gain_flatness_mismatch and headroom, and the three of main_mismatch, which carried it until the run above met it.
 
 ## Planted faults
 
@@ -186,7 +187,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 |---|---|
 | ac | fo_mhz, gain_error_db, phase_2fo_deg, io_ua, iout_dc_na |
 | drift | f_o at 0, 27 and 85 C in one deck, drift_pct |
-| ripple | supply_ua_per_v at the run's setting and supply_max_ua_per_v, the larger of codes 5 and 15. A band-end run measures its own setting alone |
+| ripple | supply_ua_per_v at the run's setting and supply_max_ua_per_v, the largest of code 5, code 15 and code 15 in range_low. A band-end run measures its own setting alone |
 | thd | thd_pct of a transient at the deck's own measured f_o |
 | tran | phase_deg and gain_db at a 2.0 MHz carrier |
 | tuning | f_o at the 48 settings (16 codes in 3 ranges), each code's error against the ideal ratio in the nominal range, fo_min_mhz and fo_max_mhz, and over every setting whose f_o lies within 1 to 4 MHz the lowest and highest phase at 2 f_o and the largest gain error, with f_o at code 5 in range_low and range_high against 0.625 and 1.6 times the nominal |

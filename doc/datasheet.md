@@ -26,10 +26,10 @@ and VT drops out. Code 5 gives the nominal 2 MHz. Every figure in this datasheet
 
 | block | function |
 |---|---|
-| ptat_source | I_PTAT = VT ln(8) / R from a 4 and 32 unit npn13G2 pair with an rppd R of 37.3 kOhm, with its own start-up |
+| ptat_source | I_PTAT = VT ln(8) / R from a 4 and 32 unit npn13G2 pair with an rppd R of 37.0 kOhm, with its own start-up |
 | bias_dac | IB2 and IB1 = (0.5 + 0.1 code) IB2 from unit PMOS sources of 0.1 IB2, mirrored from the current drawn at ibias |
 | gain_cell | Io = I_PTAT IB1 / IB2 from an alternating translinear loop with an NMOS servo, and a clamp that holds Io off while IB2 is absent |
-| allpass_core | npn13G2 current follower, integrator of Q3, Q4 and a 4 pF cap_cmim, LV-cascoded PMOS mirrors, the DC source and a 20 fF lead capacitor from in to out |
+| allpass_core | npn13G2 current follower, integrator of Q3, Q4 and a 4 pF cap_cmim, LV-cascoded PMOS mirrors, the DC source and a 40 fF lead capacitor from in to out |
 
 ## Pins
 
@@ -55,7 +55,7 @@ The range pins switch two sections of the integrator capacitance at X by their b
 | 1 | 0 | low | 6.4 pF | 0.625 |
 | 0 | 1 | high | 2.5 pF | 1.6 |
 
-The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench of R1 measures an effective capacitance at X of 4.32, 6.96 and 2.66 pF in the nominal, low and high ranges on the extracted core alone, and the tuning testbench of R1 f_o at code 5 of 1.999, 1.257 and 3.174 MHz on the whole circuit with all four blocks extracted, which are factors of 0.629 and 1.588. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
+The capacitances are the design values. The drawn sections were sized on the extracted core so that the factors hold with the junctions and wiring at X included. At tt the model testbench of R1 measures an effective capacitance at X of 4.36, 7.00 and 2.71 pF in the nominal, low and high ranges on the extracted core alone, and the tuning testbench of R1 f_o at code 5 of 1.999, 1.262 and 3.157 MHz on the whole circuit with all four blocks extracted, which are factors of 0.631 and 1.579. The real-number model takes its capacitance, path gains and delay in each range from the core alone in that range.
 
 ## Operating conditions
 
@@ -98,49 +98,50 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| pole frequency f_o | phase through 90 deg | 1.625 | 1.999 | 2.465 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
-| f_o drift | 0 to 85 C, from the 27 C value | 1.17 | 1.17 | 1.26 | % | at most 4 (stretch 2) | extracted | R1 drift |
-| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.048 | 0.098 | 0.287 | dB | at most 0.8 | extracted | R1 ac |
-| phase at 2 f_o | | 50.51 | 50.77 | 50.97 | deg | 49 to 57 | extracted | R1 ac |
-| phase at 2 f_o, core alone | | 50.60 | 50.78 | 50.93 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
-| phase at 2 f_o, whole macro with its straps | | 50.16 | 50.50 | 50.74 | deg | 49 to 57 (project) | extracted macro | R6 macro_ac |
-| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.73 | 89.96 | 102.26 | deg | 65 to 115 | extracted | R1 tran, main_corners |
-| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.192 | -0.052 | -0.015 | dB | | extracted | R1 tran |
-| supply ripple to output | 10 kHz to 20 MHz | 1.253 | 1.291 | 1.362 | uA/V | at most 3 | extracted | R1 ripple |
-| supply ripple to output, larger of codes 5 and 15 | 10 kHz to 20 MHz | 1.335 | 1.376 | 1.893 | uA/V | at most 3 (project) | extracted | R1 ripple |
-| supply ripple to output at the band ends | range_low code 0, range_high at the first code that reaches 4 MHz | 1.180 | 1.244 | 1.327 | uA/V | at most 3 (project) | extracted | R1 ripple |
-| THD at f_o | 0.1 uA peak | 1.21 | 1.62 | 1.94 | % | at most 3 (stretch 2) | extracted | R1 thd |
-| f_o at code 0 | nominal range | 0.822 | 1.014 | 1.259 | MHz | | extracted | R1 tuning |
-| f_o at code 15 | nominal range | 3.176 | 3.905 | 4.788 | MHz | | extracted | R1 tuning |
-| lowest f_o | range_low, code 0 | 0.514 | 0.636 | 0.791 | MHz | at most 1.0 (project) | extracted | R1 tuning |
-| highest f_o | range_high, code 15 | 5.025 | 6.145 | 7.474 | MHz | at least 4.0 (project) | extracted | R1 tuning |
-| phase at 2 f_o, every setting with f_o in 1 to 4 MHz | 48 settings | 49.10 | | 51.76 | deg | 49 to 57 (project) | extracted | R1 tuning |
-| gain error, every setting with f_o in 1 to 4 MHz | 48 settings | | 0.211 | 0.395 | dB | at most 0.8 (project) | extracted | R1 tuning |
-| f_o at code 5, range_low against 0.625 times nominal | | | +0.62 | | % | within 3 at tt (project) | extracted | R1 tuning |
-| f_o at code 5, range_high against 1.6 times nominal | | | -0.77 | | % | within 3 at tt (project) | extracted | R1 tuning |
-| phase at 2 f_o, codes 0, 5 and 15 | nominal range | 49.91 | | 51.21 | deg | 51 to 55 (stretch, project) | extracted | R1 ac |
-| code 0 against half of code 5 | | | 1.48 | | % | within 8 at tt | extracted | R1 tuning |
-| code 15 against twice code 5 | | | -2.33 | | % | within 8 at tt | extracted | R1 tuning |
-| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | | 1.16 | | % | within 8 at tt (project) | extracted | R1 tuning |
-| integrator bias Io | | 1.193 | 1.459 | 1.949 | uA | | extracted | R1 ac |
-| DC output current | no mismatch | 19.1 | 24.0 | 32.5 | nA | | extracted | R1 ac |
-| supply current | | 22.65 | 26.16 | 32.41 | uA | | extracted | R1 bias_fault |
-| power, largest over codes 0 to 15 | code 15 | | 48.7 | | uW | at most 80 at tt | extracted | R1 power |
-| servo phase margin | codes 0 and 15 | 76.48 | 76.71 | 77.34 | deg | at least 45 | extracted | R1 loop |
-| servo loop gain at 1 kHz | codes 0 and 15 | 48.49 | 49.62 | 49.62 | dB | at least 20 (project) | extracted | R1 loop |
-| servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 46.93 | | dB | at least 20 (project) | extracted | R1 loop |
-| start-up, the core's copies of Io within 2 % | from the start of a 10 us supply ramp | 9.50 | 10.47 | 11.26 | us | at most 20 | extracted | R1 startup |
-| start-up at codes 0 and 15 | as above | 10.00 | 10.64 | 13.76 | us | at most 20 (project) | extracted | R1 startup |
-| start-up at the band ends | as above | 9.32 | 10.65 | 13.07 | us | at most 20 (project) | extracted | R1 startup |
-| smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -47.3 | -34.9 | -34.9 | mV | at least 50 (project) | extracted | R1 headroom |
-| I_PTAT at 27 C, PTAT source alone | into the gain cell's Q3g diodes and the clamp's compare device | 1.330 | 1.472 | 1.645 | uA | 1.0 to 2.0 (project) | extracted block | R5 ptat |
+| pole frequency f_o | phase through 90 deg | 1.627 | 1.999 | 2.461 | MHz | 1.90 to 2.10 at tt | extracted | R1 ac, main_typical |
+| f_o drift | 0 to 85 C, from the 27 C value | 1.26 | 1.26 | 1.33 | % | at most 4 (stretch 2) | extracted | R1 drift |
+| gain error | largest of abs(gain), f_o/20 to 5 f_o | 0.049 | 0.099 | 0.288 | dB | at most 0.8 | extracted | R1 ac |
+| phase at 2 f_o | | 50.58 | 50.82 | 51.00 | deg | 49 to 57 | extracted | R1 ac |
+| phase at 2 f_o, core alone | | 50.66 | 50.83 | 50.97 | deg | 49 to 57 (project) | extracted core | R2 core_ac |
+| phase at 2 f_o, whole macro with its straps | | 50.48 | 50.74 | 50.94 | deg | 49 to 57 (project) | extracted macro | R6 macro_ac |
+| phase at 2 f_o, whole macro, range_high | code 5 | 49.14 | 49.47 | 49.74 | deg | 49 to 57 (project) | extracted macro | R6 macro_ac |
+| phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.80 | 89.97 | 102.16 | deg | 65 to 115 | extracted | R1 tran, main_corners |
+| gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.190 | -0.061 | -0.035 | dB | | extracted | R1 tran |
+| supply ripple to output | 10 kHz to 20 MHz | 1.259 | 1.305 | 1.383 | uA/V | at most 3 | extracted | R1 ripple |
+| supply ripple to output, larger of codes 5 and 15 | 10 kHz to 20 MHz | 1.307 | 1.361 | 1.920 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| supply ripple to output at the band ends | range_low code 0, range_high at the first code that reaches 4 MHz | 1.165 | 1.270 | 1.320 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| THD at f_o | 0.1 uA peak | 1.19 | 1.59 | 1.91 | % | at most 3 (stretch 2) | extracted | R1 thd |
+| f_o at code 0 | nominal range | 0.824 | 1.017 | 1.260 | MHz | | extracted | R1 tuning |
+| f_o at code 15 | nominal range | 3.168 | 3.889 | 4.755 | MHz | | extracted | R1 tuning |
+| lowest f_o | range_low, code 0 | 0.517 | 0.639 | 0.795 | MHz | at most 1.0 (project) | extracted | R1 tuning |
+| highest f_o | range_high, code 15 | 4.980 | 6.076 | 7.361 | MHz | at least 4.0 (project) | extracted | R1 tuning |
+| phase at 2 f_o, every setting with f_o in 1 to 4 MHz | 48 settings | 49.28 | | 51.77 | deg | 49 to 57 (project) | extracted | R1 tuning |
+| gain error, every setting with f_o in 1 to 4 MHz | 48 settings | | 0.272 | 0.398 | dB | at most 0.8 (project) | extracted | R1 tuning |
+| f_o at code 5, range_low against 0.625 times nominal | | | +0.97 | | % | within 3 at tt (project) | extracted | R1 tuning |
+| f_o at code 5, range_high against 1.6 times nominal | | | -1.29 | | % | within 3 at tt (project) | extracted | R1 tuning |
+| phase at 2 f_o, codes 0, 5 and 15 | nominal range | 50.07 | | 51.22 | deg | 51 to 55 (stretch, project) | extracted | R1 ac |
+| code 0 against half of code 5 | | | 1.72 | | % | within 8 at tt | extracted | R1 tuning |
+| code 15 against twice code 5 | | | -2.74 | | % | within 8 at tt | extracted | R1 tuning |
+| codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times code 5 | largest abs(error) of the four | | 1.35 | | % | within 8 at tt (project) | extracted | R1 tuning |
+| integrator bias Io | | 1.204 | 1.473 | 1.968 | uA | | extracted | R1 ac |
+| DC output current | no mismatch | 19.3 | 24.3 | 32.8 | nA | | extracted | R1 ac |
+| supply current | | 22.79 | 26.33 | 32.64 | uA | | extracted | R1 bias_fault |
+| power, largest over codes 0 to 15 | code 15 | | 49.1 | | uW | at most 80 at tt | extracted | R1 power |
+| servo phase margin | codes 0 and 15 | 76.50 | 76.70 | 77.32 | deg | at least 45 | extracted | R1 loop |
+| servo loop gain at 1 kHz | codes 0 and 15 | 48.45 | 49.58 | 49.58 | dB | at least 20 (project) | extracted | R1 loop |
+| servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 46.88 | | dB | at least 20 (project) | extracted | R1 loop |
+| start-up, the core's copies of Io within 2 % | from the start of a 10 us supply ramp | 9.49 | 10.46 | 11.35 | us | at most 20 | extracted | R1 startup |
+| start-up at codes 0 and 15 | as above | 10.01 | 10.63 | 13.79 | us | at most 20 (project) | extracted | R1 startup |
+| start-up at the band ends | as above | 9.30 | 10.64 | 13.10 | us | at most 20 (project) | extracted | R1 startup |
+| smallest VDS - VDSAT of a saturated MOS | codes 0, 5 and 15 | -48.0 | -34.7 | -34.7 | mV | at least 50 (project) | extracted | R1 headroom |
+| I_PTAT at 27 C, PTAT source alone | into the gain cell's Q3g diodes and the clamp's compare device | 1.343 | 1.486 | 1.661 | uA | 1.0 to 2.0 (project) | extracted block | R5 ptat |
 | drawn R of the PTAT source against the schematic's | operating point of both, eb to vss | -0.026 | +0.010 | +0.032 | % | within 1 (project) | extracted block | R5 resistor |
 | Io at code 5 against I_PTAT IB1/IB2, gain cell alone | bench IB1, IB2 and I_PTAT, core as load | -1.32 | -0.72 | -0.72 | % | within 2 (project) | extracted block | R5 gain |
 | IB1/IB2 at code 5 against 1.0, DAC alone | into the gain cell's input diodes | -0.027 | -0.020 | +0.006 | % | within 2 (project) | extracted block | R5 dac |
 | f_o of the real-number model | code 5, sine at its own 2 f_o | | 2.003 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
-| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.0005 | 0.0005 | 0.0036 | deg | at most 3 | model against extracted | R1 model, model_agreement |
+| model against transistors, phase at 2 f_o | code 5, absolute difference | 0.0001 | 0.0035 | 0.0081 | deg | at most 3 | model against extracted | R1 model, model_agreement |
 
-The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.6 uW at code 0 to 48.7 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
+The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.7 uW at code 0 to 49.1 uW at code 15. The code 15 error is negative at every corner, so its max is the tt figure.
 
 ### Bias faults
 
@@ -148,11 +149,11 @@ The ratios are the supply current in each case over the supply current in operat
 
 | case | min | typ | max | limit |
 |---|---|---|---|---|
-| host sink off, its 10 MOhm left on ibias | 0.337 | 0.354 | 0.369 | at most 0.5 |
-| ibias open | 0.309 | 0.325 | 0.339 | at most 1 |
-| IB2 at half its value | 0.912 | 0.923 | 0.936 | at most 1 |
-| IB2 at twice its value | 1.125 | 1.154 | 1.177 | not bound |
-| peak while IB2 ramps from zero in 10 us | 1.000 | 1.115 | 1.115 | at most 2 |
+| host sink off, its 10 MOhm left on ibias | 0.336 | 0.354 | 0.368 | at most 0.5 |
+| ibias open | 0.309 | 0.324 | 0.339 | at most 1 |
+| IB2 at half its value | 0.912 | 0.924 | 0.937 | at most 1 |
+| IB2 at twice its value | 1.124 | 1.153 | 1.176 | not bound |
+| peak while IB2 ramps from zero in 10 us | 1.000 | 1.114 | 1.114 | at most 2 |
 | peak while IB2 ramps from zero in 100 us | 1.000 | 1.000 | 1.000 | at most 2 |
 
 The current at twice IB2 is printed and not bound, because the DAC branches carry twice their current there while Io keeps its value.
@@ -163,14 +164,14 @@ The mismatch run draws 30 samples with signoff's fixed seeds at tt, on the whole
 
 | parameter | min | mean | max | sigma | unit | limit | run |
 |---|---|---|---|---|---|---|---|
-| gain error, f_o/20 to 5 f_o | 0.67 | 1.81 | 4.90 | 1.05 | dB | at most 0.8 in every sample | R1 ac |
-| phase at a 2.0 MHz carrier | 71.92 | 92.69 | 107.93 | 10.67 | deg | 65 to 115 in every sample (project) | R1 tran |
-| f_o | 1.460 | 2.130 | 2.723 | 0.376 | MHz | | R1 ac |
-| phase at 2 f_o | 49.95 | 50.83 | 52.06 | 0.51 | deg | | R1 ac |
-| DC output current | -1112 | -47 | 482 | 350 | nA | | R1 ac |
-| integrator bias Io | 1.178 | 1.446 | 1.735 | 0.134 | uA | | R1 ac |
+| gain error, f_o/20 to 5 f_o | 0.34 | 1.96 | 4.69 | 1.14 | dB | at most 0.8 in every sample | R1 ac |
+| phase at a 2.0 MHz carrier | 66.99 | 92.03 | 110.49 | 11.81 | deg | 65 to 115 in every sample (project) | R1 tran |
+| f_o | 1.328 | 2.116 | 2.857 | 0.418 | MHz | | R1 ac |
+| phase at 2 f_o | 50.01 | 51.10 | 54.36 | 0.83 | deg | | R1 ac |
+| DC output current | -1216 | -63 | 596 | 458 | nA | | R1 ac |
+| integrator bias Io | 1.209 | 1.460 | 1.755 | 0.133 | uA | | R1 ac |
 
-The spread comes mostly from the npn13G2 units and PMOS mirrors of the core, with the extracted bias blocks adding their own spread of Io. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 350 nA, 24 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
+The spread comes mostly from the npn13G2 units and PMOS mirrors of the core, with the extracted bias blocks adding their own spread of Io. The kit draws a 10 % area deviation for each npn13G2 instance, whatever its size. The DC output current has a sigma of 458 nA, 31 % of Io. It adds to the follower bias of a following section, so a cascaded section has its pole moved by the same ratio as its follower bias.
 
 ## Limits not met
 
@@ -178,9 +179,9 @@ The following rows are measured in every run and stay on the pending list of the
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
-| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 4.90 dB worst, 27 of 30 outside | tt, sample 3, R1 | out of reach |
-| saturation margin (headroom) | at least 50 mV | -47.3 mV | slow_cold, code 15, R1 | out of reach |
-| phase at 2 f_o at codes 0, 5 and 15, stretch | 51 to 55 deg | 49.91 deg, 7 of 9 outside | fast_hot, code 15, R1 | missed |
+| gain error under mismatch | at most 0.8 dB in every one of 30 samples | 4.69 dB worst, 27 of 30 outside | tt, sample 3, R1 | out of reach |
+| saturation margin (headroom) | at least 50 mV | -48.0 mV | slow_cold, code 15, R1 | out of reach |
+| phase at 2 f_o at codes 0, 5 and 15, stretch | 51 to 55 deg | 50.07 deg, 6 of 9 outside | fast_hot, code 15, R1 | missed |
 
 **Gain error under mismatch.** The low-frequency gain error of the core is 2 e1 - e0 - e2 + 2 (e4 - e3) plus the mirror terms, where e is the area error of each npn13G2 device. Its sigma is about 10 % sqrt(6/nf + 4/n3 + 4/n4), with nf units per follower device and n3 and n4 units in the integrator, plus the PMOS mirrors. An error of 0.8 dB is about 9 % in gain, and holding it in every one of 30 samples needs a sigma near 3 %. That takes at least 67 units per follower device even with an unlimited integrator, and so much capacitance at the input node breaks the phase at 2 f_o. The npn arrays alone cannot reach it, because the PMOS mirror terms stay near 8 % with infinite npn arrays. Three designs were run on the schematic with `signoff sim signoff/timephase.toml ac --corner tt`, and each is kept as an attempt record of gain_flatness_mismatch with its design, its command and its 30 values.
 
@@ -192,11 +193,11 @@ The following rows are measured in every run and stay on the pending list of the
 
 The row is marked out of reach in the locked limits of the specification and is printed as unmet in every run.
 
-**Carrier phase under mismatch.** The row main_mismatch (65 to 115 deg in every one of 30 samples) is met in R1, at 71.92 to 107.93 deg, and is not on the list above. It is marginal: the same path-gain mismatch moves the 90 deg crossing, since a gain error of 2 delta between the two paths moves it by about delta, so f_o has a sigma of 18 % against 9 % for Io. A run of the same design before the second decoupling capacitor on biasf, which changes no DC but adds a device and so reorders the random draws, read 54.04 deg in one sample and 115.56 deg in another. The three attempt records of the row stay in doc/attempts/.
+**Carrier phase under mismatch.** The row main_mismatch (65 to 115 deg in every one of 30 samples) is met in R1, at 66.99 to 110.49 deg, and is not on the list above. It is marginal. The same path-gain mismatch moves the 90 deg crossing, since a gain error of 2 delta between the two paths moves it by about delta, so f_o has a sigma of 20 % against 9 % for Io, and about 2 % of samples fall outside the window. A set of 30 draws therefore passes about one time in two, and a change that adds or removes a device reorders the draws. A run before the second decoupling capacitor on biasf read 54.04 deg in one sample. The row keeps out_of_reach with its three attempt records in doc/attempts/.
 
 **Saturation margin.** On the diode side of each LV-cascoded mirror the main device and its cascode share the main device's VSG. Both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV, and at fast_hot that window is -75 to -95 mV. A lower W/L would raise VSG but takes the diode nodes below the headroom of the common-gate stages at slow_cold. The worst device is a half of the gate-stack source (xdut.xcore.x1 in the extracted core) at slow_cold and code 15. A direct mirror whose diode side has no cascode reached -34.5 mV on the schematic but broke the mirror ratio. The circuit meets every other row with these margins, and the row carries out_of_reach with three attempt records.
 
-**Phase at 2 f_o at codes 0, 5 and 15.** The stretch row asks for 51 to 55 deg. The phase sits 1.9 to 3.2 deg below the ideal 53.13 deg, lowest at code 15 and fast_hot. Most of the excess lies in the node poles at in and out, which the specified source and load set together with the follower and Q4 arrays. Resizing the direct mirror gained at most 0.23 deg and was not kept. A lead capacitor from in to out gained 0.39 deg at 50 fF and 0.79 deg at 100 fF, at a cost of 2 to 8 % of f_o and up to 0.6 dB of gain error, so only 20 fF is kept, enough to hold the in-band phase of range_high at fast_hot above 49 deg with the pad routes of the drawn blocks.
+**Phase at 2 f_o at codes 0, 5 and 15.** The stretch row asks for 51 to 55 deg. The phase sits 1.9 to 3.2 deg below the ideal 53.13 deg, lowest at code 15 and fast_hot. Most of the excess lies in the node poles at in and out, which the specified source and load set together with the follower and Q4 arrays. Resizing the direct mirror gained at most 0.23 deg and was not kept. A lead capacitor from in to out gained 0.39 deg at 50 fF and 0.79 deg at 100 fF, at a cost of 2 to 8 % of f_o and up to 0.6 dB of gain error, so only 40 fF is kept, enough to hold the in-band phase of range_high at fast_hot above 49 deg on the whole macro with its straps.
 
 ## Curves
 
@@ -304,4 +305,4 @@ layout/rules.py (R4) measures on every GDS the largest distance from an N+ area 
 | signoff/bias_dac.toml | `signoff run signoff/bias_dac.toml --release` | SIGNOFF PASS |
 | signoff/macro.toml | `signoff run signoff/macro.toml --release` | SIGNOFF PASS |
 
-In the release run of signoff/timephase.toml the lock and the three planted faults pass, and the spec check is open on two rows: gain_flatness_mismatch (4.90 dB) and headroom (-47.3 mV), the rows of the section Limits not met that carry out_of_reach. Each has three attempt records in doc/attempts/ and stands on the pending list, so the release ends in SIGNOFF OPEN and not SIGNOFF PASS. Without those rows on the pending list it ends in SIGNOFF FAIL. main_mismatch is met at 71.92 to 107.93 deg, and model_agreement at 0.0036 deg or less. The release runs of the other five configurations pass their lock, DRC, LVS, extraction, spec and planted fault checks, and that of the macro its LEF check as well. signoff/bias_dac.toml holds no planted fault of its own, since the macro's fault swaps the DAC's outputs where they meet the gain cell.
+In the release run of signoff/timephase.toml the lock and the three planted faults pass, and the spec check is open on two rows: gain_flatness_mismatch (4.69 dB) and headroom (-48.0 mV), the rows of the section Limits not met that carry out_of_reach. Each has three attempt records in doc/attempts/ and stands on the pending list, so the release ends in SIGNOFF OPEN and not SIGNOFF PASS. Without those rows on the pending list it ends in SIGNOFF FAIL. main_mismatch is met at 66.99 to 110.49 deg, and model_agreement at 0.0081 deg or less. The release runs of the other five configurations pass their lock, DRC, LVS, extraction, spec and planted fault checks, and that of the macro its LEF check as well. signoff/bias_dac.toml holds no planted fault of its own, since the macro's fault swaps the DAC's outputs where they meet the gain cell.

@@ -123,6 +123,7 @@ Figures in this section are from the extracted layouts, by the run named in each
 | supply ripple to out at code 15 read 3.07 uA/V against 3 uA/V at the crossing of ss MOS, bcs passives and wcs npn, 1.14 V and 0 C, with all four blocks extracted (`make crossings`), against 2.91 uA/V before the blocks were drawn | the core's own supply reached the copies through biasf: its 4.8 fF to vss against the 1 pF decoupling capacitor, and the gate filter's pole at 0.32 to 1.5 MHz. Io at code 15 was 2.7 % higher after R was retrimmed for the drawn blocks | a second 1 pF decoupling capacitor on biasf, 22 x 30.3 um above the cascode capacitor, its top plate joined to the first one's on TopMetal1 down the core's left edge. An ideal 1 pF added in the testbench gave 2.67 uA/V, and drawn it gives 2.78 uA/V, with biasf at 9.05 fF to vss extracted (`signoff sim benches/blocks/crossings.toml ripple --corner ss_bcs_wcs_1v14_0c`). The filter's pole falls to 0.16 to 0.75 MHz |
 | the curves of `make plots` came from the whole circuit with the PTAT source, gain cell and DAC from their schematics, which signoff said in its line "Schematic of bias_dac, ptat_source, gain_cell" | benches/datasheet.toml listed the layout of the core alone | it lists the layouts of all four blocks, as signoff/timephase.toml does |
 | the whole extracted macro read 48.62 deg at 2 f_o at fast_hot in range_high at code 5, against 49 deg, and band_phase_low read 48.93 and 48.95 deg at two crossings (ss MOS with bcs passives at 1.14 V, at 0 C with wcs npn and at 85 C) | the macro's channel ran in and out beside each other and beside the range tracks to the right edge, adding 17.5 fF on in and 20.3 fF on out, and the 20 fF lead had been sized on the four blocks without the straps | in and out leave to the left edge, 38 and 70 um from their pads and clear of the range tracks, which gave 48.95 deg, and the lead is 40 fF (5.11 um square) with R retrimmed (lres 34.96 um, f_o 1.999 MHz at tt). The macro reads 49.14 deg there (`signoff sim signoff/macro.toml macro_ac --corner fast_hot --at range_high=1`), and signoff/macro.toml holds that setting as the row macro_phase_2fo_high. A lead of 30 fF gave 49.05 deg |
+| the whole-circuit ripple testbench gave no value at ss, 1.14 V and 0 C with typical passives in `make crossings`, after the lead grew to 40 fF and R was retrimmed | the operating point failed in the extracted PTAT source from the fixture's starting guess of 0.6 V on its base and on iptat | the guess is 0.65 V, which converges there and gives the same figures at slow_cold and fast_hot in the ac and tuning testbenches |
 
 ## Attempts on unmet limits
 
@@ -167,4 +168,4 @@ phase_2fo_codes (stretch, phase at 2 f_o within 51 to 55 deg at codes 0, 5 and 1
 | 2 | direct-path common-gate NMOS at L = 0.13 um | +0.01 deg | none |
 | 3 | a 50 or 100 fF capacitor from in to out, a lead on the direct path | +0.39 and +0.79 deg | f_o 2 to 8 % lower and the gain error up to 0.32 and 0.60 dB at iscale 2 |
 
-With the bench's 30 fF source capacitance removed the phase rose by 0.51 deg, and with an ideal load in place of the next stage's follower by 0.54 deg, so the node poles at in and out, set by the specified source and load and by the follower and Q4 arrays, carry most of the excess, and the direct mirror only 0.1 to 0.2 deg. No attempt was kept for this row, since each buys a fraction of a degree with mismatch, gain flatness or f_o. A 20 fF lead, a smaller attempt 3, was kept later for the binding row band_phase_low, when the pad routes of the drawn blocks had taken it below 49 deg (section Drawn blocks and the macro). With all four blocks extracted and the lead in place, `signoff run signoff/timephase.toml` reads 49.91 deg for this row at fast_hot and code 15, and band_phase_low holds with 0.10 deg to spare. The stretch row stays on the pending list with its figure.
+With the bench's 30 fF source capacitance removed the phase rose by 0.51 deg, and with an ideal load in place of the next stage's follower by 0.54 deg, so the node poles at in and out, set by the specified source and load and by the follower and Q4 arrays, carry most of the excess, and the direct mirror only 0.1 to 0.2 deg. No attempt was kept for this row, since each buys a fraction of a degree with mismatch, gain flatness or f_o. A lead of 40 fF, a smaller attempt 3, was kept later for the binding row band_phase_low, when the pad routes of the drawn blocks and then the macro's straps had taken it below 49 deg (section Drawn blocks and the macro). With all four blocks extracted and the lead in place, `signoff run signoff/timephase.toml` reads 50.07 deg for this row at fast_hot and code 15, and band_phase_low holds with 0.28 deg to spare on the four blocks and 0.14 deg on the whole macro. The stretch row stays on the pending list with its figure.
