@@ -95,7 +95,7 @@ The in-band phase at fast_hot keeps 0.28 deg above its floor on the four blocks 
 
 Over the 30 mismatch samples at tt the carrier phase spans 67.0 to 110.5 deg. The row main_mismatch keeps out_of_reach with its three attempt records in doc/attempts while it is met, since it is marginal. About 2 % of samples fall outside 65 to 115 deg, so a set of 30 draws passes about one time in two, and a change that adds or removes a device reorders the draws (a run before the second decoupling capacitor on biasf read 54.0 deg in one sample). The spread comes from the core's npn13G2 units and PMOS mirrors, whose kit model draws 10 % of area per npn instance, with the extracted bias blocks adding their own spread of Io, and the DC error shifts the bias of the next follower, so a cascaded section sees its pole moved by the same ratio as its follower bias.
 
-doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The block testbenches and the whole-circuit ripple were run at ten crossings of the specified ranges with the four blocks extracted, every row met there, and doc/crossings.md records the results with the two failures of the first run and their repairs.
+doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws. The block testbenches and the whole-circuit tuning and ripple testbenches were run at ten crossings of the specified ranges with the four blocks extracted (`make crossings`), and doc/crossings.md records the results with the failures found on the way. Every row was met there except the supply ripple at code 15 in range_low at ss MOS with bcs passives, 1.14 V and 0 C, which reads 3.12 uA/V with typical npn and 3.63 uA/V with wcs npn against 3 uA/V and stands on the pending list.
 
 ## Layout
 

@@ -219,12 +219,12 @@ f_o against the code in the three ranges at the three corners, whole circuit wit
 
 ![f_o against temperature](drift.png)
 
-f_o at code 5 from 0 to 85 C at tt (R3). The compensated curve is the whole circuit with the four blocks extracted (benches/ac.sp), whose drift is -1.17 % at 85 C. The fixed-bias curve is the extracted core alone with a constant 1.43 uA bench current in place of the PTAT bias (benches/blocks/fixed_bias.sp), whose drift is +10.2 % at 0 C and -16.8 % at 85 C. The band marks 4 % of the compensated 27 C value.
+f_o at code 5 from 0 to 85 C at tt (R3). The compensated curve is the whole circuit with the four blocks extracted (benches/ac.sp), whose drift is -1.26 % at 85 C. The fixed-bias curve is the extracted core alone with a constant 1.43 uA bench current in place of the PTAT bias (benches/blocks/fixed_bias.sp), whose drift is +10.2 % at 0 C and -16.8 % at 85 C. The band marks 4 % of the compensated 27 C value.
 
 | temperature (C) | 0 | 15 | 27 | 45 | 65 | 85 |
 |---|---|---|---|---|---|---|
-| compensated f_o (MHz) | 2.0061 | 2.0026 | 1.9990 | 1.9927 | 1.9846 | 1.9756 |
-| fixed-bias f_o (MHz) | 2.1597 | 2.0447 | 1.9606 | 1.8458 | 1.7323 | 1.6313 |
+| compensated f_o (MHz) | 2.0071 | 2.0032 | 1.9992 | 1.9924 | 1.9837 | 1.9741 |
+| fixed-bias f_o (MHz) | 2.1400 | 2.0260 | 1.9427 | 1.8290 | 1.7165 | 1.6163 |
 
 ### Distortion
 
@@ -234,9 +234,9 @@ THD at f_o and code 5 against the input amplitude, whole circuit with the four b
 
 | amplitude (uA peak) | 0.05 | 0.1 | 0.2 | 0.5 | 1 |
 |---|---|---|---|---|---|
-| THD at tt (%) | 0.810 | 1.62 | 3.24 | 8.09 | 16.2 |
+| THD at tt (%) | 0.796 | 1.59 | 3.18 | 7.94 | 15.9 |
 
-The dashed curve is the real-number model with the tt parameters of the extracted blocks, from doc/records/model_thd.md (`make model-thd`). It gives 0.84 % at 0.05 uA, 1.68 % at 0.1 uA and 16.7 % at 1 uA peak, almost all of it second harmonic, 3 to 4 % above the transistor figures over the whole sweep.
+The dashed curve is the real-number model with the tt parameters of the extracted blocks, from doc/records/model_thd.md (`make model-thd`). It gives 0.83 % at 0.05 uA, 1.66 % at 0.1 uA and 16.5 % at 1 uA peak, almost all of it second harmonic, 4 to 5 % above the transistor figures over the whole sweep.
 
 ### Mismatch
 
