@@ -64,7 +64,7 @@ The project's own rows, from the same runs, are in the table below. The range ro
 | gain from f_o/20 to 5 f_o over the same settings | at most 0.8 dB | 0.40 dB | slow_cold | met |
 | f_o at code 5 in range_low against 0.625 times the nominal | within 3 % | +0.97 % | tt | met |
 | f_o at code 5 in range_high against 1.6 times the nominal | within 3 % | -1.29 % | tt | met |
-| supply ripple, larger of codes 5 and 15 | at most 3 uA/V | 1.92 uA/V | slow_cold | met |
+| supply ripple, largest of code 5, code 15 and code 15 in range_low | at most 3 uA/V | 2.43 uA/V | slow_cold, range_low | met |
 | supply ripple at the two band ends | at most 3 uA/V | 1.32 uA/V | slow_cold, range_low | met |
 | servo loop gain at 1 kHz at the band ends | at least 20 dB | 48.4 dB | slow_cold | met |
 | servo phase margin at the band ends | at least 45 deg | 76.5 deg | fast_hot | met |
@@ -136,14 +136,14 @@ The limits are 0.22 um for Metal1, 0.24 um for Metal2 to Metal5 and 0.6 um besid
 | range_low | static CMOS | 0 or vdd | low range, integrator capacitance 6.4 pF and f_o x 0.625, while range_high is low |
 | range_high | static CMOS | 0 or vdd | high range, integrator capacitance 2.5 pF and f_o x 1.6, while range_low is low. Both pins at the same level select the nominal 4.0 pF |
 
-The macro is 216.4 x 202.06 um in its LEF (signoff's area figure is 43755 um2) with its origin at the lower left corner. The pin shapes below are those of build/lef/timephase.lef, as `make layout` writes it, in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
+The macro is 216.4 x 202.06 um in its LEF (signoff's area figure is 43755 um2) with its origin at the lower left corner. The pin shapes below are those of build/lef/timephase.lef, as `make layout` writes it, in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel. in and out run to the left edge, short and clear of the other tracks, the range pins run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
 
 | pin | layer | edge | x from | x to | y from | y to |
 |---|---|---|---|---|---|---|
 | vdd | Metal4 | left | 0.000 | 47.400 | 94.260 | 96.260 |
 | vss | Metal4 | left | 0.000 | 53.900 | 90.060 | 92.060 |
-| in | Metal4 | right | 38.130 | 216.400 | 100.860 | 101.260 |
-| out | Metal4 | right | 70.000 | 216.400 | 99.660 | 100.060 |
+| in | Metal4 | left | 0.000 | 37.930 | 100.860 | 101.260 |
+| out | Metal4 | left | 0.000 | 69.800 | 99.660 | 100.060 |
 | range_low | Metal4 | right | 80.500 | 216.400 | 98.460 | 98.860 |
 | range_high | Metal4 | right | 90.500 | 216.400 | 97.260 | 97.660 |
 | ibias | Metal3 | right | 215.200 | 216.400 | 108.860 | 109.860 |
@@ -203,7 +203,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | blocks/dac | the DAC alone into the gain cell's input diodes, IB1/IB2 against 0.5 + 0.1 code, for signoff/bias_dac.toml and the crossings |
 | blocks/gain | the gain cell alone at codes 0, 5 and 15, for the crossings |
 | resistor (benches/resistor.py) | r_error_pct, the R between two nets of a block's extracted netlist against its schematic, by an operating point of both with the kit's models |
-| macro_ac | the whole extracted macro, with its straps, at code 5: f_o, the gain error and the phase at 2 f_o, for signoff/macro.toml |
+| macro_ac | the whole extracted macro, with its straps, at code 5 in the nominal range and in range_high: f_o, the gain error and the phase at 2 f_o, for signoff/macro.toml |
 | blocks/ripple_path | the whole circuit with each block on a supply of its own, so that the supply ripple at out, Io, IB1, IB2 and I_PTAT can be read for each block's supply alone, at code 15. A diagnostic without rows, run by hand at a crossing |
 
 ## Commands

@@ -108,7 +108,7 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 | phase at a 2.0 MHz carrier | transient, 0.1 uA peak | 77.80 | 89.97 | 102.16 | deg | 65 to 115 | extracted | R1 tran, main_corners |
 | gain at a 2.0 MHz carrier | transient, 0.1 uA peak | -0.190 | -0.061 | -0.035 | dB | | extracted | R1 tran |
 | supply ripple to output | 10 kHz to 20 MHz | 1.259 | 1.305 | 1.383 | uA/V | at most 3 | extracted | R1 ripple |
-| supply ripple to output, larger of codes 5 and 15 | 10 kHz to 20 MHz | 1.307 | 1.361 | 1.920 | uA/V | at most 3 (project) | extracted | R1 ripple |
+| supply ripple to output, largest of code 5, code 15 and code 15 in range_low | 10 kHz to 20 MHz | 1.457 | 1.475 | 2.430 | uA/V | at most 3 (project) | extracted | R1 ripple |
 | supply ripple to output at the band ends | range_low code 0, range_high at the first code that reaches 4 MHz | 1.165 | 1.270 | 1.320 | uA/V | at most 3 (project) | extracted | R1 ripple |
 | THD at f_o | 0.1 uA peak | 1.19 | 1.59 | 1.91 | % | at most 3 (stretch 2) | extracted | R1 thd |
 | f_o at code 0 | nominal range | 0.824 | 1.017 | 1.260 | MHz | | extracted | R1 tuning |
@@ -264,14 +264,14 @@ The allpass core alone, as `make plot` draws it from build/gds/allpass_core.gds.
 
 ### Macro size and pins
 
-The macro is 216.4 x 202.06 um with its origin at the lower left corner. The pin shapes are those of build/lef/timephase.lef, as `make layout` writes it (R6 checks it), in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel, which run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
+The macro is 216.4 x 202.06 um with its origin at the lower left corner. The pin shapes are those of build/lef/timephase.lef, as `make layout` writes it (R6 checks it), in um from the origin. Each pin reaches the macro's edge. in, out and the range pins are the Metal4 tracks of the channel. in and out run to the left edge, short and clear of the other tracks, the range pins run to the right edge, and vdd and vss are 2 um wide Metal4 tracks from the left edge. The LEF lists the rest of the macro as obstruction on GatPoly, Metal1 to Metal5 and TopMetal1, which carry the MIM capacitors, so only TopMetal2 may cross the macro.
 
 | pin | layer | edge | x from | x to | y from | y to |
 |---|---|---|---|---|---|---|
 | vdd | Metal4 | left | 0.000 | 47.400 | 94.260 | 96.260 |
 | vss | Metal4 | left | 0.000 | 53.900 | 90.060 | 92.060 |
-| in | Metal4 | right | 38.130 | 216.400 | 100.860 | 101.260 |
-| out | Metal4 | right | 70.000 | 216.400 | 99.660 | 100.060 |
+| in | Metal4 | left | 0.000 | 37.930 | 100.860 | 101.260 |
+| out | Metal4 | left | 0.000 | 69.800 | 99.660 | 100.060 |
 | range_low | Metal4 | right | 80.500 | 216.400 | 98.460 | 98.860 |
 | range_high | Metal4 | right | 90.500 | 216.400 | 97.260 | 97.660 |
 | ibias | Metal3 | right | 215.200 | 216.400 | 108.860 | 109.860 |
