@@ -25,27 +25,65 @@ xdecouple biasf vdd cap_cmim w=25.8u l=25.8u
 xdecouple2 biasf vdd cap_cmim w=22u l=30.3u $ the same area, a rectangle to fit above the cascode capacitor
 
 * common-gate bias stack
-* the stack leaves about 0.1 v at 1.14 v and 0 c, so this source is not cascoded.
-* its current reaches ncg and the replica only through logarithms.
-xmgatebias ncg biasf vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 32 um wide for a low vgs. xmgatebias still keeps only 0.09 to 0.16 v at 1.14 v and 0 c, near its vdsat
-xmgate ncg ncg nb vss sg13_lv_nmos w=32u l=0.4u ng=1
-+ as=10.9p ad=10.9p ps=64.7u pd=64.7u
+* ncg sits one vbe and one vgs above vss, and xmgatebias needs its vdsat of 0.15 v below vdd at
+* 1.14 v and 0 c with bcs passives and wcs npn. half of io and wide, long fingers keep that vgs near
+* 0.26 v. 4 um fingers had 55 mv more vgs than one 32 um device, and left xmgatebias in triode there,
+* so that ncg, the follower collectors and the cascode replica all followed vdd.
+xmgatebias ncg biasf vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgatedummy vdd biasf vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 $ end dummy of the bias mirror row
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgate0 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate1 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate2 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate3 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate4 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate5 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate6 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate7 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate8 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate9 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate10 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate11 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate12 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate13 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate14 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgate15 ncg ncg nb vss sg13_lv_nmos w=8u l=0.8u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* two diodes at io / 2 keep nb at the current density of the replica's four sinks at io
 xqba nb nb vss vss npn13G2
 xqbb nb nb vss vss npn13G2
-xqbc nb nb vss vss npn13G2
-xqbd nb nb vss vss npn13G2
 
 * cascode bias replica
-xqsa cascode nb vss vss npn13G2
-xqsb cascode nb vss vss npn13G2
-xqsc cascode nb vss vss npn13G2
-xqsd cascode nb vss vss npn13G2
+xqsa replica nb vss vss npn13G2
+xqsb replica nb vss vss npn13G2
+xqsc replica nb vss vss npn13G2
+xqsd replica nb vss vss npn13G2
 * l = 0.5 um, since a long replica followed the cascode's threshold poorly and overdrove the main devices at fast_hot
-xmreplica cascode cascode vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmreplica replica replica vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* decoupled to vdd because the replica alone followed vdd to 30 % at 5 mhz
+
+* cascode gate filter
+* xmgatebias feeds the stack from vdd without a cascode, so nb and the replica current carry
+* supply ripple, 20 mv/v on nb at 1 mhz. the cascode gates therefore take the replica voltage
+* through this filter into the capacitor to vdd. no dc flows in it, like the gate filter of the copies
+xcascodefilter replica vss cascode vdd sg13_lv_pmos w=0.3u l=2u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcascodecap cascode vdd cap_cmim w=18.3u l=18.3u
 
 * follower and common-gate stages

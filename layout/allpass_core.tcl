@@ -7,15 +7,16 @@ array set size {
     main_w 2        main_l 0.4
     direct_w 2      direct_l 0.2
     cascode_w 1     cascode_l 0.2
-    gatebias_w 2    gatebias_l 0.4
+    gatebias_w 1    gatebias_l 0.4
     replica_w 0.3   replica_l 0.5
     cg_w 1          cg_l 0.2
-    gate_w 32       gate_l 0.4      gate_parts 8
+    gate_w 128      gate_l 0.8      gate_parts 16   gate_pitch 1.8
     c_fixed 28.2    c_high 23.2     c_low 29.4
     switch_high_w 4 switch_low_w 8  switch_l 0.13
     inverter_w 0.3  inverter_l 0.13
     c_bias 25.8     c_bias2_w 22    c_bias2_l 30.3
     filter_w 0.3    filter_l 2
+    cascode_filter_w 0.3    cascode_filter_l 2
     c_cascode 18.3
     c_lead 5.11
 }
@@ -23,7 +24,7 @@ array set size {
 # npn13G2 unit arrays: D dummy, d diode (collector on base), o output
 set follower_units {D d o1 o2 o2 o1 d D}
 set integrator_units {D o d o o d o D}
-set stack_units {o o o o d d d d}
+set stack_units {o o o o d d D D}
 
 set out_file build/gds/allpass_core.gds
 
@@ -78,6 +79,11 @@ proc column {x role l_main w_main tracks outputs bottom} {
         stack $dx $y_ncg 1 2
         return
     }
+    if {$role eq "N"} {
+        rect m2 [expr {$dx - 0.1}] [expr {$y_main + $strip_y}] [expr {$dx + 0.1}] $y_rail
+        stack $dx $y_rail 1 2
+        return
+    }
 
     set shift [expr {[drain_x $l_main] - [source_x $size(cascode_l)]}]
     set cascode_x [expr {$x + $shift}]
@@ -103,7 +109,7 @@ proc mirror_group {x0 roles l_main w_main tracks outputs {bottom {}}} {
     foreach role $roles {
         set x [expr {$x0 + 1.4 * $k}]
         column $x $role $l_main $w_main $tracks $outputs $bottom
-        if {$role ne "G"} {
+        if {$role ni {G N}} {
             set dx [expr {$x + [drain_x $l_main]}]
             set ox [expr {$x + [drain_x $l_main] - [source_x $size(cascode_l)] + [drain_x $size(cascode_l)]}]
             dict lappend extent track$role $dx
@@ -128,14 +134,14 @@ proc output {extent role y x_end} {
     track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs $x_end]
 }
 
-# bias mirror: G gate bias source, C dc source, A diode, B follower bias
+# bias mirror: G gate bias source, N dummy on vdd, C dc source, A diode, B follower bias
 # the shared gate line on top is biasf, the filtered gate. the diode A takes its gate
 # contact below the device, on a line of its own that the diode link joins to its drain
 set tracks [dict create A [lindex $track_y 0] B [lindex $track_y 1] C [lindex $track_y 2]]
 set outputs [dict create A [lindex $output_y 0] B [lindex $output_y 1] C [lindex $output_y 2]]
 set bias_x0 1.0
 set bias_link [expr {$bias_x0 + 1.4 * 7 + 1.0}]
-set bias_extent [mirror_group $bias_x0 {G C A B B A C G} $size(main_l) $size(main_w) $tracks $outputs {A}]
+set bias_extent [mirror_group $bias_x0 {N C A B B A C G} $size(main_l) $size(main_w) $tracks $outputs {A}]
 output $bias_extent A [lindex $output_y 0] $bias_link
 output $bias_extent B [lindex $output_y 1] [lindex [dict get $bias_extent outputB] end]
 output $bias_extent C [lindex $output_y 2] $bias_link
@@ -190,29 +196,34 @@ stack [unit_x 0 5] $y_c1 2 3
 rect m3 [expr {[unit_x 0 2] - 0.15}] [expr {$y_c1 - 0.15}] [expr {[unit_x 0 5] + 0.15}] [expr {$y_c1 + 0.15}]
 
 # ncg, gates of the common-gate stages
-set gate_x0 45.5
+set gate_x0 45.7
 set gate_parts $size(gate_parts)
+set gate_pitch $size(gate_pitch)
 set gate_w [expr {$size(gate_w) / $gate_parts}]
-set gate_end [expr {$gate_x0 + 1.4 * ($gate_parts - 1) + 0.7}]
+set gate_last [expr {$gate_x0 + $gate_pitch * ($gate_parts - 1)}]
+set gate_end [expr {$gate_last + 0.9}]
 rect m1 [expr {$bias_x0 - 0.6}] [expr {$y_ncg - 0.08}] $gate_end [expr {$y_ncg + 0.08}]
 
-# replica, a diode on the cascode gate
+# replica, a diode, its drain on Metal3 at y_replica towards the cascode filter
 set replica_x 31.8
+set y_replica 10.9
 device sg13_lv_pmos $size(replica_w) $size(replica_l) $replica_x $y_main
 set sx [expr {$replica_x + [source_x $size(replica_l)]}]
 rect m2 [expr {$sx - 0.1}] [expr {$y_main + $strip_y}] [expr {$sx + 0.1}] $y_rail
 stack $sx $y_rail 1 2
-set dx [expr {$replica_x + [drain_x $size(replica_l)]}]
-rect m2 [expr {$dx - 0.1}] [expr {$y_main + $strip_y}] [expr {$dx + 0.1}] [expr {$y_cascode_gate + 0.15}]
-square via1 $dx $y_cascode_gate 0.1
-foreach x [list $dx $sx] { rect m1 [expr {$x - 0.15}] [expr {$y_main - 0.35}] [expr {$x + 0.15}] [expr {$y_main + 0.01}] }
-rect m1 [expr {$dx - 0.15}] [expr {$y_main + [gate_y $size(replica_w)] - 0.08}] \
-    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_cascode_gate + 0.15}]
+set replica_dx [expr {$replica_x + [drain_x $size(replica_l)]}]
+rect m2 [expr {$replica_dx - 0.1}] [expr {$y_main + $strip_y}] [expr {$replica_dx + 0.1}] [expr {$y_replica + 0.2}]
+foreach x [list $replica_dx $sx] { rect m1 [expr {$x - 0.15}] [expr {$y_main - 0.35}] [expr {$x + 0.15}] [expr {$y_main + 0.01}] }
+rect m1 [expr {$replica_dx - 0.15}] [expr {$y_main + [gate_y $size(replica_w)] - 0.08}] \
+    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_replica + 0.15}]
+stack $replica_dx $y_replica 1 3
 
-# cascode gate bus
+# cascode gate bus, from the capacitor's tab on the left to the cascode filter on the right
 set cascode_x -1.2
+set cascode_filter_x 39.6
+set cascode_filter_dx [expr {$cascode_filter_x + [drain_x $size(cascode_filter_l)]}]
 rect m1 [expr {$cascode_x - 0.15}] [expr {$y_cascode_gate - 0.08}] \
-    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_cascode_gate + 0.08}]
+    [expr {$cascode_filter_dx + 0.15}] [expr {$y_cascode_gate + 0.08}]
 stack $cascode_x $y_cascode_gate 1 3
 
 # well and its tap on vdd
@@ -441,7 +452,7 @@ set filter_x 35.4
 set filter_y 9.0
 set y_filter_bias 8.3
 set y_filter_biasf 10.3
-rect nwell 33.0 6.1 37.6 [expr {$y_cascode + 0.7}]
+rect nwell 33.0 6.1 41.6 [expr {$y_cascode + 0.7}]
 device sg13_lv_pmos $size(filter_w) $size(filter_l) $filter_x $filter_y
 set fdx [expr {$filter_x + [drain_x $size(filter_l)]}]
 set fsx [expr {$filter_x + [source_x $size(filter_l)]}]
@@ -462,6 +473,26 @@ stack $filter_x $filter_gate_y 1 4
 stack $filter_x $y_ring 1 4
 rect m4 [expr {$filter_x - 0.1}] $y_ring [expr {$filter_x + 0.1}] $filter_gate_y
 
+# cascode filter, right of the gate filter, drain on the cascode bus, source on the replica
+# net, gate on vss like the gate filter. the replica sinks reach it on Metal5 along y_queue and
+# Metal4 up x_sinks
+set x_sinks 42.5
+device sg13_lv_pmos $size(cascode_filter_w) $size(cascode_filter_l) $cascode_filter_x $filter_y
+set cfsx [expr {$cascode_filter_x + [source_x $size(cascode_filter_l)]}]
+foreach x [list $cascode_filter_dx $cfsx] { rect m1 [expr {$x - 0.15}] [expr {$filter_y - 0.5}] [expr {$x + 0.15}] [expr {$filter_y + 0.01}] }
+rect m2 [expr {$cascode_filter_dx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$cascode_filter_dx + 0.1}] [expr {$y_cascode_gate + 0.15}]
+stack $cascode_filter_dx $y_cascode_gate 1 2
+rect m2 [expr {$cfsx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$cfsx + 0.1}] [expr {$y_replica + 0.2}]
+stack $cfsx $y_replica 2 4
+rect m3 [expr {$replica_dx - 0.15}] [expr {$y_replica - 0.15}] [expr {$cfsx + 0.15}] [expr {$y_replica + 0.15}]
+rect m4 [expr {$cfsx - 0.1}] [expr {$y_replica - 0.1}] [expr {$x_sinks + 0.1}] [expr {$y_replica + 0.1}]
+rect m4 [expr {$x_sinks - 0.1}] $y_queue [expr {$x_sinks + 0.1}] [expr {$y_replica + 0.1}]
+stack $x_sinks $y_queue 4 5
+set cascode_filter_gate_y [expr {$filter_y + [gate_y $size(cascode_filter_w)]}]
+stack $cascode_filter_x $cascode_filter_gate_y 1 4
+stack $cascode_filter_x $y_ring 1 4
+rect m4 [expr {$cascode_filter_x - 0.1}] $y_ring [expr {$cascode_filter_x + 0.1}] $cascode_filter_gate_y
+
 # bias decoupling capacitor, left of the follower
 set side [expr {$size(c_bias) + 1.2}]
 set d_x [expr {-3.6 - $side / 2.0}]
@@ -481,7 +512,7 @@ cap $size(c_cascode) [expr {$cascode_right - $side / 2.0}] [expr {$cascode_botto
 rect m5 -20.0 [expr {4.0 + ($size(c_bias) + 1.2) / 2.0 - 0.1}] -10.0 [expr {$cascode_bottom + 0.3}]
 stack $cascode_x $y_tab 3 6
 rect m6 [expr {$cascode_right - 1.0}] [expr {$y_tab - 0.82}] $cascode_x [expr {$y_tab + 0.82}]
-rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {$cascode_x + 0.15}] $y_tab
+rect m3 [expr {$cascode_x - 0.15}] $y_cascode_gate [expr {$cascode_x + 0.15}] $y_tab
 
 # second bias decoupling capacitor, above the cascode capacitor, bottom plate on vdd through the
 # cascode capacitor's, top plate joined to the first one's on TopMetal1 down the left edge,
@@ -505,13 +536,16 @@ foreach i {0 1 2 3} {
     collector [unit_x 0 $i] $y_stack 1 [expr {$y_queue + 0.15}]
     stack [unit_x 0 $i] $y_queue 2 3
 }
-rect m3 [expr {$cascode_x - 0.15}] [expr {$y_queue - 0.15}] [expr {[unit_x 0 3] + 0.15}] [expr {$y_queue + 0.15}]
+rect m3 [expr {[unit_x 0 0] - 0.15}] [expr {$y_queue - 0.15}] [expr {[unit_x 0 3] + 0.15}] [expr {$y_queue + 0.15}]
+# on to x_sinks on Metal5, since the macro's Metal3 stubs of the bottom pads reach up to y_queue
+stack [unit_x 0 3] $y_queue 3 5
+rect m5 [expr {[unit_x 0 3] - 0.15}] [expr {$y_queue - 0.15}] [expr {$x_sinks + 0.15}] [expr {$y_queue + 0.15}]
 
 # gate stack diode, right of the follower
-set y_gate 1.0
+set y_gate 0.5
 set gate_pad [expr {$y_gate + [gate_y $gate_w]}]
 for {set k 0} {$k < $gate_parts} {incr k} {
-    set x [expr {$gate_x0 + 1.4 * $k}]
+    set x [expr {$gate_x0 + $gate_pitch * $k}]
     device sg13_lv_nmos $gate_w $size(gate_l) $x $y_gate
     set dx [expr {$x + [drain_x $size(gate_l)]}]
     set sx [expr {$x + [source_x $size(gate_l)]}]
@@ -521,8 +555,8 @@ for {set k 0} {$k < $gate_parts} {incr k} {
 }
 rect m1 [expr {$gate_x0 - [gate_half $size(gate_l)]}] [expr {$gate_pad - 0.08}] $gate_end [expr {$gate_pad + 0.08}]
 rect m1 [expr {$gate_end - 0.3}] [expr {$gate_pad - 0.08}] $gate_end [expr {$y_ncg + 0.08}]
-rect m2 [expr {[unit_x 0 7] - 0.15}] [expr {$y_nb - 0.1}] [expr {$gate_x0 + 1.4 * ($gate_parts - 1) + [source_x $size(gate_l)] + 0.1}] [expr {$y_nb + 0.1}]
-square via1 [unit_x 0 7] $y_nb 0.1
+rect m2 [expr {[unit_x 0 5] - 0.15}] [expr {$y_nb - 0.1}] [expr {$gate_last + [source_x $size(gate_l)] + 0.1}] [expr {$y_nb + 0.1}]
+square via1 [unit_x 0 5] $y_nb 0.1
 
 # lead capacitor over the integrator array, in on its bottom plate, out on its top plate
 set lead_x 7.0
