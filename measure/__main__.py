@@ -73,12 +73,14 @@ def run_tuning(args):
     if args.grid:
         if "{range}" not in args.grid or "{code}" not in args.grid:
             raise MeasureError(f"grid '{args.grid}' must name both {{range}} and {{code}}")
-        for name in ac.RANGES:
+        for name in args.range or ac.RANGES:
             for code in range(16):
                 if (name, code) in records:
                     raise MeasureError(f"{name}:{code} is given twice")
                 path = args.grid.replace("{range}", name).replace("{code}", str(code))
                 records[(name, code)] = (path, None)
+    if args.range and not args.grid:
+        raise MeasureError("--range needs --grid")
     if len(records) < 2:
         raise MeasureError("tuning needs at least two codes")
     results = {setting: ac.allpass(path) for setting, (path, _) in records.items()}
@@ -87,10 +89,13 @@ def run_tuning(args):
     for (name, code), value in sorted(fo.items(), key=lambda item: (list(ac.RANGES).index(item[0][0]), item[0][1])):
         prefix = "" if name == "nominal" else f"{name}_"
         figures.append((f"fo_{prefix}code{code}_mhz", value / 1e6))
+    # the code and range errors are taken against the nominal range, so a grid of other ranges
+    # alone gives f_o and the in-band figures only
     nominal = {code: value for (name, code), value in fo.items() if name == "nominal"}
-    errors = ac.tuning_errors(nominal, args.reference)
-    figures += [(f"code{code}_error_pct", value) for code, value in errors.items()]
-    figures += [(f"range_{name}_error_pct", value) for name, value in ac.range_errors(fo, args.reference).items()]
+    if nominal or not args.range:
+        errors = ac.tuning_errors(nominal, args.reference)
+        figures += [(f"code{code}_error_pct", value) for code, value in errors.items()]
+        figures += [(f"range_{name}_error_pct", value) for name, value in ac.range_errors(fo, args.reference).items()]
 
     figures += [("fo_min_mhz", min(fo.values()) / 1e6), ("fo_max_mhz", max(fo.values()) / 1e6)]
     if args.band:
@@ -170,6 +175,10 @@ def build_parser():
     command = commands.add_parser("tuning", help="f_o against the ideal code ratio")
     command.add_argument("records", nargs="*", metavar="REC@CODE", help="or REC@RANGE:CODE")
     command.add_argument("--grid", metavar="PATTERN", help="records of every code in every range, named by {range} and {code}")
+    command.add_argument(
+        "--range", action="append", choices=list(ac.RANGES), metavar="RANGE",
+        help="take the grid of this range only (repeatable); without the nominal range no code or range errors",
+    )
     command.add_argument("--reference", type=int, default=5, metavar="CODE")
     command.add_argument("--band", type=float, nargs=2, metavar=("LOW", "HIGH"), help="f_o band, Hz, for the worst in-band figures")
     add_op(command, repeatable=True)

@@ -196,6 +196,31 @@ def test_tuning_grid_incomplete(tmp_path, capsys):
     fails(capsys, ["tuning", "--grid", grid, str(tmp_path / "ac_low_7.txt") + "@middle:7"], "middle")
 
 
+def test_tuning_one_range(tmp_path, capsys):
+    # range_high alone, code 3 delayed: f_o 1.6 to 6.4 MHz, codes 0 to 7 in band
+    def setting(name, code):
+        if name != "high":
+            return None
+        fo = 2.0e6 * 1.6 * (0.5 + 0.1 * code)
+        return delayed_allpass(fo, 3e-9 if code == 3 else 0.0)
+    grid = write_grid(tmp_path, setting)
+    result = figures(capsys, ["tuning", "--grid", grid, "--range", "high", "--band", "1e6", "4e6"])
+    single = figures(capsys, ["ac", str(tmp_path / "ac_high_3.txt")])
+    assert result["fo_high_code0_mhz"] == pytest.approx(1.6, rel=0.002)
+    assert result["inband_count"] == 8
+    assert result["inband_phase_min_deg"] == pytest.approx(single["phase_2fo_deg"], abs=1e-3)
+    assert result["inband_phase_min_deg"] < 52.0
+    assert result["inband_phase_max_deg"] == pytest.approx(53.13, abs=0.05)
+    assert not any(name.endswith("error_pct") for name in result)
+    # the nominal range is missing, a range name is garbled, or a record of the range is missing
+    fails(capsys, ["tuning", "--grid", grid], "ac_nominal_0.txt")
+    fails(capsys, ["tuning", "--grid", grid, "--range", "middle"], "middle")
+    fails(capsys, ["tuning", str(tmp_path / "ac_high_3.txt") + "@high:3", str(tmp_path / "ac_high_4.txt") + "@high:4",
+                   "--range", "high"], "--grid")
+    (tmp_path / "ac_high_9.txt").unlink()
+    fails(capsys, ["tuning", "--grid", grid, "--range", "high"], "ac_high_9.txt")
+
+
 def test_tuning_nothing_in_band(tmp_path, capsys):
     grid = write_grid(tmp_path, ideal_setting)
     fails(capsys, ["tuning", "--grid", grid, "--band", "20e6", "30e6"], "no setting")
