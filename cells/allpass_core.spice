@@ -81,8 +81,14 @@ xmreplica replica replica vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * cascode gate filter
 * xmgatebias feeds the stack from vdd without a cascode, so nb and the replica current carry
 * supply ripple, 20 mv/v on nb at 1 mhz. the cascode gates therefore take the replica voltage
-* through this filter into the capacitor to vdd. no dc flows in it, like the gate filter of the copies
-xcascodefilter replica vss cascode vdd sg13_lv_pmos w=0.3u l=2u ng=1
+* through this filter into the capacitor to vdd. no dc flows in it.
+* an nmos with its gate on vdd, since the replica sits only 0.4 v above vss at 1.14 v and 0 c,
+* where a pmos with its gate on vss stayed below threshold at 36 to 111 megohm and slowed
+* start-up past 20 us. this one keeps 0.36 to 1.0 megohm over the corners, a pole of 0.3 to 0.9 mhz
+* drawn as two devices of 10 um in series
+xcascodefilter1 cascode vdd filter_mid vss sg13_lv_nmos w=0.3u l=10u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcascodefilter2 replica vdd filter_mid vss sg13_lv_nmos w=0.3u l=10u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcascodecap cascode vdd cap_cmim w=18.3u l=18.3u
 
@@ -107,5 +113,19 @@ xintegrator x out vdd vss range_low range_high integrator
 * the node poles at in and out, set by the source, the load and the follower and q4 arrays, lose the
 * most phase at 2 f_o in range_high at fast_hot, so a small capacitor feeds in forward to out
 xlead out in cap_cmim w=5.11u l=5.11u $ 40 ff, sized on the whole macro with its straps
+
+* range_high lead
+* range_high raises f_o / io by 1.6, and the node poles' excess phase with it, so range_high
+* switches in a second lead. the switch sits in a well of its own on out, and its gate moves
+* between out and vss, so that neither brings vdd to out or lead_high. at vsg = 0 the switch
+* still leaks enough to hold lead_high at out's dc, which a gate on ncg left floating, and the
+* operating point then failed at some settings
+xleadhigh lead_high in cap_cmim w=7u l=8u
+xleadswitch lead_high lead_gate out out sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xleaddrivep lead_gate range_high out out sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xleaddriven lead_gate range_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 .ends allpass_core

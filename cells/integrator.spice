@@ -10,14 +10,15 @@ xq3b x x vss vss npn13G2
 xq4d out x vss vss npn13G2
 
 * capacitance at x, a fixed part and two sections switched at their bottom plates
-* nominal 4.02 pF, range_high 2.40 pF, range_low 6.62 pF. The sections sit 0.1 to 0.2 pF above
-* 1.5 and 2.4 pF, because junctions, delays and wiring at x act like a further 0.2 pF, and were
-* sized on the extracted core for 0.625 and 1.6 at tt.
+* nominal 4.02 pF, range_high 2.18 pF, range_low 6.62 pF. junctions, delays and wiring at x act
+* like a further 0.2 pF, and range_high's lead lowers f_o by about 7 %, so the fixed part is
+* 0.22 pF smaller and the first section 0.22 pF larger than the ideal ratios ask, sized on the
+* extracted core for 0.625 and 1.6 at tt.
 * each is drawn as two halves in common centroid, placed c2 c1 c0 over c0 c1 c2
-xc0a x vss cap_cmim w=28.2u l=28.2u
-xc0b x vss cap_cmim w=28.2u l=28.2u
-xc1a x b1 cap_cmim w=23.2u l=23.2u
-xc1b x b1 cap_cmim w=23.2u l=23.2u
+xc0a x vss cap_cmim w=26.88u l=26.88u
+xc0b x vss cap_cmim w=26.88u l=26.88u
+xc1a x b1 cap_cmim w=24.72u l=24.72u
+xc1b x b1 cap_cmim w=24.72u l=24.72u
 xc2a x b2 cap_cmim w=29.4u l=29.4u
 xc2b x b2 cap_cmim w=29.4u l=29.4u
 

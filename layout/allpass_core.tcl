@@ -11,14 +11,16 @@ array set size {
     replica_w 0.3   replica_l 0.5
     cg_w 1          cg_l 0.2
     gate_w 128      gate_l 0.8      gate_parts 16   gate_pitch 1.8
-    c_fixed 28.2    c_high 23.2     c_low 29.4
+    c_fixed 26.88   c_high 24.72    c_low 29.4
     switch_high_w 4 switch_low_w 8  switch_l 0.13
     inverter_w 0.3  inverter_l 0.13
     c_bias 25.8     c_bias2_w 22    c_bias2_l 30.3
     filter_w 0.3    filter_l 2
-    cascode_filter_w 0.3    cascode_filter_l 2
+    cascode_filter_w 0.3    cascode_filter_l 10     cascode_filter_parts 2
     c_cascode 18.3
     c_lead 5.11
+    c_lead_high_w 7.0   c_lead_high_l 8.0
+    lead_switch_w 1     lead_switch_l 0.13
 }
 
 # npn13G2 unit arrays: D dummy, d diode (collector on base), o output
@@ -218,12 +220,10 @@ rect m1 [expr {$replica_dx - 0.15}] [expr {$y_main + [gate_y $size(replica_w)] -
     [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_replica + 0.15}]
 stack $replica_dx $y_replica 1 3
 
-# cascode gate bus, from the capacitor's tab on the left to the cascode filter on the right
+# cascode gate bus, from the capacitor's tab on the left to the replica
 set cascode_x -1.2
-set cascode_filter_x 39.6
-set cascode_filter_dx [expr {$cascode_filter_x + [drain_x $size(cascode_filter_l)]}]
 rect m1 [expr {$cascode_x - 0.15}] [expr {$y_cascode_gate - 0.08}] \
-    [expr {$cascode_filter_dx + 0.15}] [expr {$y_cascode_gate + 0.08}]
+    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_cascode_gate + 0.08}]
 stack $cascode_x $y_cascode_gate 1 3
 
 # well and its tap on vdd
@@ -384,7 +384,7 @@ stack $b1_x $b1_top 3 5
 # b2 up to the lower c2 half on Metal2
 set y_b2 22.5
 set b2_x [expr {$s2low_x + [drain_x $l]}]
-set b2_end 55.0
+set b2_end [expr {$x_right - $column_w / 2.0 + 0.9}]
 set b2_top [expr {[cell_bottom $size(c_low) $y_lower] + 0.3}]
 strip $b2_x [expr {$y_switch_gate - 0.5}] [expr {$y_b2 + 0.1}]
 rect m2 [expr {$b2_x - 0.1}] [expr {$y_b2 - 0.1}] [expr {$b2_end + 0.1}] [expr {$y_b2 + 0.1}]
@@ -452,7 +452,7 @@ set filter_x 35.4
 set filter_y 9.0
 set y_filter_bias 8.3
 set y_filter_biasf 10.3
-rect nwell 33.0 6.1 41.6 [expr {$y_cascode + 0.7}]
+rect nwell 33.0 6.1 37.6 [expr {$y_cascode + 0.7}]
 device sg13_lv_pmos $size(filter_w) $size(filter_l) $filter_x $filter_y
 set fdx [expr {$filter_x + [drain_x $size(filter_l)]}]
 set fsx [expr {$filter_x + [source_x $size(filter_l)]}]
@@ -473,25 +473,63 @@ stack $filter_x $filter_gate_y 1 4
 stack $filter_x $y_ring 1 4
 rect m4 [expr {$filter_x - 0.1}] $y_ring [expr {$filter_x + 0.1}] $filter_gate_y
 
-# cascode filter, right of the gate filter, drain on the cascode bus, source on the replica
-# net, gate on vss like the gate filter. the replica sinks reach it on Metal5 along y_queue and
+# cascode filter above the mirror row, two nmos in series on a gate line to vdd
+# the lower one's left end on the cascode bus, the upper one's left end on the replica strip,
+# their right ends joined. the replica sinks reach the replica on Metal5 along y_queue and
 # Metal4 up x_sinks
 set x_sinks 42.5
-device sg13_lv_pmos $size(cascode_filter_w) $size(cascode_filter_l) $cascode_filter_x $filter_y
-set cfsx [expr {$cascode_filter_x + [source_x $size(cascode_filter_l)]}]
-foreach x [list $cascode_filter_dx $cfsx] { rect m1 [expr {$x - 0.15}] [expr {$filter_y - 0.5}] [expr {$x + 0.15}] [expr {$filter_y + 0.01}] }
-rect m2 [expr {$cascode_filter_dx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$cascode_filter_dx + 0.1}] [expr {$y_cascode_gate + 0.15}]
-stack $cascode_filter_dx $y_cascode_gate 1 2
-rect m2 [expr {$cfsx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$cfsx + 0.1}] [expr {$y_replica + 0.2}]
-stack $cfsx $y_replica 2 4
+set filter_l $size(cascode_filter_l)
+set filter_w $size(cascode_filter_w)
+set filter_lower_x 36.0
+set filter_upper_x [expr {$replica_dx - [drain_x $filter_l]}]
+set y_filter_lower 13.0
+set y_filter_upper 14.3
+set x_filter_vdd 30.1
+device sg13_lv_nmos $filter_w $filter_l $filter_lower_x $y_filter_lower
+device sg13_lv_nmos $filter_w $filter_l $filter_upper_x $y_filter_upper
+foreach {x y} [list $filter_lower_x $y_filter_lower $filter_upper_x $y_filter_upper] {
+    foreach edge [list [drain_x $filter_l] [source_x $filter_l]] {
+        rect m1 [expr {$x + $edge - 0.15}] [expr {$y - 0.35}] [expr {$x + $edge + 0.15}] [expr {$y + 0.01}]
+    }
+}
+set x [expr {$filter_lower_x + [drain_x $filter_l]}]
+rect m1 [expr {$x - 0.15}] $y_cascode_gate [expr {$x + 0.15}] $y_filter_lower
+# the drain's Metal2 alone is below the minimum area
+rect m2 [expr {$x - 0.1}] [expr {$y_filter_lower - 0.55}] [expr {$x + 0.1}] [expr {$y_filter_lower + 0.25}]
+rect m2 [expr {$replica_dx - 0.1}] $y_replica [expr {$replica_dx + 0.1}] [expr {$y_filter_upper + $strip_y}]
+set lower_sx [expr {$filter_lower_x + [source_x $filter_l]}]
+set upper_sx [expr {$filter_upper_x + [source_x $filter_l]}]
+rect m2 [expr {$lower_sx - 0.1}] [expr {$y_filter_lower + $strip_y}] [expr {$lower_sx + 0.1}] [expr {$y_filter_upper + 0.1}]
+rect m2 [expr {$lower_sx - 0.1}] [expr {$y_filter_upper - 0.1}] [expr {$upper_sx + 0.1}] [expr {$y_filter_upper + 0.1}]
+
+# the out line passes over the filter's gates on vdd, so Metal2 on vss shields it there
+# with a gap for the q4 collector at unit 6
+set shield_y $y_out
+foreach {x1 x2} [list 30.3 [expr {[unit_x 0 6] - 0.45}] [expr {[unit_x 0 6] + 0.45}] 37.1] {
+    rect m2 $x1 [expr {$shield_y - 0.15}] $x2 [expr {$shield_y + 0.15}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect m2 [expr {$x - 0.15}] $shield_y [expr {$x + 0.15}] [expr {$y_integrator - 3.4}]
+    square via1 $x [expr {$y_integrator - 3.55}] 0.1
+}
+
+# gates joined on Metal1, over to the left on Metal3 and down to the well tap line on vdd,
+# away from the out pad's drop
+set lower_gate_y [expr {$y_filter_lower + [gate_y $filter_w]}]
+set upper_gate_y [expr {$y_filter_upper + [gate_y $filter_w]}]
+rect m1 [expr {$filter_lower_x - 0.08}] $lower_gate_y [expr {$filter_lower_x + 0.08}] $upper_gate_y
+rect m1 [expr {$filter_lower_x - 0.08}] [expr {$upper_gate_y - 0.08}] [expr {$filter_upper_x + 0.08}] [expr {$upper_gate_y + 0.08}]
+stack $filter_lower_x $lower_gate_y 1 3
+rect m3 $x_filter_vdd [expr {$lower_gate_y - 0.15}] $filter_lower_x [expr {$lower_gate_y + 0.15}]
+rect m3 [expr {$x_filter_vdd - 0.15}] 6.65 [expr {$x_filter_vdd + 0.15}] $lower_gate_y
+stack $x_filter_vdd 6.65 1 3
+
+# replica on to the sinks
+set cfsx 40.79
+stack $cfsx $y_replica 3 4
 rect m3 [expr {$replica_dx - 0.15}] [expr {$y_replica - 0.15}] [expr {$cfsx + 0.15}] [expr {$y_replica + 0.15}]
 rect m4 [expr {$cfsx - 0.1}] [expr {$y_replica - 0.1}] [expr {$x_sinks + 0.1}] [expr {$y_replica + 0.1}]
 rect m4 [expr {$x_sinks - 0.1}] $y_queue [expr {$x_sinks + 0.1}] [expr {$y_replica + 0.1}]
 stack $x_sinks $y_queue 4 5
-set cascode_filter_gate_y [expr {$filter_y + [gate_y $size(cascode_filter_w)]}]
-stack $cascode_filter_x $cascode_filter_gate_y 1 4
-stack $cascode_filter_x $y_ring 1 4
-rect m4 [expr {$cascode_filter_x - 0.1}] $y_ring [expr {$cascode_filter_x + 0.1}] $cascode_filter_gate_y
 
 # bias decoupling capacitor, left of the follower
 set side [expr {$size(c_bias) + 1.2}]
@@ -569,6 +607,22 @@ stack $in_x [expr {$lead_y - 1.5}] 4 5
 stack $lead_out_x $y_out 3 6
 rect m6 [expr {$lead_out_x - 0.82}] $y_out [expr {$lead_out_x + 0.82}] $lead_y
 
+# range_high lead right of the first, bottom plates joined on Metal5, its top plate lead_high
+# down to Metal5 right of the cell and along y_lead_high to the switch, on Metal5 to keep it
+# away from the cascode filter's gates on vdd
+set lead_high_top 21.6
+set lead_high_x [expr {10.4 + ($size(c_lead_high_w) + 1.2) / 2.0}]
+set lead_high_y [expr {$lead_high_top - ($size(c_lead_high_l) + 1.2) / 2.0}]
+set lead_high_bottom [expr {$lead_high_top - $size(c_lead_high_l) - 1.2}]
+cap $size(c_lead_high_w) $lead_high_x $lead_high_y $size(c_lead_high_l)
+rect m5 10.0 [expr {$lead_y - 2.5}] 10.6 [expr {$lead_y + 2.0}]
+set lead_drop_x 20.6
+set lead_drop_y [expr {$lead_high_bottom + 0.6}]
+set y_lead_high 13.9
+stack $lead_drop_x $lead_drop_y 5 6
+rect m6 [expr {$lead_high_x - $size(c_lead_high_w) / 2.0 + 0.2}] [expr {$lead_drop_y - 0.82}] [expr {$lead_drop_x + 0.82}] [expr {$lead_drop_y + 0.82}]
+rect m5 [expr {$lead_drop_x - 0.15}] $lead_drop_y [expr {$lead_drop_x + 0.15}] [expr {$y_lead_high + 0.15}]
+
 # pads on the bottom edge, where the macro's straps land, all on Metal4
 set y_pad -11.0
 proc pad {x half} {
@@ -610,6 +664,83 @@ foreach x [list $pad_low_x $pad_high_x] {
     stack $x $y_gate_line 1 4
     drop $x $y_gate_line 0.2
     pad $x 0.5
+}
+
+# lead switch right of the section switches, in a well of its own on out, with the pmos of
+# its gate driver above it. lead_high comes down to the drain at x_jog, the sources join out
+set switch_x 55.6
+set switch_y 11.6
+set y_switch_tap 10.4
+set y_switch_out 11.0
+set out_drop_x 56.65
+set lead_jog_x 54.9
+set driver_p_x 56.05
+set driver_p_y 13.6
+set driver_n_x 58.9
+set driver_n_y 11.0
+set y_lead_gate 12.75
+set driver_l $size(inverter_l)
+set driver_w $size(inverter_w)
+rect nwell 54.8 9.9 56.9 14.3
+device sg13_lv_pmos $size(lead_switch_w) $size(lead_switch_l) $switch_x $switch_y
+device sg13_lv_pmos $driver_w $driver_l $driver_p_x $driver_p_y
+device sg13_lv_nmos $driver_w $driver_l $driver_n_x $driver_n_y
+foreach {x y} [list $driver_n_x $driver_n_y $driver_p_x $driver_p_y] {
+    foreach edge [list [drain_x $driver_l] [source_x $driver_l]] {
+        rect m1 [expr {$x + $edge - 0.15}] [expr {$y - 0.35}] [expr {$x + $edge + 0.15}] [expr {$y + 0.01}]
+    }
+}
+set sdx [expr {$switch_x + [drain_x $size(lead_switch_l)]}]
+set ssx [expr {$switch_x + [source_x $size(lead_switch_l)]}]
+rect nsd 55.2 [expr {$y_switch_tap - 0.25}] 56.1 [expr {$y_switch_tap + 0.25}]
+rect m1 55.25 [expr {$y_switch_tap - 0.2}] 56.05 [expr {$y_switch_tap + 0.2}]
+rect nsc 55.35 [expr {$y_switch_tap - 0.1}] 55.95 [expr {$y_switch_tap + 0.1}]
+strip $ssx [expr {$y_switch_tap - 0.15}] [expr {$switch_y + $strip_y}]
+square via1 $ssx $y_switch_tap 0.1
+strip $sdx [expr {$y_switch_tap - 0.1}] [expr {$switch_y + $strip_y}]
+stack $sdx [expr {$y_switch_tap - 0.1}] 2 3
+
+# lead_high from Metal5 down the jog to the switch drain
+stack $lead_jog_x $y_lead_high 3 5
+rect m5 [expr {$lead_drop_x - 0.15}] [expr {$y_lead_high - 0.15}] [expr {$lead_jog_x + 0.15}] [expr {$y_lead_high + 0.15}]
+rect m3 [expr {$lead_jog_x - 0.15}] [expr {$y_switch_tap - 0.3}] [expr {$lead_jog_x + 0.15}] $y_lead_high
+rect m3 [expr {$lead_jog_x - 0.15}] [expr {$y_switch_tap - 0.3}] [expr {$sdx + 0.2}] [expr {$y_switch_tap + 0.1}]
+
+# out: the switch source over to the out pad's drop on Metal5, below the out line and its
+# neighbours, the driver pmos source down to it
+rect m2 [expr {$ssx - 0.1}] [expr {$y_switch_out - 0.1}] [expr {$out_drop_x + 0.1}] [expr {$y_switch_out + 0.1}]
+stack $out_drop_x $y_switch_out 2 3
+set y_out_run 11.7
+rect m3 [expr {$out_drop_x - 0.15}] $y_switch_out [expr {$out_drop_x + 0.15}] [expr {$y_out_run + 0.15}]
+stack $out_drop_x $y_out_run 3 5
+stack $pad_out_x $y_out_run 4 5
+rect m5 [expr {$pad_out_x - 0.15}] [expr {$y_out_run - 0.15}] [expr {$out_drop_x + 0.15}] [expr {$y_out_run + 0.15}]
+set x [expr {$driver_p_x + [source_x $driver_l]}]
+strip $x $y_switch_out [expr {$driver_p_y + $strip_y}]
+rect m2 [expr {$x - 0.1}] [expr {$y_switch_out - 0.2}] [expr {$out_drop_x + 0.2}] [expr {$y_switch_out + 0.2}]
+
+# lead_gate: the switch gate and the driver pmos drain on Metal2, the driver nmos drain over on Metal5
+set switch_gate_y [expr {$switch_y + [gate_y $size(lead_switch_w)]}]
+rect m1 [expr {$switch_x - 0.08}] $switch_gate_y [expr {$switch_x + 0.08}] $y_lead_gate
+stack $switch_x $y_lead_gate 1 5
+set x [expr {$driver_p_x + [drain_x $driver_l]}]
+rect m2 [expr {$x - 0.1}] $y_lead_gate [expr {$x + 0.1}] [expr {$driver_p_y + 0.35}]
+set ndx [expr {$driver_n_x + [source_x $driver_l]}]
+strip $ndx [expr {$driver_n_y + $strip_y}] $y_lead_gate
+stack $ndx $y_lead_gate 2 5
+rect m5 [expr {$switch_x - 0.15}] [expr {$y_lead_gate - 0.15}] [expr {$ndx + 0.15}] [expr {$y_lead_gate + 0.15}]
+
+# driver nmos source to the tap ring
+set x [expr {$driver_n_x + [drain_x $driver_l]}]
+strip $x [expr {$y_tap - 0.15}] [expr {$driver_n_y + $strip_y}]
+square via1 $x $y_tap 0.1
+
+# driver gates to range_high, whose pad drop passes at pad_high_x on Metal4
+foreach {x y y_link} [list $driver_n_x $driver_n_y 11.9 $driver_p_x $driver_p_y 14.4] {
+    set pad_y [expr {$y + [gate_y $driver_w]}]
+    rect m1 [expr {$x - 0.08}] $pad_y [expr {$x + 0.08}] [expr {$y_link + 0.08}]
+    rect m1 [expr {$pad_high_x - 0.15}] [expr {$y_link - 0.08}] [expr {$x + 0.08}] [expr {$y_link + 0.08}]
+    stack $pad_high_x $y_link 1 4
 }
 
 # ports, on the pads
