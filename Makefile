@@ -22,7 +22,8 @@ MODEL_PARAMETERS := $(MODEL_TT)/spec/model/tt/timephase.par
 MODEL_SOURCE := signoff sim $(CONFIG) model --corner tt --samples 0
 
 CROSSINGS := benches/blocks/crossings.toml
-CROSSING_BENCHES := ptat dac gain core_ac ripple tuning
+CROSSING_BENCHES := ptat dac gain core_ac ripple tuning startup
+MACRO_CROSSINGS := benches/blocks/macro_crossings.toml
 CROSSING_CORNERS := ss_1v14_0c ss_1v26_0c ff_1v14_85c ss_1v14_85c ss_bcs_1v14_0c ss_bcs_1v14_85c ff_wcs_1v26_0c ff_wcs_1v26_85c \
 	ss_bcs_wcs_1v14_0c ff_wcs_bcs_1v26_85c
 
@@ -78,6 +79,10 @@ crossings: layout
 			signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 			head -n -1 build/crossings/$$bench.$$corner.log; \
 		done; \
+	done; \
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim $(MACRO_CROSSINGS) macro_tuning --corner $$corner > build/crossings/macro_tuning.$$corner.log 2>&1 || status=1; \
+		head -n -1 build/crossings/macro_tuning.$$corner.log; \
 	done; exit $$status
 
 # the curves of doc/datasheet.md, outside CI

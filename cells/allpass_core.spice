@@ -82,13 +82,17 @@ xmreplica replica replica vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * xmgatebias feeds the stack from vdd without a cascode, so nb and the replica current carry
 * supply ripple, 20 mv/v on nb at 1 mhz. the cascode gates therefore take the replica voltage
 * through this filter into the capacitor to vdd. no dc flows in it.
-* an nmos with its gate on vdd, since the replica sits only 0.4 v above vss at 1.14 v and 0 c,
-* where a pmos with its gate on vss stayed below threshold at 36 to 111 megohm and slowed
-* start-up past 20 us. this one keeps 0.36 to 1.0 megohm over the corners, a pole of 0.3 to 0.9 mhz
-* drawn as two devices of 10 um in series
+* the nmos pair on vdd bounds it at 0.36 to 1.0 megohm over the corners, a pole of 0.3 to 0.9 mhz.
+* a pmos on vss alone reached 36 to 111 megohm at 1.14 v and 0 c, where the replica sits only 0.4 v
+* above vss, and slowed start-up past 20 us. the nmos pair alone let the cascode gates lag the
+* replica when the core snaps on after an ib2 ramp, which starved the diode-side cascodes and
+* pulled biasf low, so the supply current peaked at 2.4 times its value at fast_hot. the pmos in
+* parallel follows while the nodes sit high
 xcascodefilter1 cascode vdd filter_mid vss sg13_lv_nmos w=0.3u l=10u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcascodefilter2 replica vdd filter_mid vss sg13_lv_nmos w=0.3u l=10u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcascodefilter3 replica vss cascode vdd sg13_lv_pmos w=0.3u l=2u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcascodecap cascode vdd cap_cmim w=18.3u l=18.3u
 

@@ -17,6 +17,7 @@ array set size {
     c_bias 25.8     c_bias2_w 22    c_bias2_l 30.3
     filter_w 0.3    filter_l 2
     cascode_filter_w 0.3    cascode_filter_l 10     cascode_filter_parts 2
+    cascode_pfilter_w 0.3   cascode_pfilter_l 2
     c_cascode 18.3
     c_lead 5.11
     c_lead_high_w 7.0   c_lead_high_l 8.0
@@ -220,10 +221,12 @@ rect m1 [expr {$replica_dx - 0.15}] [expr {$y_main + [gate_y $size(replica_w)] -
     [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_replica + 0.15}]
 stack $replica_dx $y_replica 1 3
 
-# cascode gate bus, from the capacitor's tab on the left to the replica
+# cascode gate bus, from the capacitor's tab on the left to the cascode filter's pmos
 set cascode_x -1.2
+set pfilter_x 39.6
+set pfilter_dx [expr {$pfilter_x + [drain_x $size(cascode_pfilter_l)]}]
 rect m1 [expr {$cascode_x - 0.15}] [expr {$y_cascode_gate - 0.08}] \
-    [expr {$replica_x + [gate_half $size(replica_l)]}] [expr {$y_cascode_gate + 0.08}]
+    [expr {$pfilter_dx + 0.15}] [expr {$y_cascode_gate + 0.08}]
 stack $cascode_x $y_cascode_gate 1 3
 
 # well and its tap on vdd
@@ -452,7 +455,7 @@ set filter_x 35.4
 set filter_y 9.0
 set y_filter_bias 8.3
 set y_filter_biasf 10.3
-rect nwell 33.0 6.1 37.6 [expr {$y_cascode + 0.7}]
+rect nwell 33.0 6.1 41.6 [expr {$y_cascode + 0.7}]
 device sg13_lv_pmos $size(filter_w) $size(filter_l) $filter_x $filter_y
 set fdx [expr {$filter_x + [drain_x $size(filter_l)]}]
 set fsx [expr {$filter_x + [source_x $size(filter_l)]}]
@@ -523,9 +526,21 @@ rect m3 $x_filter_vdd [expr {$lower_gate_y - 0.15}] $filter_lower_x [expr {$lowe
 rect m3 [expr {$x_filter_vdd - 0.15}] 6.65 [expr {$x_filter_vdd + 0.15}] $lower_gate_y
 stack $x_filter_vdd 6.65 1 3
 
+# the filter's pmos, right of the gate filter, drain on the cascode bus, source on the replica,
+# gate on vss like the gate filter
+device sg13_lv_pmos $size(cascode_pfilter_w) $size(cascode_pfilter_l) $pfilter_x $filter_y
+set cfsx [expr {$pfilter_x + [source_x $size(cascode_pfilter_l)]}]
+foreach x [list $pfilter_dx $cfsx] { rect m1 [expr {$x - 0.15}] [expr {$filter_y - 0.5}] [expr {$x + 0.15}] [expr {$filter_y + 0.01}] }
+rect m2 [expr {$pfilter_dx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$pfilter_dx + 0.1}] [expr {$y_cascode_gate + 0.15}]
+stack $pfilter_dx $y_cascode_gate 1 2
+rect m2 [expr {$cfsx - 0.1}] [expr {$filter_y + $strip_y}] [expr {$cfsx + 0.1}] [expr {$y_replica + 0.2}]
+set pfilter_gate_y [expr {$filter_y + [gate_y $size(cascode_pfilter_w)]}]
+stack $pfilter_x $pfilter_gate_y 1 4
+stack $pfilter_x $y_ring 1 4
+rect m4 [expr {$pfilter_x - 0.1}] $y_ring [expr {$pfilter_x + 0.1}] $pfilter_gate_y
+
 # replica on to the sinks
-set cfsx 40.79
-stack $cfsx $y_replica 3 4
+stack $cfsx $y_replica 2 4
 rect m3 [expr {$replica_dx - 0.15}] [expr {$y_replica - 0.15}] [expr {$cfsx + 0.15}] [expr {$y_replica + 0.15}]
 rect m4 [expr {$cfsx - 0.1}] [expr {$y_replica - 0.1}] [expr {$x_sinks + 0.1}] [expr {$y_replica + 0.1}]
 rect m4 [expr {$x_sinks - 0.1}] $y_queue [expr {$x_sinks + 0.1}] [expr {$y_replica + 0.1}]
