@@ -7,6 +7,10 @@ vsupply vdd 0 {vdd}
 iin 0 in dc 0 ac 1
 .include benches/pins.spice
 
+* the fixture's starting guess for the ptat cell, by the net names of the flat extracted macro.
+* without it the operating point failed at some codes at ss, 1.14 v and 85 c
+.nodeset v(xdut.xptat_gate)={vdd-0.5} v(xdut.xptat_base)=0.65 v(xdut.iptat)=0.65
+
 .control
 save i(vmeas) i(vsupply)
 set wr_singlescale
@@ -17,6 +21,9 @@ alterparam range_high=1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$code
   reset
+  * a failed operating point leaves no supply current, so the check below must not see the
+  * previous code's
+  let idd_ua = -1
   op
   * the macro has no replica of the integrator bias, so its supply current shows that the
   * bias is up. at tt it read 18.5 uA at code 0 and 39.5 uA at code 15, and 9.0 uA at code 0

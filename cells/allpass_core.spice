@@ -111,7 +111,7 @@ xfeed vdd feed x cascode pmos_mirror wm=2u lm=0.4u
 * direct mirror, l = 0.2 um because its delay costs phase at 2 f_o
 xdirect vdd direct out cascode pmos_mirror wm=2u lm=0.2u
 
-xintegrator x out vdd vss range_low range_high integrator
+xintegrator x out vdd vss range_low range_high high_n integrator
 
 * lead from in to out
 * the node poles at in and out, set by the source, the load and the follower and q4 arrays, lose the
@@ -120,16 +120,27 @@ xlead out in cap_cmim w=5.11u l=5.11u $ 40 ff, sized on the whole macro with its
 
 * range_high lead
 * range_high raises f_o / io by 1.6, and the node poles' excess phase with it, so range_high
-* switches in a second lead. the switch sits in a well of its own on out, and its gate moves
-* between out and vss, so that neither brings vdd to out or lead_high. at vsg = 0 the switch
-* still leaks enough to hold lead_high at out's dc, which a gate on ncg left floating, and the
-* operating point then failed at some settings
+* switches in a second lead, while range_low is low, so that both pins high stay the nominal range.
+* the switch sits in a well of its own on out, and its gate moves between out and vss, so that
+* neither brings vdd to out or lead_high. at vsg = 0 the switch still leaks enough to hold lead_high
+* at out's dc, which a gate on ncg left floating, and the operating point then failed at some settings
 xleadhigh lead_high in cap_cmim w=7u l=8u
 xleadswitch lead_high lead_gate out out sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xleaddrivep lead_gate range_high out out sg13_lv_pmos w=0.3u l=0.13u ng=1
+xleaddrivep lead_gate lead_on out out sg13_lv_pmos w=0.3u l=0.13u ng=1
 + as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xleaddriven lead_gate range_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xleaddriven lead_gate lead_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* lead_on = range_high and not range_low, a nor of range_low and high_n
+* lead_on sits on vss in the nominal range and range_low
+xleadnorpa lead_nor range_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xleadnorpb lead_on high_n lead_nor vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xleadnorna lead_on range_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xleadnornb lead_on high_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 .ends allpass_core

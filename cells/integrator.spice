@@ -1,4 +1,4 @@
-.subckt integrator x out vdd vss range_low range_high
+.subckt integrator x out vdd vss range_low range_high high_n
 
 * q3 two units, q4 four units, placed q4 q3 q4 q4 q3 q4
 * two units for q3 because 2(e4 - e3) carries the largest mismatch weight

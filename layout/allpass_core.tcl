@@ -427,12 +427,12 @@ foreach {x y} [list $invn_x $invn_y $invp_x $invp_y] {
     }
 }
 
-# inverter well, its tap and vdd from the mirror rail on Metal3
+# inverter well, shared with the lead enable's pmos, its tap and vdd from the mirror rail on Metal3
 set y_well_tap 20.8
-rect nwell 59.2 [expr {$invp_y - 1.0}] 63.0 21.4
-rect nsd 59.6 [expr {$y_well_tap - 0.25}] 62.7 [expr {$y_well_tap + 0.25}]
-rect m1 59.65 [expr {$y_well_tap - 0.2}] 62.65 [expr {$y_well_tap + 0.2}]
-rect nsc 59.75 [expr {$y_well_tap - 0.1}] 62.55 [expr {$y_well_tap + 0.1}]
+rect nwell 59.2 [expr {$invp_y - 1.0}] 67.6 21.4
+rect nsd 59.6 [expr {$y_well_tap - 0.25}] 64.1 [expr {$y_well_tap + 0.25}]
+rect m1 59.65 [expr {$y_well_tap - 0.2}] 64.05 [expr {$y_well_tap + 0.2}]
+rect nsc 59.75 [expr {$y_well_tap - 0.1}] 63.95 [expr {$y_well_tap + 0.1}]
 set sx [expr {$invp_x + [source_x $size(inverter_l)]}]
 strip $sx [expr {$invp_y + $strip_y}] [expr {$y_well_tap + 0.15}]
 square via1 $sx $y_well_tap 0.1
@@ -751,12 +751,77 @@ strip $x [expr {$y_tap - 0.15}] [expr {$driver_n_y + $strip_y}]
 square via1 $x $y_tap 0.1
 
 # driver gates to range_high, whose pad drop passes at pad_high_x on Metal4
+# driver gates to lead_on, joined on Metal1 right of the range_high drop
+set x_lead_on 59.7
+set y_lead_on 15.2
 foreach {x y y_link} [list $driver_n_x $driver_n_y 11.9 $driver_p_x $driver_p_y 14.4] {
     set pad_y [expr {$y + [gate_y $driver_w]}]
     rect m1 [expr {$x - 0.08}] $pad_y [expr {$x + 0.08}] [expr {$y_link + 0.08}]
-    rect m1 [expr {$pad_high_x - 0.15}] [expr {$y_link - 0.08}] [expr {$x + 0.08}] [expr {$y_link + 0.08}]
-    stack $pad_high_x $y_link 1 4
+    rect m1 [expr {$x - 0.08}] [expr {$y_link - 0.08}] [expr {$x_lead_on + 0.08}] [expr {$y_link + 0.08}]
 }
+rect m1 [expr {$x_lead_on - 0.08}] 11.9 [expr {$x_lead_on + 0.08}] $y_lead_on
+stack $x_lead_on $y_lead_on 1 5
+
+# lead enable, lead_on = nor(range_low, high_n): the pmos pair in the inverter's well, the nmos
+# pair below it. range_low comes over on Metal4 above the switches, high_n on Metal5
+set nor_a_x 64.0
+set nor_b_x 66.4
+set nor_n_y 14.0
+set nor_p_y $invp_y
+set x_nor_low 63.2
+set x_nor_high 67.35
+set y_low_run 22.0
+foreach x [list $nor_a_x $nor_b_x] {
+    device sg13_lv_nmos $driver_w $driver_l $x $nor_n_y
+    device sg13_lv_pmos $driver_w $driver_l $x $nor_p_y
+    foreach y [list $nor_n_y $nor_p_y] {
+        foreach edge [list [drain_x $driver_l] [source_x $driver_l]] {
+            rect m1 [expr {$x + $edge - 0.15}] [expr {$y - 0.35}] [expr {$x + $edge + 0.15}] [expr {$y + 0.01}]
+        }
+    }
+}
+
+# pmos a from vdd, the tap above it, to lead_nor, pmos b from lead_nor to lead_on
+set x [expr {$nor_a_x + [drain_x $driver_l]}]
+strip $x [expr {$nor_p_y + $strip_y}] [expr {$y_well_tap + 0.15}]
+square via1 $x $y_well_tap 0.1
+set y_nor 18.0
+set xa [expr {$nor_a_x + [source_x $driver_l]}]
+set xb [expr {$nor_b_x + [drain_x $driver_l]}]
+strip $xa [expr {$y_nor - 0.1}] [expr {$nor_p_y + $strip_y}]
+strip $xb [expr {$y_nor - 0.1}] [expr {$nor_p_y + $strip_y}]
+rect m2 [expr {$xa - 0.1}] [expr {$y_nor - 0.1}] [expr {$xb + 0.1}] [expr {$y_nor + 0.1}]
+
+# nmos sources down to the tap ring, drains to lead_on
+foreach x [list [expr {$nor_a_x + [drain_x $driver_l]}] [expr {$nor_b_x + [drain_x $driver_l]}]] {
+    strip $x [expr {$y_tap - 0.15}] [expr {$nor_n_y + $strip_y}]
+    square via1 $x $y_tap 0.1
+}
+set x [expr {$nor_b_x + [source_x $driver_l]}]
+strip $x [expr {$nor_n_y + $strip_y}] [expr {$nor_p_y + $strip_y}]
+stack $x $y_lead_on 2 3
+strip $xa [expr {$nor_n_y + $strip_y}] $y_lead_on
+stack $xa $y_lead_on 2 5
+rect m3 [expr {$xa - 0.15}] [expr {$y_lead_on - 0.15}] [expr {$x + 0.15}] [expr {$y_lead_on + 0.15}]
+rect m5 [expr {$x_lead_on - 0.15}] [expr {$y_lead_on - 0.15}] [expr {$xa + 0.15}] [expr {$y_lead_on + 0.15}]
+
+# gates out sideways on Metal1 to the range_low and high_n verticals on Metal4
+foreach {x x_line} [list $nor_a_x $x_nor_low $nor_b_x $x_nor_high] {
+    foreach {y y_link} [list $nor_n_y 14.7 $nor_p_y 19.5] {
+        set pad_y [expr {$y + [gate_y $driver_w]}]
+        rect m1 [expr {$x - 0.08}] $pad_y [expr {$x + 0.08}] [expr {$y_link + 0.08}]
+        rect m1 [expr {min($x, $x_line) - 0.08}] [expr {$y_link - 0.08}] [expr {max($x, $x_line) + 0.08}] [expr {$y_link + 0.08}]
+        stack $x_line $y_link 1 4
+    }
+    rect m4 [expr {$x_line - 0.1}] 14.7 [expr {$x_line + 0.1}] 19.5
+}
+rect m4 [expr {$pad_low_x - 0.1}] $y_gate_line [expr {$pad_low_x + 0.1}] [expr {$y_low_run + 0.1}]
+rect m4 [expr {$pad_low_x - 0.1}] [expr {$y_low_run - 0.1}] [expr {$x_nor_low + 0.1}] [expr {$y_low_run + 0.1}]
+rect m4 [expr {$x_nor_low - 0.1}] 19.5 [expr {$x_nor_low + 0.1}] $y_low_run
+set x [expr {$invp_x + [drain_x $size(inverter_l)]}]
+stack $x $y_high_n 3 5
+rect m5 [expr {$x - 0.15}] [expr {$y_high_n - 0.15}] [expr {$x_nor_high + 0.15}] [expr {$y_high_n + 0.15}]
+stack $x_nor_high $y_high_n 4 5
 
 # ports, on the pads
 set y_label [expr {$y_pad + 0.5}]
