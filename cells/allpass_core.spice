@@ -122,11 +122,13 @@ xlead out in cap_cmim w=5.11u l=5.11u $ 40 ff, sized on the whole macro with its
 * range_high raises f_o / io by 1.6, and the node poles' excess phase with it, so range_high
 * switches in a second lead, while range_low is low, so that both pins high stay the nominal range.
 * the switch sits in a well of its own on out, and its gate moves between out and vss, so that
-* neither brings vdd to out or lead_high. at vsg = 0 the switch still leaks enough to hold lead_high
-* at out's dc, which a gate on ncg left floating, and the operating point then failed at some settings
+* neither brings vdd to out or lead_high. outside range_high xleadshort shorts the capacitor, since
+* lead_high held only by the off switch's leakage (4 ps at 0 c) left operating points failing
 xleadhigh lead_high in cap_cmim w=7u l=8u
 xleadswitch lead_high lead_gate out out sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xleadshort lead_high lead_on in out sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xleaddrivep lead_gate lead_on out out sg13_lv_pmos w=0.3u l=0.13u ng=1
 + as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xleaddriven lead_gate lead_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -689,6 +689,8 @@ set y_switch_tap 10.4
 set y_switch_out 11.0
 set out_drop_x 56.65
 set lead_jog_x 54.9
+set y_short_link 14.6
+set x_lead_on 59.7
 set driver_p_x 56.05
 set driver_p_y 13.6
 set driver_n_x 58.9
@@ -697,6 +699,7 @@ set y_lead_gate 12.75
 set driver_l $size(inverter_l)
 set driver_w $size(inverter_w)
 rect nwell 54.8 9.9 56.9 14.3
+rect nwell 54.9 14.3 56.9 16.1
 device sg13_lv_pmos $size(lead_switch_w) $size(lead_switch_l) $switch_x $switch_y
 device sg13_lv_pmos $driver_w $driver_l $driver_p_x $driver_p_y
 device sg13_lv_nmos $driver_w $driver_l $driver_n_x $driver_n_y
@@ -718,7 +721,7 @@ stack $sdx [expr {$y_switch_tap - 0.1}] 2 3
 # lead_high from Metal5 down the jog to the switch drain
 stack $lead_jog_x $y_lead_high 3 5
 rect m5 [expr {$lead_drop_x - 0.15}] [expr {$y_lead_high - 0.15}] [expr {$lead_jog_x + 0.15}] [expr {$y_lead_high + 0.15}]
-rect m3 [expr {$lead_jog_x - 0.15}] [expr {$y_switch_tap - 0.3}] [expr {$lead_jog_x + 0.15}] $y_lead_high
+rect m3 [expr {$lead_jog_x - 0.15}] [expr {$y_switch_tap - 0.3}] [expr {$lead_jog_x + 0.15}] $y_short_link
 rect m3 [expr {$lead_jog_x - 0.15}] [expr {$y_switch_tap - 0.3}] [expr {$sdx + 0.2}] [expr {$y_switch_tap + 0.1}]
 
 # out: the switch source over to the out pad's drop on Metal5, below the out line and its
@@ -745,6 +748,28 @@ strip $ndx [expr {$driver_n_y + $strip_y}] $y_lead_gate
 stack $ndx $y_lead_gate 2 5
 rect m5 [expr {$switch_x - 0.15}] [expr {$y_lead_gate - 0.15}] [expr {$ndx + 0.15}] [expr {$y_lead_gate + 0.15}]
 
+# short switch above the others in the same well, lead_high up from the jog on Metal3, in over on
+# Metal5 from the range_high lead's bottom plate, gate on lead_on
+set short_x 55.62
+set short_y 15.4
+set y_in_run 16.3
+device sg13_lv_pmos $driver_w $driver_l $short_x $short_y
+foreach edge [list [drain_x $driver_l] [source_x $driver_l]] {
+    rect m1 [expr {$short_x + $edge - 0.15}] [expr {$short_y - 0.35}] [expr {$short_x + $edge + 0.15}] [expr {$short_y + 0.01}]
+}
+set x [expr {$short_x + [drain_x $driver_l]}]
+strip $x $y_short_link [expr {$short_y + $strip_y}]
+stack $x $y_short_link 2 3
+rect m3 [expr {$lead_jog_x - 0.15}] [expr {$y_short_link - 0.2}] $x [expr {$y_short_link + 0.2}]
+set x [expr {$short_x + [source_x $driver_l]}]
+strip $x [expr {$short_y + $strip_y}] $y_in_run
+stack $x $y_in_run 2 5
+rect m5 [expr {$lead_high_x + $size(c_lead_high_w) / 2.0}] [expr {$y_in_run - 0.15}] [expr {$x + 0.15}] [expr {$y_in_run + 0.15}]
+set pad_y [expr {$short_y + [gate_y $driver_w]}]
+set y_short_gate 16.05
+rect m1 [expr {$short_x - 0.08}] $pad_y [expr {$short_x + 0.08}] [expr {$y_short_gate + 0.08}]
+rect m1 [expr {$short_x - 0.08}] [expr {$y_short_gate - 0.08}] [expr {$x_lead_on + 0.08}] [expr {$y_short_gate + 0.08}]
+
 # driver nmos source to the tap ring
 set x [expr {$driver_n_x + [drain_x $driver_l]}]
 strip $x [expr {$y_tap - 0.15}] [expr {$driver_n_y + $strip_y}]
@@ -752,14 +777,13 @@ square via1 $x $y_tap 0.1
 
 # driver gates to range_high, whose pad drop passes at pad_high_x on Metal4
 # driver gates to lead_on, joined on Metal1 right of the range_high drop
-set x_lead_on 59.7
 set y_lead_on 15.2
 foreach {x y y_link} [list $driver_n_x $driver_n_y 11.9 $driver_p_x $driver_p_y 14.4] {
     set pad_y [expr {$y + [gate_y $driver_w]}]
     rect m1 [expr {$x - 0.08}] $pad_y [expr {$x + 0.08}] [expr {$y_link + 0.08}]
     rect m1 [expr {$x - 0.08}] [expr {$y_link - 0.08}] [expr {$x_lead_on + 0.08}] [expr {$y_link + 0.08}]
 }
-rect m1 [expr {$x_lead_on - 0.08}] 11.9 [expr {$x_lead_on + 0.08}] $y_lead_on
+rect m1 [expr {$x_lead_on - 0.08}] 11.9 [expr {$x_lead_on + 0.08}] 16.05
 stack $x_lead_on $y_lead_on 1 5
 
 # lead enable, lead_on = nor(range_low, high_n): the pmos pair in the inverter's well, the nmos
