@@ -13,6 +13,8 @@ A third review ran the landed circuit with the core extracted at the three corne
 
 Two changes were made to the core after the four blocks were drawn: a 20 fF lead capacitor from in to out with R retrimmed for 2.00 MHz at tt, and a second 1 pF decoupling capacitor on biasf. A reviewer who had no part in them read the specification, the architecture, the earlier reviews, the core's cell and the design notes, and worked cases 39 to 49 in a copy of the project. The layouts were built, DRC, LVS and extraction were run on the core and the macro, and signoff sim was run 20 times. Those runs covered the ac response with the lead and with the lead cancelled by an ideal replica at tt, slow_cold, fast_hot and one crossing, tuning at two crossings, the whole macro in range_high, supply ripple, the model, start-up, the bias faults, a code step and noise. The testbenches written for the review are not committed. Figures marked as the project's last run were read from its report and run folders and were not rerun. Cases 39 to 49 come from that review, and the fixes of cases 39, 40, 41, 43 and 45 were made after it.
 
+A fourth review ran the drawn macro and its range mode from a copy of the project, with all four blocks extracted, at the three corners and at five crossings, and the whole extracted macro with its straps in range_high (cases 50 to 53). Its fixes changed the core twice. The first change gave the common-gate bias stack its headroom and filtered the cascode gates, and a reviewer who had no part in it ran the startup, headroom, bias_fault, ac, ripple and tuning testbenches and review decks of its own on the extracted core at the three corners and at the 1.14 V crossings, against the commit before it (cases 54 to 58). The second change, made after that review, replaced the cascode filter, switched a second lead in with range_high and moved capacitance between the fixed and first capacitor sections, and a second reviewer who had no part in it ran the whole extracted macro at six crossings, tuning, ripple, start-up and bias faults on the extracted leaves at the corners and two crossings, and a tuning run with both range pins high, against the commit before the change (cases 59 to 67). The fixes of cases 60 and 62 were made after that review, together with a PMOS in parallel with the cascode filter's NMOS pair, because the NMOS pair alone let the supply current peak at 2.41 times its value during the fast IB2 ramp at fast_hot (doc/design_notes.md, section Margins at 1.14 V). A PMOS that shorts the second lead's capacitor outside range_high came last, because lead_high, held by leakage alone, made operating points fail in the release run. Those last changes were checked by the runs named in the design notes and were not reviewed again.
+
 Each fix below is in the circuit or the benches, and no limit was eased.
 
 .. list-table::
@@ -269,3 +271,93 @@ Each fix below is in the circuit or the benches, and no limit was eased.
      - none found
      - None needed.
      - not covered. The specification has no noise row
+   * - 50
+     - Supply ripple at 1.14 V. In range_low at code 15 at ss MOS with bcs passives and wcs npn at 0 C, the ripple to out read 3.63 uA/V at 1.14 V, 2.08 at 1.17 V, 1.62 at 1.20 V and 1.58 at 1.26 V, and 2.99 and 3.30 uA/V at codes 13 and 14. The steep rise as vdd falls marks a device leaving saturation, and every code kept about 1.3 uA/V at 20 MHz.
+     - serious
+     - xmgatebias, the copy that feeds the common-gate bias stack, was in triode, because the drawn stack NMOS needed 55 mV more VGS than its schematic. It now carries Io/2 and the stack is 16 devices of 8/0.8 um. The cascode gates take the replica's voltage through a filter. The crossing reads 1.46 uA/V from 10 kHz to 20 MHz and 0.96 uA/V up to 10 MHz. The 20 MHz floor was not brought to 1.3 uA/V, and its row stands on the pending list with three attempts (doc/design_notes.md, section Attempts on unmet limits).
+     - ``ripple``, rows ripple_codes, section_ripple and section_ripple_20meg at the three corners, and whole_supply_ripple, whole_section_ripple and whole_section_ripple_20meg in ``make crossings``
+   * - 51
+     - In-band phase on the whole macro. In range_high at code 5 (f_o 3.72 MHz) at the same crossing, the extracted macro with its straps read 48.94 deg at 2 f_o against 49 deg, and the four leaves without straps 49.05 deg. The 40 fF lead was sized at fast_hot (49.14 deg).
+     - serious
+     - range_high switches in a second lead of about 85 fF, and the fixed and first capacitor sections were resized so that range_high keeps its ratio. The macro's lowest in-band phase in range_high reads 49.56 deg at fast_hot, 49.67 deg at tt and 49.80 deg at slow_cold.
+     - ``macro_tuning``, rows macro_phase_high_inband and macro_phase_high_inband_stretch of signoff/macro.toml, and macro_phase_high_inband of benches/blocks/macro_crossings.toml in ``make crossings``
+   * - 52
+     - Headroom. The headroom row's out_of_reach records said that its miss costs no row, and case 50 shows that at 1.14 V it cost ripple.
+     - moderate
+     - The fix of case 50 gives the stack its margin. The row was run again and its records and pending row carry the new figure. It is still missed on the diode side of the LV-cascoded mirrors, so out_of_reach stays.
+     - ``headroom``, row headroom
+   * - 53
+     - Above the band. range_high at code 15 (f_o 4.9 to 7.4 MHz) read 48.45 to 49.56 deg at 2 f_o.
+     - minor
+     - None needed, since no setting outside 1 to 4 MHz is judged. The datasheet states the phase there.
+     - the datasheet, from ``macro_tuning``
+   * - 54
+     - Start-up with the first cascode filter. Its PMOS with the gate on vss kept a VSG of about 0.40 V against a threshold of 0.51 V at 1.14 V and 0 C, so it read 36 MOhm at slow_cold and 111 MOhm at ss_bcs_wcs_1v14_0c (code 15, schematic operating point). The startup testbench gave 19.22 us at slow_cold and code 15, and 20.22, 20.33 and 19.71 us at ss_bcs_wcs_1v14_0c, ss_bcs_1v14_0c and ss_1v14_0c, against 20 us, with the core extracted (13.58 to 13.79 us before the change).
+     - serious
+     - The filter is two NMOS of 0.3/10 um in series with their gates on vdd, 0.36 to 1.0 MOhm over tt, slow_cold, fast_hot and ss_bcs_wcs_1v14_0c on the schematic. Start-up reads 14.9 us at slow_cold and code 15.
+     - ``startup``, rows startup_code_ends and startup_band_ends, and whole_startup at code 15 in ``make crossings``
+   * - 55
+     - The new project row section_ripple_20meg missed at tt and fast_hot (1.336 and 1.332 uA/V at code 15 in range_low, extracted) and was not on the pending list, so ``signoff run signoff/timephase.toml`` would fail.
+     - serious
+     - The row stands on the pending list with its best figure after three recorded attempts.
+     - ``ripple``, row section_ripple_20meg
+   * - 56
+     - After a code step from 5 to 15 at ss_bcs_wcs_1v14_0c, the cascode node was still 65, 34, 15 and 7 mV above the replica 5, 15, 35 and 60 us later (review transient, extracted). The output's DC moved by at most 0.17 uA.
+     - minor
+     - The NMOS filter of case 54 is at most 1.0 MOhm against 111 MOhm, a time constant near 0.5 us with the 0.5 pF capacitor. The code-step transient was not run again.
+     - not covered, no row judges a code step
+   * - 57
+     - Records left stale by the change: the pending rows headroom and crossing_ripple_range_low, the README and the datasheet still gave -48.0 mV and 3.63 uA/V.
+     - minor
+     - Updated with the figures of the final runs.
+     - the documents
+   * - 58
+     - The schematic operating point failed at ff MOS, wcs passives and bcs npn at 1.26 V and 85 C at code 5 after a reset from code 0, in a review deck.
+     - minor
+     - With the final core, an operating-point deck over all 48 settings converged at that crossing, at ss_bcs_wcs_1v14_0c, ss_1v14_0c and ff_1v14_85c and at the three corners on the schematic, and every whole-circuit testbench runs with the blocks extracted.
+     - every testbench's bias check
+   * - 59
+     - The second lead does not reach 49.5 deg at the cold crossings with bcs passives. On the whole extracted macro the lowest in-band phase in range_high reads 49.15 deg at ss_bcs_wcs_1v14_0c (code 5, against 48.93 deg before the lead) and 49.29 deg at ss_bcs_1v14_0c, while the hot crossings gain more (ss_1v14_85c 49.19 to 49.73 deg). The lead is largest in effect where the margin was already largest.
+     - serious
+     - The row of 49 deg holds at every corner and crossing with 0.15 deg to spare, and the stretch row of 49.5 deg at the three corners. A larger lead would cost the gain flatness of finding 61 at the hot crossings, and the node poles at in and out were not cut in this change, so 49.5 deg at the cold crossings stays open and is stated in doc/crossings.md.
+     - macro_phase_high_inband in signoff/macro.toml and in ``make crossings``, macro_phase_high_inband_stretch at the corners
+   * - 60
+     - The whole macro's operating point failed in range_high at ss_bcs_1v14_85c (codes 0, 2 and 11) and at ss_1v14_85c (codes 2, 11 and 14), with a singular matrix at the gain cell's loop npn. The circuit has an operating point there, found with the fixture's starting guess for the PTAT cell. benches/macro_tuning.sp also let a failed operating point pass its bias check, because the check read the previous code's supply current.
+     - moderate
+     - benches/macro_tuning.sp and benches/macro_ac.sp carry the fixture's starting guess by the net names of the flat extracted macro, and the supply current is set to -1 before each operating point, so a failed one ends the run. All 16 codes converge at both crossings (49.40 and 49.73 deg).
+     - macro_tuning in ``make crossings``
+   * - 61
+     - The range_high gain error about doubles with the lead, as a droop near 2 f_o. On the extracted macro the highest in-band setting reads 0.64 to 0.65 dB at ff_wcs_bcs_1v26_85c and ss_1v14_85c (0.23 and 0.29 dB before), and at fast_hot range_high code 5 reads 0.38 dB against 0.09 dB on the extracted leaves.
+     - moderate
+     - Kept as the cost of the phase. Every in-band setting stays within 0.8 dB at the corners and crossings, and doc/design_notes.md records the trade. The gain error in range_high with mismatch is not run.
+     - band_gain, whole_band_gain
+   * - 62
+     - Both range pins high no longer gave the nominal range, as the pin tables state, since the lead's driver took range_high alone. At tt code 5 read 1.909 against 1.992 MHz and code 15 a gain error of 0.615 against 0.305 dB, with the leaves extracted.
+     - moderate
+     - The lead is enabled by lead_on, a nor of range_low and high_n in the range_high inverter's well. With both pins high code 5 reads 1.983 against 1.992 MHz and code 15 a gain error of 0.305 dB, as in the nominal range, at tt (tuning testbench with both pins high, not committed).
+     - not covered by a row
+   * - 63
+     - The supply ripple at 20 MHz rose by about 0.1 uA/V at fast_hot in the nominal range and range_low (code 5 from 1.205 to 1.321 uA/V), and out's capacitance to vdd from 0.83 to 1.18 fF.
+     - moderate
+     - The filter's gate line on vdd was moved away from the out pad's drop and a Metal2 shield on vss put under the out line, before this review. The rest is recorded among the attempts on section_ripple_20meg, which stays on the pending list.
+     - section_ripple_20meg, whole_section_ripple_20meg
+   * - 64
+     - The nominal range moves although its lead is off. The off switch node and the added wiring on in and out lower the phase at 2 f_o by 0.12 to 0.19 deg at fast_hot, lower f_o by 0.2 to 0.5 % and raise the gain error by up to 0.05 dB.
+     - minor
+     - The recorded nominal figures are those of the final runs. The stretch row phase_2fo_codes moves further from 51 deg.
+     - phase_2fo, phase_2fo_codes (stretch)
+   * - 65
+     - The switch's well on out, about 2.1 x 4.4 um, carries no capacitance in the extraction or the device models. The kit's deep-well figures put it near 5 fF at out.
+     - minor
+     - Not modelled. At 0.03 deg per fF on out at fast_hot (design notes, Drawn blocks and the macro) 5 fF would cost about 0.15 deg, the whole margin at ss_bcs_wcs_1v14_0c, so the margin there is stated as unproven in doc/crossings.md.
+     - not covered
+   * - 66
+     - The code law in range_high is compressed further. At fast_hot f_o at code 15 over code 5 reads 1.845 against 1.907 before, and code 0 over code 5 +5.4 % against +3.2 %.
+     - minor
+     - Stated in the datasheet. The code law is judged in the nominal range, where it is unchanged.
+     - tuning_code rows, nominal range only
+   * - 67
+     - Checked and found sound: the switch and its driver (lead_gate at 3 nV in range_high, the switch at 7.8 kOhm, lead_high 0.23 mV from out when off, the off switch's leakage of 4.4 pS to 37 nS against the lead's 1.07 uS at 2 MHz), start-up (13.82 us at ss_bcs_wcs_1v14_0c), bias faults at slow_cold, the 48 settings' operating points, range ratios and in-band phase at four corners, and DRC, LVS and LEF of the core and the macro. Mismatch on the range_high phase, THD, drift and the macro at four of the crossings were not run in that review.
+     - none found
+     - None needed.
+     - startup, bias_fault, tuning, drc, lvs, lef

@@ -3,6 +3,10 @@ allpass core alone, frequency response and supply ripple
 .param iscale=1
 .option method=gear reltol=1e-4
 
+* in and the next stage's input sit one vbe up. without this guess the operating point at fast_hot
+* stopped on a singular matrix in the load follower
+.nodeset v(in)=0.65 v(load)=0.65
+
 vsupply vdd 0 dc {vdd} ac 0
 xdut vdd 0 in out bias range_low range_high allpass_core
 

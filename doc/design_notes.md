@@ -125,6 +125,27 @@ Figures in this section are from the extracted layouts, by the run named in each
 | the whole extracted macro read 48.62 deg at 2 f_o at fast_hot in range_high at code 5, against 49 deg, and band_phase_low read 48.93 and 48.95 deg at two crossings (ss MOS with bcs passives at 1.14 V, at 0 C with wcs npn and at 85 C) | the macro's channel ran in and out beside each other and beside the range tracks to the right edge, adding 17.5 fF on in and 20.3 fF on out, and the 20 fF lead had been sized on the four blocks without the straps | in and out leave to the left edge, 38 and 70 um from their pads and clear of the range tracks, which gave 48.95 deg, and the lead is 40 fF (5.11 um square) with R retrimmed (lres 34.96 um, f_o 1.999 MHz at tt). The macro reads 49.14 deg there (`signoff sim signoff/macro.toml macro_ac --corner fast_hot --at range_high=1`), and signoff/macro.toml holds that setting as the row macro_phase_2fo_high. A lead of 30 fF gave 49.05 deg |
 | the whole-circuit ripple testbench gave no value at ss, 1.14 V and 0 C with typical passives in `make crossings`, after the lead grew to 40 fF and R was retrimmed | the operating point failed in the extracted PTAT source from the fixture's starting guess of 0.6 V on its base and on iptat | the guess is 0.65 V, which converges there and gives the same figures at slow_cold and fast_hot in the ac and tuning testbenches |
 
+## Margins at 1.14 V
+
+Figures in this section are from the extracted layouts, by the run named in each entry. The crossing named ss_bcs_wcs_1v14_0c is ss MOS with bcs passives and wcs npn at 1.14 V and 0 C.
+
+| failure | cause | fix |
+|---|---|---|
+| supply ripple to out at code 15 in range_low read 3.63 uA/V at ss_bcs_wcs_1v14_0c, 2.08 at 1.17 V and 1.62 at 1.20 V (`signoff sim benches/blocks/crossings.toml ripple --corner ss_bcs_wcs_1v14_0c --at vdd=1.14,1.17,1.20,1.26`) | xmgatebias, the PMOS copy that feeds the common-gate bias stack, was 62 mV into triode. The drawn stack NMOS was 8 fingers of 4 um, whose narrow-width threshold needs 55 mV more VGS than the one 32 um device of the schematic. ncg, and with it the follower collectors and the cascode replica current, then followed vdd | xmgatebias carries Io/2 beside a dummy, and the stack NMOS is 16 devices of 8/0.8 um, written one a device in the schematic. The ripple fell to 1.63 uA/V (1.58 at 1.20 V), all from 10 kHz to 20 MHz, and xmgatebias keeps +23 mV on the schematic there |
+| the remaining in-band ripple came through the cascode gates, 20 mV/V on nb at 1 MHz | xmgatebias feeds the stack from vdd without a cascode, and the cascode gates took the replica's voltage directly | the cascode gates take the replica's voltage through a filter into their capacitor to vdd. 10 kHz to 10 MHz then reads 0.96 uA/V at the crossing |
+| LVS of the core found the replica net shorted to vss | the replica's Metal3 line ran through the Metal3 pads of the gate-filter gate stacks on vss | the line runs at 10.9 um, clear of the stacks |
+| the macro's LVS found vdd and vss shorted, with the core alone clean | the replica sinks' Metal3 line along y_queue had been extended under the bottom pads, where the macro's Metal3 stubs and vias land | the line goes on from unit 3 to x_sinks on Metal5 |
+| start-up at 1.14 V and 0 C took 20.22 and 20.33 us at two crossings and 19.22 us at slow_cold, code 15, against 20 us (design review) | the first cascode filter was a PMOS with its gate on vss. The replica sits only 0.4 V above vss there, so the PMOS stayed below threshold at 36 to 111 MOhm and the cascode node settled slowly | two NMOS of 0.3/10 um in series with their gates on vdd, 0.36 to 1.0 MOhm over the corners and crossings on the schematic, a pole of 0.3 to 0.9 MHz with the 0.5 pF capacitor. Start-up reads 14.9 us at slow_cold, code 15 |
+| the whole macro read 48.93 deg at 2 f_o in range_high at ss_bcs_wcs_1v14_0c and 48.96 deg at ss_bcs_1v14_85c (`signoff sim benches/blocks/macro_crossings.toml macro_tuning`) | range_high raises f_o/Io by 1.6, and the node poles' excess phase with it, while the 40 fF lead acts the same in every range | a second lead of 7 x 8 um (about 85 fF) is switched from lead_high to out in range_high. On the schematic 40, 80 and 100 fF gave +0.24, +0.50 and +0.57 deg at that crossing, and the in-band gain error in range_high rose from 0.18 to 0.39 dB at fast_hot with 100 fF |
+| with the switch's gate on high_n, the supply ripple at 20 MHz rose by 0.32 uA/V in the nominal range and range_low (`signoff sim signoff/timephase.toml ripple --corner slow_cold`) | high_n sits on vdd there, and the off PMOS's gate capacitance to its well on out and to lead_high brought vdd into out and, through the lead, into in | the gate moves between a quiet level and vss: a small inverter on range_high drives it |
+| with that inverter between ncg and vss, the tuning testbench's operating point failed at 4 to 7 of the 48 settings at slow_cold | the off switch held lead_high only through junction leakage, a floating node for the operating point | the inverter runs between out and vss, so the off switch sits at VSG = 0 and its leakage holds lead_high at out's DC. All 48 settings converge at the three corners and at four crossings on the schematic |
+| f_o at code 5 in range_high read -8.6, -7.1 and -6.2 % against 1.6 times the nominal at fast_hot, tt and slow_cold (`signoff sim signoff/timephase.toml tuning`) | the switched lead lowers f_o in range_high only | the fixed section c0 is 26.88 um square (from 28.2) and the first switched section c1 24.72 um (from 23.2), which keeps the nominal and range_low capacitance. The ratio reads -1.42, +0.38 and +1.51 % |
+| the core's out carried 1.40 fF to vdd, against 0.75 fF before the cascode filter moved, and the ripple at 20 MHz rose by 0.1 uA/V | the new filter's gate line on vdd ran on Metal4 beside the out pad's drop and under the out line | the gate line goes to the well tap on the left on Metal3, the out line has a Metal2 shield on vss over the filter, and the switch reaches out on Metal5 at 11.7 um. out to vdd reads 1.18 fF |
+| with the NMOS pair alone as cascode filter, the supply current peaked at 2.41 times its value during the 10 us IB2 ramp at fast_hot, against 2 (`signoff run signoff/timephase.toml`, row bias_ramp_fast) | when the core snaps on as the clamp lets go, the replica falls at once while the pair, at 0.4 MOhm, lets the cascode gates lag. The diode-side cascodes then starve, the bias diode pulls biasf low, and the copies overshoot. A slower pair made it worse (2.64 and 2.73 with 20 and 40 um devices, schematic) | the 0.3/2 um PMOS with its gate on vss is back, in parallel with the pair. It conducts hard while the nodes sit high and lets the cascode gates follow the replica. The ratio reads 1.13 to 1.56 over the corners, and start-up 13.35 us at slow_cold |
+| both range pins high switched the second lead in at the nominal capacitance, so f_o at code 5 fell by 4.2 % at tt (design review) | the lead's driver took range_high alone, while the integrator treats both pins high as the nominal range | the driver takes lead_on, a nor of range_low and high_n in the inverter's well, which sits on vss outside range_high. Both pins high read 1.983 against 1.992 MHz at code 5 at tt |
+| the whole macro's operating point failed at 3 of the 16 codes of range_high at ss MOS, 1.14 V and 85 C, and the testbench's bias check passed on the previous code's current (design review) | the macro's testbenches had no starting guess for the PTAT cell, which the whole-circuit fixture gives | benches/macro_tuning.sp and benches/macro_ac.sp carry the guess by the flat macro's net names, and the supply current is set to -1 before each operating point |
+| the release run of signoff/timephase.toml lost the operating point in the band-end search at tt (ripple and startup testbenches), and a 1 TOhm shunt on every node moved the failure to the drift testbench at slow_cold | outside range_high, lead_high was held only by the off switch's leakage, 4.4 pS at ss and 0 C. A 1 GOhm resistor from lead_high to out, added to the extracted netlists of both failing runs, cured both | xleadshort, a 0.3/0.13 um PMOS in the switch's well with its gate on lead_on, shorts the capacitor outside range_high. in reaches it on Metal5 from the capacitor's bottom plate. Drift at slow_cold and ripple and start-up at tt converge, and the whole macro keeps 49.12 deg at ss_bcs_wcs_1v14_0c |
+
 ## Attempts on unmet limits
 
 headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and 15, at least 50 mV at every corner). VDSAT is the PSP model's vdss.
@@ -136,7 +157,7 @@ headroom (smallest VDS - VDSAT of every MOS meant to saturate, at codes 0, 5 and
 | 3 | as 2 with replica 0.3/0.3 um, cascodes 8/0.2 um in four fingers and the direct mirror at L = 0.4 um | +1 mV (core alone with a bench bias), but supply ripple rose to 2.0 to 2.2 uA/V and the phase at 2 f_o at fast_hot fell to 50.0 deg | core bench with the bias from a bench current, each corner, schematic |
 | 4 | as 2 with the range sections and the gate filter, and the direct mirror's input side a plain diode of 2/0.2 um with no cascode, so that it no longer shares one VSG with a cascode | -34.5 mV at fast_hot, code 0 (schematic), but the diode at VSD = VSG and the copy near 0.2 V carry different currents, so the gain error reached 1.9 to 3.0 dB and f_o moved by 28 % | `signoff sim signoff/timephase.toml headroom --schematic` and `signoff sim signoff/allpass_core.toml core_ac --schematic --at iscale=0.5,1,2`, each corner |
 
-Attempt 2 is the design. Attempt 3 spent half the ripple margin and most of the phase margin on a project row, and it was reverted. Attempt 4 broke the direct path's gain and was not kept. On the diode side of an LV-cascoded mirror the main device and the cascode share the main device's VSG, so both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV. At fast_hot the sg13_lv_pmos mirrors give VSG = 0.31 V at code 0 against VDSAT of 0.145 V and 0.14 to 0.16 V, a window of -75 to -95 mV. Raising VSG by a lower W/L takes the diode nodes below the common-gate stages' headroom at slow_cold, where VSG already reaches 0.53 V at code 15. The row carries out_of_reach with attempts 2, 3 and 4 as records in doc/attempts/, and it stays on the pending list with its figure.
+Attempt 2 is the design, with the common-gate bias stack later reworked for its margin at 1.14 V (section Margins at 1.14 V). That rework left the stack's devices above 50 mV, and the row now reads -35.5 mV at slow_cold, code 0, on the DC source's main device, with all four blocks extracted (`signoff run signoff/timephase.toml`), where it read -48.0 mV at code 15 on xmgatebias before. Attempt 3 spent half the ripple margin and most of the phase margin on a project row, and it was reverted. Attempt 4 broke the direct path's gain and was not kept. On the diode side of an LV-cascoded mirror the main device and the cascode share the main device's VSG, so both keep 50 mV only while VSG - VDSAT(main) - VDSAT(cascode) exceeds 100 mV. At fast_hot the sg13_lv_pmos mirrors give VSG = 0.31 V at code 0 against VDSAT of 0.145 V and 0.14 to 0.16 V, a window of -75 to -95 mV. Raising VSG by a lower W/L takes the diode nodes below the common-gate stages' headroom at slow_cold, where VSG already reaches 0.53 V at code 15. The row carries out_of_reach with attempts 2, 3 and 4 as records in doc/attempts/, and it stays on the pending list with its figure.
 
 main_mismatch (phase at the 2.0 MHz carrier within 65 to 115 deg in every one of 30 samples at tt).
 
@@ -169,3 +190,14 @@ phase_2fo_codes (stretch, phase at 2 f_o within 51 to 55 deg at codes 0, 5 and 1
 | 3 | a 50 or 100 fF capacitor from in to out, a lead on the direct path | +0.39 and +0.79 deg | f_o 2 to 8 % lower and the gain error up to 0.32 and 0.60 dB at iscale 2 |
 
 With the bench's 30 fF source capacitance removed the phase rose by 0.51 deg, and with an ideal load in place of the next stage's follower by 0.54 deg, so the node poles at in and out, set by the specified source and load and by the follower and Q4 arrays, carry most of the excess, and the direct mirror only 0.1 to 0.2 deg. No attempt was kept for this row, since each buys a fraction of a degree with mismatch, gain flatness or f_o. A lead of 40 fF, a smaller attempt 3, was kept later for the binding row band_phase_low, when the pad routes of the drawn blocks and then the macro's straps had taken it below 49 deg (section Drawn blocks and the macro). With all four blocks extracted and the lead in place, `signoff run signoff/timephase.toml` reads 50.07 deg for this row at fast_hot and code 15, and band_phase_low holds with 0.28 deg to spare on the four blocks and 0.14 deg on the whole macro. The stretch row stays on the pending list with its figure.
+
+section_ripple_20meg (the section's supply ripple at 20 MHz at most 1.3 uA/V, over code 5, code 15, code 15 in range_low and the two band ends, at every corner). The figures are the worst of the three corners, always slow_cold at code 15 in range_low, from `signoff sim signoff/timephase.toml ripple --corner tt,slow_cold,fast_hot` with all four blocks extracted.
+
+| attempt | design | ripple at 20 MHz | cost |
+|---|---|---|---|
+| 1 | the common-gate bias stack given its margin at 1.14 V, and the cascode gates filtered, against 1.52 uA/V before | 1.38 uA/V | none |
+| 2 | the range_high lead's switch with its gate between a quiet level and vss rather than on high_n (1.70 uA/V), and lead_high run on Metal5 clear of the mirror row | 1.50 uA/V | the lead itself, at 85 fF, adds its route and switch to in and out |
+| 3 | the cascode filter's gate line on vdd moved away from the out pad's drop, a Metal2 shield on vss under the out line over the filter, and the switch's out connection on Metal5 | 1.52 uA/V, with the NMOS pair and the PMOS in parallel of the final filter | none |
+
+None of the attempts reaches 1.3 uA/V, and the row stays on the pending list with 1.52 uA/V. The floor is capacitive feed-through from nodes that follow vdd into in and out. On the extracted core at slow_cold, removing out's 1.29 fF to vdd from the netlist lowered the figure by 0.14 uA/V and lead_high's 0.63 fF by 0.06 uA/V, about 0.1 uA/V per fF, so 2 fF would have to go. The rest, from the PMOS drains on in and out in their wells and from the nets decoupled to vdd beside them, was not split further.
+
