@@ -67,6 +67,21 @@ def test_samples_need_every_one(tmp_path):
         plot.samples(plot.runs(tmp_path, "ac"), "tt", 3)
 
 
+def test_post_figures_leave_out_a_sample_without_one(tmp_path):
+    for index, text in ((1, "fo_mhz = 2.0"), (2, "io_ua = 1.4"), (3, "fo_mhz = 1.5")):
+        folder = tmp_path / f"tt_sample_{index}"
+        folder.mkdir()
+        (folder / "post.log").write_text(text + "\n")
+    folders = [tmp_path / f"tt_sample_{index}" for index in (3, 2, 1)]
+    values, missing = plot.post_figures(folders, "fo_mhz")
+    assert values == [1.5, 2.0] and missing == ["tt_sample_2"]
+    (tmp_path / "tt_sample_1" / "post.log").write_text("fo_mhz = 2.0x\n")
+    with pytest.raises(plot.PlotError):
+        plot.post_figures(folders, "fo_mhz")
+    with pytest.raises(plot.PlotError, match="no sample"):
+        plot.post_figures([tmp_path / "tt_sample_2"], "fo_mhz")
+
+
 def test_response_of_known_allpass():
     frequency, gain_db, phase = plot.response(CASES / "allpass.txt")
     assert np.max(np.abs(gain_db)) < 0.01

@@ -78,6 +78,21 @@ def figure(folder, name):
     return found
 
 
+def post_figures(folders, name):
+    """a post figure of each sample, leaving out the samples whose post gave none"""
+    values, missing = [], []
+    for folder in folders:
+        try:
+            values.append(figure(folder, name))
+        except PlotError as error:
+            if not str(error).endswith(f"no figure {name}"):
+                raise
+            missing.append(Path(folder).name)
+    if not values:
+        raise PlotError(f"no sample gives {name}")
+    return values, missing
+
+
 def swept(found, corner, parameter):
     points = {}
     for (run_corner, run_parameter, value), folder in found.items():
@@ -298,8 +313,12 @@ def plot_thd(plt, thd_root, sweep_root, model_path, out):
 def plot_mismatch(plt, root, out):
     ac_runs = samples(runs(root, "ac"), "tt", SAMPLES)
     tran_runs = samples(runs(root, "tran"), "tt", SAMPLES)
+    # a sample whose response never crosses 90 deg has no f_o, gain error or phase at 2 f_o
+    fo, missing = post_figures(ac_runs, "fo_mhz")
+    if missing:
+        print(f"mismatch: no 90 deg crossing in {', '.join(missing)}, left out of the f_o figures")
     panels = (
-        ([figure(folder, "fo_mhz") for folder in ac_runs], "f_o at code 5 (MHz)", "fo_mhz"),
+        (fo, f"f_o at code 5 (MHz), {len(fo)} samples", "fo_mhz"),
         ([figure(folder, "phase_deg") for folder in tran_runs], "phase at 2.0 MHz (deg)", "phase_deg"),
         ([figure(folder, "iout_dc_na") for folder in ac_runs], "DC output current (nA)", "iout_dc_na"),
     )
@@ -311,9 +330,9 @@ def plot_mismatch(plt, root, out):
         print(f"mismatch {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in stats.items()))
     axes[0].set_ylabel(f"samples of {SAMPLES}")
     others = (
-        ([figure(folder, "gain_error_db") for folder in ac_runs], "gain_error_db"),
-        ([figure(folder, "phase_2fo_deg") for folder in ac_runs], "phase_2fo_deg"),
-        ([figure(folder, "io_ua") for folder in ac_runs], "io_ua"),
+        (post_figures(ac_runs, "gain_error_db")[0], "gain_error_db"),
+        (post_figures(ac_runs, "phase_2fo_deg")[0], "phase_2fo_deg"),
+        (post_figures(ac_runs, "io_ua")[0], "io_ua"),
     )
     for values, name in others:
         stats = spread(values)

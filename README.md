@@ -23,7 +23,7 @@ so the phase falls from 180 degrees through 90 degrees at f_o to 0 degrees, with
 
 The figures below come from `signoff run signoff/timephase.toml --release` on the committed design, on the whole circuit with all four blocks (allpass core, PTAT source, gain cell and DAC) simulated from their extracted layouts, and from the release runs of the other configurations named in the tables. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 
-| configuration | what it signs off | `signoff run --release` |
+| configuration | what it signs off | `signoff run` |
 |---|---|---|
 | signoff/timephase.toml | every row of the specification and the project's rows, on the whole circuit with the four blocks extracted, and three planted faults | SIGNOFF OPEN |
 | signoff/allpass_core.toml | the core's DRC, LVS, extraction and its row on the core alone, and one planted fault | SIGNOFF PASS |
@@ -32,7 +32,7 @@ The figures below come from `signoff run signoff/timephase.toml --release` on th
 | signoff/bias_dac.toml | the DAC's DRC, LVS, extraction and its ratio at code 5 | SIGNOFF PASS |
 | signoff/macro.toml | the assembled macro's DRC, LVS, extraction and LEF, the phase at 2 f_o and the in-band phase of range_high on the whole extracted macro, and one planted fault | SIGNOFF PASS |
 
-signoff/timephase.toml ends in SIGNOFF OPEN, not SIGNOFF PASS. Four rows fail there and stand on the pending list (signoff/pending): gain_flatness_mismatch, main_mismatch and headroom, each with out_of_reach and three records in doc/attempts/, and section_ripple_20meg, a project row missed after three recorded attempts. SIGNOFF PASS would need all four met.
+signoff/timephase.toml ends in SIGNOFF OPEN, not SIGNOFF PASS. Four rows fail there and stand on the pending list (signoff/pending): gain_flatness_mismatch, main_mismatch and headroom, each with out_of_reach and three records in doc/attempts/, and section_ripple_20meg, a project row missed after three recorded attempts. With `--release` the same configuration ends in SIGNOFF FAIL, because a release leaves open only a row with out_of_reach that gives a value, and section_ripple_20meg has no out_of_reach while gain_flatness_mismatch has one sample without a value. SIGNOFF PASS would need all four met.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
