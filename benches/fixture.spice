@@ -14,7 +14,7 @@ xreplica4 replica_sink replica_base 0 0 npn13G2
 * otherwise fails in the npn arrays at zero current. 0.65 v rather than 0.6 v, because with the
 * extracted ptat source the guess of 0.6 v failed at ss, 1.14 v and 0 c
 .nodeset v(xdut.xptat.gate)={vdd-0.5} v(xdut.xptat.base)=0.65 v(xdut.iptat)=0.65
-* 1 tohm from every node to vss, 1 pa at 1 v and far below the kit's junction leakage. without it
-* the operating point of the tuning testbench failed in the gain cell at one setting at ff mos,
-* 1.14 v and 85 c
-.option method=gear reltol=1e-4 rshunt=1e12
+* gmin a tenth of its default. at 1e-12 the operating point of the tuning testbench failed in the
+* gain cell at one setting at ff mos, 1.14 v and 85 c, and a 1 tohm shunt on every node instead
+* failed at ss mos and 85 c
+.option method=gear reltol=1e-4 gmin=1e-13

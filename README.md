@@ -95,7 +95,7 @@ The project's own rows, from the same runs, are in the table below. The range ro
 | whole macro, phase at 2 f_o at code 5 in range_high (signoff/macro.toml) | 49 to 57 deg | 49.55 to 49.78 deg | fast_hot, slow_cold | met |
 | whole macro, lowest in-band phase at 2 f_o over the codes of range_high (signoff/macro.toml) | at least 49 deg, stretch 49.5 deg | 49.53 to 49.78 deg | fast_hot, slow_cold | met, stretch met |
 
-The section's supply ripple from 10 kHz to 10 MHz keeps under 1.2 uA/V at every corner and at the ten crossings of `make crossings`, as the quadrature generator's budget asks. At 1.14 V and 0 C the ripple no longer climbs as vdd falls, since the copy that feeds the common-gate bias stack keeps its saturation margin there (doc/design_notes.md, section Margins at 1.14 V). The capacitive floor at 20 MHz reads 1.22 to 1.54 uA/V over those settings and the corners, above the project's 1.3 uA/V, and stands on the pending list with three attempts. In range_high a second lead capacitor from in to out is switched in, because f_o/Io is 1.6 times higher there and the node poles' excess phase with it, so the lowest in-band phase of range_high on the whole macro keeps 49.53 deg at fast_hot and 49.12 deg at the worst crossing. The second lead roughly doubles the in-band gain error of range_high, to 0.65 dB at the worst crossing.
+The section's supply ripple from 10 kHz to 10 MHz keeps under 1.2 uA/V at every corner and at the ten crossings of `make crossings`, as the quadrature generator's budget asks. At 1.14 V and 0 C the ripple no longer climbs as vdd falls, since the copy that feeds the common-gate bias stack keeps its saturation margin there (doc/design_notes.md, section Margins at 1.14 V). The capacitive floor at 20 MHz reads 1.22 to 1.54 uA/V over those settings and the corners, above the project's 1.3 uA/V, and stands on the pending list with three attempts. In range_high a second lead capacitor from in to out is switched in, because f_o/Io is 1.6 times higher there and the node poles' excess phase with it, so the lowest in-band phase of range_high on the whole macro keeps 49.53 deg at fast_hot and 49.12 deg at the worst crossing. The second lead roughly doubles the in-band gain error of range_high, to 0.66 dB at the worst crossing.
 
 With the ranges, some setting reaches 1.0 and 4.0 MHz at every corner. range_low at code 0 and range_high at code 15 give 0.52 to 4.98 MHz at slow_cold and 0.79 to 7.11 MHz at fast_hot. range_high at code 15 lies above the band, and doc/datasheet.md states its phase there. The mismatch rows are out of reach: the kit's npn13G2 model draws 10 % of area per instance, every added instance reorders the draws, and in the committed draws one sample's DC output error takes the whole load current. doc/datasheet.md gives the characteristics as minimum, typical and maximum over the corners, with the curves that `make plots` draws, the per-block tables and the layout rules. The block testbenches, the whole-circuit tuning, ripple and start-up testbenches and the whole macro's range_high sweep were run at ten crossings of the specified ranges with the blocks extracted (`make crossings`), and doc/crossings.md records the results.
 

@@ -1,12 +1,12 @@
 # Crossings
 
-The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with cold and low supply, and fast devices with hot and high supply. The block testbenches and two whole-circuit testbenches were also run at the ten crossings that the specified ranges allow, outside CI, by
+The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with cold and low supply, and fast devices with hot and high supply. The block testbenches, the whole-circuit ripple, tuning and start-up testbenches and the whole macro's sweep of range_high were also run at the ten crossings that the specified ranges allow, outside CI, by
 
     make crossings
 
-which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each testbench at each crossing and leaves its log in build/crossings/. Every block is simulated from its extracted layout: the allpass core, the PTAT source, the gain cell and the DAC. Each block is loaded by a copy of its next stage. The tables below are from one run of `make crossings` on the committed design, with all four blocks drawn, the core's 40 fF lead capacitor and its 2 pF decoupling of biasf in place. That run ended in an error. The whole-circuit ripple gave no value at ss_1v14_0c, because the operating point failed from the fixture's starting guess, and it missed its row at two crossings in range_low at code 15. The first was repaired in the fixture (doc/design_notes.md), and that case alone was run again with `signoff sim benches/blocks/crossings.toml ripple --corner ss_1v14_0c`. The misses stand and are on the pending list (crossing_ripple_range_low).
+which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each testbench at each crossing, then `signoff sim benches/blocks/macro_crossings.toml macro_tuning --corner CORNER`, and leaves each log in build/crossings/. Every block is simulated from its extracted layout, and the macro's sweep from the whole extracted macro with its straps. Each block is loaded by a copy of its next stage. The tables below are from the committed design, with the common-gate bias stack reworked for 1.14 V, the cascode filter and the switched range_high lead in place. The PTAT source, DAC, gain cell and core tables come from one run of `make crossings`. The whole-circuit and macro tables come from the same commands run six at a time, each with an output folder of its own (`--out`), after the whole-circuit fixture had its 1 TOhm shunt added. In the run of `make crossings` the core testbench gave no value at ff_wcs_bcs_1v26_85c, because its operating point stopped on a singular matrix in the load follower. The testbench now sets a starting guess at in and at the load (doc/design_notes.md, section Margins at 1.14 V), and that case was run again with `signoff sim benches/blocks/crossings.toml core_ac --corner ff_wcs_bcs_1v26_85c`.
 
-Two earlier runs of `make crossings` on the drawn blocks found further failures, which were repaired: the gain cell's operating point at ff_wcs_1v26_85c, the ripple at code 15 at ss_bcs_wcs_1v14_0c (3.07 uA/V with 1 pF on biasf), and, with the tuning testbench not yet among the crossings, a design review found the in-band phase at 48.93 and 48.95 deg at ss_bcs_wcs_1v14_0c and ss_bcs_1v14_85c with the 20 fF lead. doc/design_notes.md keeps each failure with its cause and fix.
+Two kinds of failure stand. The section's ripple at 20 MHz (whole_section_ripple_20meg, 1.3 uA/V) reads 1.43 to 1.60 uA/V, like its row at the sign-off corners, and stands on the pending list (crossing_section_ripple_20meg). The tuning testbench gave no value at ss_1v14_85c and ss_bcs_1v14_85c, because the operating point failed at some of the 48 settings, with a singular matrix in the gain cell and the PTAT source, and stands on the pending list too (crossing_tuning_85c). Every other row was met at every crossing. The supply ripple at code 15 in range_low, which read 3.12 and 3.63 uA/V at ss MOS with bcs passives at 1.14 V and 0 C before the stack was reworked, now reads 1.58 and 1.60 uA/V there. The whole macro holds 49 deg in band in range_high at every crossing, with 0.12 deg to spare at ss_bcs_wcs_1v14_0c, while the stretch figure of 49.5 deg that the three corners meet is not reached at the cold crossings with bcs passives.
 
 ## Crossing corners
 
@@ -22,6 +22,8 @@ Two earlier runs of `make crossings` on the drawn blocks found further failures,
 | ss_1v26_0c | ss | 1.26 V | 0 C | typ | typ |
 | ss_bcs_wcs_1v14_0c | ss | 1.14 V | 0 C | bcs | wcs |
 | ff_wcs_bcs_1v26_85c | ff | 1.26 V | 85 C | wcs | bcs |
+
+benches/blocks/macro_crossings.toml, a configuration of kind analog for the whole macro, carries the same ten corners and a typical corner, which its kind asks for and `make crossings` does not run.
 
 ## PTAT source
 
@@ -44,18 +46,18 @@ benches/blocks/ptat.sp ramps the supply from zero over 10 us and loads I_PTAT wi
 
 benches/blocks/dac.sp draws IB2 with the host's 1.3 uA sink and 10 MOhm and loads IB1 and IB2 with npn diodes at the gain cell's levels. The row dac_ratio holds IB1/IB2 to 0.5 + 0.1 code within 2 % at codes 0, 1, 2, 4, 5, 8 and 15.
 
-| corner | worst ratio error (%) | IB2 (uA) | row |
-|---|---|---|---|
-| ss_1v14_0c | 0.090 | 1.357 | met |
-| ss_1v26_0c | 0.068 | 1.371 | met |
-| ff_1v14_85c | 0.102 | 1.374 | met |
-| ss_1v14_85c | 0.090 | 1.362 | met |
-| ss_bcs_1v14_0c | 0.090 | 1.357 | met |
-| ss_bcs_1v14_85c | 0.090 | 1.362 | met |
-| ff_wcs_1v26_0c | 0.050 | 1.383 | met |
-| ff_wcs_1v26_85c | 0.098 | 1.387 | met |
-| ss_bcs_wcs_1v14_0c | 0.090 | 1.357 | met |
-| ff_wcs_bcs_1v26_85c | 0.098 | 1.387 | met |
+| corner | worst ratio error (%) | row |
+|---|---|---|
+| ss_1v14_0c | 0.090 | met |
+| ss_1v26_0c | 0.068 | met |
+| ff_1v14_85c | 0.102 | met |
+| ss_1v14_85c | 0.090 | met |
+| ss_bcs_1v14_0c | 0.090 | met |
+| ss_bcs_1v14_85c | 0.090 | met |
+| ff_wcs_1v26_0c | 0.050 | met |
+| ff_wcs_1v26_85c | 0.098 | met |
+| ss_bcs_wcs_1v14_0c | 0.090 | met |
+| ff_wcs_bcs_1v26_85c | 0.098 | met |
 
 ## Gain cell
 
@@ -80,16 +82,16 @@ benches/blocks/core_ac.sp biases the extracted core with a PTAT bench current (1
 
 | corner | f_o (MHz) | phase at 2 f_o (deg) | gain error (dB) | ripple (uA/V) | rows |
 |---|---|---|---|---|---|
-| ss_1v14_0c | 1.935 | 50.85 | 0.217 | 1.37 | met |
-| ss_1v26_0c | 1.955 | 50.85 | 0.084 | 1.31 | met |
-| ff_1v14_85c | 1.922 | 50.79 | 0.159 | 1.28 | met |
-| ss_1v14_85c | 1.910 | 50.80 | 0.166 | 1.31 | met |
-| ss_bcs_1v14_0c | 2.134 | 50.62 | 0.217 | 1.39 | met |
-| ss_bcs_1v14_85c | 2.106 | 50.56 | 0.166 | 1.32 | met |
-| ff_wcs_1v26_0c | 1.801 | 51.02 | 0.063 | 1.28 | met |
-| ff_wcs_1v26_85c | 1.765 | 50.99 | 0.110 | 1.23 | met |
-| ss_bcs_wcs_1v14_0c | 2.115 | 50.53 | 0.298 | 1.42 | met |
-| ff_wcs_bcs_1v26_85c | 1.779 | 51.08 | 0.038 | 1.21 | met |
+| ss_1v14_0c | 1.929 | 50.72 | 0.206 | 1.43 | met |
+| ss_1v26_0c | 1.946 | 50.71 | 0.090 | 1.41 | met |
+| ff_1v14_85c | 1.912 | 50.63 | 0.205 | 1.40 | met |
+| ss_1v14_85c | 1.900 | 50.64 | 0.177 | 1.42 | met |
+| ss_bcs_1v14_0c | 2.127 | 50.47 | 0.206 | 1.44 | met |
+| ss_bcs_1v14_85c | 2.094 | 50.39 | 0.177 | 1.42 | met |
+| ff_wcs_1v26_0c | 1.793 | 50.89 | 0.048 | 1.40 | met |
+| ff_wcs_1v26_85c | 1.757 | 50.84 | 0.156 | 1.38 | met |
+| ss_bcs_wcs_1v14_0c | 2.108 | 50.38 | 0.284 | 1.45 | met |
+| ff_wcs_bcs_1v26_85c | 1.771 | 50.93 | 0.086 | 1.36 | met |
 
 ## Whole circuit, tuning
 
@@ -97,38 +99,74 @@ benches/tuning.sp runs the whole circuit at the 48 settings (16 codes in 3 range
 
 | corner | lowest f_o (MHz) | highest f_o (MHz) | lowest in-band phase at 2 f_o (deg) | highest in-band phase (deg) | largest in-band gain error (dB) | rows |
 |---|---|---|---|---|---|---|
-| ss_1v14_0c | 0.632 | 6.01 | 49.49 | 51.73 | 0.345 | met |
-| ss_1v26_0c | 0.642 | 6.13 | 49.49 | 51.73 | 0.243 | met |
-| ff_1v14_85c | 0.633 | 5.96 | 49.36 | 51.69 | 0.335 | met |
-| ss_1v14_85c | 0.628 | 5.92 | 49.36 | 51.66 | 0.381 | met |
-| ss_bcs_1v14_0c | 0.775 | 7.25 | 49.19 | 51.59 | 0.359 | met |
-| ss_bcs_1v14_85c | 0.770 | 7.14 | 49.13 | 51.56 | 0.362 | met |
-| ff_wcs_1v26_0c | 0.541 | 5.21 | 49.66 | 51.79 | 0.275 | met |
-| ff_wcs_1v26_85c | 0.532 | 5.06 | 49.64 | 51.78 | 0.243 | met |
-| ss_bcs_wcs_1v14_0c | 0.763 | 7.12 | 49.06 | 51.53 | 0.455 | met |
-| ff_wcs_bcs_1v26_85c | 0.539 | 5.14 | 49.77 | 51.83 | 0.241 | met |
-
-The lowest in-band phase is range_high at code 5 wherever it is near its floor, and the crossing of ss MOS, bcs passives and wcs npn at 1.14 V and 0 C keeps 0.06 deg.
+| ss_1v14_0c | 0.630 | 5.98 | 49.70 | 51.65 | 0.359 | met |
+| ss_1v26_0c | 0.640 | 6.07 | 49.72 | 51.65 | 0.297 | met |
+| ff_1v14_85c | 0.632 | 5.81 | 49.80 | 51.55 | 0.600 | met |
+| ss_1v14_85c | | | | | | no value |
+| ss_bcs_1v14_0c | 0.773 | 7.19 | 49.37 | 51.51 | 0.333 | met |
+| ss_bcs_1v14_85c | | | | | | no value |
+| ff_wcs_1v26_0c | 0.539 | 5.17 | 49.96 | 51.72 | 0.437 | met |
+| ff_wcs_1v26_85c | 0.530 | 4.96 | 50.08 | 51.68 | 0.637 | met |
+| ss_bcs_wcs_1v14_0c | 0.761 | 7.09 | 49.22 | 51.45 | 0.379 | met |
+| ff_wcs_bcs_1v26_85c | 0.538 | 5.02 | 50.19 | 51.74 | 0.635 | met |
 
 ## Whole circuit, supply ripple
 
-benches/ripple.sp runs the whole circuit at code 5, at code 15 and at code 15 in range_low, and prints the largest. The row whole_supply_ripple holds it to the specification's 3 uA/V.
+benches/ripple.sp runs the whole circuit at code 5, at code 15 and at code 15 in range_low and range_high, and each band end on its own. The row whole_supply_ripple holds the largest of code 5, code 15 and code 15 in range_low from 10 kHz to 20 MHz to the specification's 3 uA/V. The section rows take the same settings and the two band ends, whole_section_ripple from 10 kHz to 10 MHz against 1.2 uA/V and whole_section_ripple_20meg at 20 MHz against 1.3 uA/V. Code 15 of range_high lies above the band and is printed alone. Every figure below is the largest from 10 kHz to 20 MHz unless its column says otherwise.
 
-| corner | Io at code 5 (uA) | ripple at code 5 (uA/V) | Io at code 15 (uA) | ripple at code 15 (uA/V) | ripple at code 15, range_low (uA/V) | row |
+| corner | code 5 (uA/V) | code 15 (uA/V) | code 15, range_low (uA/V) | code 15, range_high (uA/V) | 10 kHz to 10 MHz, worst of the section settings (uA/V) | at 20 MHz, worst (uA/V) | rows 3 uA/V and 1.2 uA/V | row 1.3 uA/V at 20 MHz |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v14_0c | 1.43 | 1.44 | 1.54 | 1.18 | 0.97 | 1.54 | met | missed |
+| ss_1v26_0c | 1.40 | 1.38 | 1.48 | 1.10 | 0.92 | 1.48 | met | missed |
+| ff_1v14_85c | 1.40 | 1.38 | 1.50 | 1.05 | 0.95 | 1.50 | met | missed |
+| ss_1v14_85c | 1.41 | 1.37 | 1.48 | 1.05 | 0.89 | 1.48 | met | missed |
+| ss_bcs_1v14_0c | 1.43 | 1.45 | 1.58 | 1.13 | 1.02 | 1.58 | met | missed |
+| ss_bcs_1v14_85c | 1.41 | 1.37 | 1.51 | 0.99 | 0.94 | 1.51 | met | missed |
+| ff_wcs_1v26_0c | 1.40 | 1.39 | 1.48 | 1.16 | 0.95 | 1.48 | met | missed |
+| ff_wcs_1v26_85c | 1.38 | 1.34 | 1.44 | 1.07 | 0.89 | 1.44 | met | missed |
+| ss_bcs_wcs_1v14_0c | 1.45 | 1.47 | 1.60 | 1.15 | 1.03 | 1.60 | met | missed |
+| ff_wcs_bcs_1v26_85c | 1.36 | 1.33 | 1.43 | 1.05 | 0.88 | 1.43 | met | missed |
+
+Below 10 MHz every setting keeps under 1.03 uA/V, and the largest ripple of every setting sits at 20 MHz, where capacitive feed-through from nodes that follow vdd into in and out sets a floor that the three attempts recorded in doc/design_notes.md did not bring to 1.3 uA/V.
+
+## Whole circuit, start-up
+
+benches/startup.sp ramps the supply over 10 us at code 15, the code with the most Io, and measures the settling of the core's copies of Io to 2 % from the start of the ramp. The row whole_startup holds it to 20 us.
+
+| corner | settling at code 15 (us) | row |
+|---|---|---|
+| ss_1v14_0c | 10.97 | met |
+| ss_1v26_0c | 11.26 | met |
+| ff_1v14_85c | 11.04 | met |
+| ss_1v14_85c | 11.53 | met |
+| ss_bcs_1v14_0c | 12.18 | met |
+| ss_bcs_1v14_85c | 11.63 | met |
+| ff_wcs_1v26_0c | 10.64 | met |
+| ff_wcs_1v26_85c | 10.55 | met |
+| ss_bcs_wcs_1v14_0c | 12.04 | met |
+| ff_wcs_bcs_1v26_85c | 10.51 | met |
+
+## Whole macro, range_high
+
+benches/macro_tuning.sp sweeps the 16 codes of range_high on the whole extracted macro with its straps, and the row macro_phase_high_inband of benches/blocks/macro_crossings.toml holds the lowest phase at 2 f_o over the codes with f_o from 1 to 4 MHz at 49 deg.
+
+| corner | f_o at code 0 (MHz) | f_o at code 15 (MHz) | in-band codes | lowest in-band phase at 2 f_o (deg) | largest in-band gain error (dB) | row |
 |---|---|---|---|---|---|---|
-| ss_1v14_0c | 1.332 | 1.37 | 2.657 | 1.98 | 2.53 | met |
-| ss_1v26_0c | 1.341 | 1.31 | 2.676 | 1.36 | 1.47 | met |
-| ff_1v14_85c | 1.754 | 1.29 | 3.498 | 1.34 | 1.46 | met |
-| ss_1v14_85c | 1.751 | 1.30 | 3.493 | 1.33 | 1.45 | met |
-| ss_bcs_1v14_0c | 1.478 | 1.40 | 2.948 | 2.42 | 3.12 | missed |
-| ss_bcs_1v14_85c | 1.944 | 1.32 | 3.876 | 1.37 | 1.51 | met |
-| ff_wcs_1v26_0c | 1.225 | 1.28 | 2.445 | 1.34 | 1.43 | met |
-| ff_wcs_1v26_85c | 1.605 | 1.23 | 3.201 | 1.26 | 1.36 | met |
-| ss_bcs_wcs_1v14_0c | 1.468 | 1.44 | 2.928 | 2.82 | 3.63 | missed |
-| ff_wcs_bcs_1v26_85c | 1.615 | 1.21 | 3.222 | 1.24 | 1.34 | met |
+| ss_1v14_0c | 1.644 | 5.96 | 8 | 49.61 | 0.329 | met |
+| ss_1v26_0c | 1.671 | 6.04 | 8 | 49.62 | 0.298 | met |
+| ff_1v14_85c | 1.634 | 5.78 | 9 | 49.70 | 0.615 | met |
+| ss_1v14_85c | 1.620 | 5.76 | 9 | 49.71 | 0.660 | met |
+| ss_bcs_1v14_0c | 1.994 | 7.15 | 6 | 49.26 | 0.281 | met |
+| ss_bcs_1v14_85c | 1.963 | 6.91 | 6 | 49.37 | 0.485 | met |
+| ff_wcs_1v26_0c | 1.418 | 5.14 | 11 | 49.88 | 0.438 | met |
+| ff_wcs_1v26_85c | 1.385 | 4.94 | 11 | 50.00 | 0.652 | met |
+| ss_bcs_wcs_1v14_0c | 1.961 | 7.05 | 6 | 49.12 | 0.321 | met |
+| ff_wcs_bcs_1v26_85c | 1.406 | 5.00 | 11 | 50.12 | 0.650 | met |
 
-Code 15 in range_low (f_o near 3 MHz) misses the row at ss MOS with bcs passives at 1.14 V and 0 C, by 0.12 uA/V with typical npn and by 0.63 uA/V with wcs npn. It is the in-band setting with the most Io and the lowest f_o, so the core passes supply ripple on its bias to out over more of the band. At the three sign-off corners it reads at most 2.43 uA/V. With 1 pF on biasf it read 3.58 uA/V at the second crossing, and an ideal capacitor from biasf to vdd gave 4.38, 3.58, 3.34 and 3.22 uA/V for 1 to 4 pF in all (design review, case 41), so more decoupling alone does not reach 3 uA/V. Code 15 of the nominal range keeps 2.82 uA/V at that crossing, where with 1 pF on biasf it read 3.07 uA/V. `signoff sim benches/blocks/crossings.toml ripple_path --corner ss_bcs_wcs_1v14_0c`, which gives each block a supply of its own, found 3.08 uA/V from the core's own supply alone against 3.07 uA/V from every supply, through biasf, the filtered gate of the bias mirror's copies (design review, case 37).
+The lowest in-band phase sits at the highest in-band codes at the cold crossings with bcs passives, where Io is lowest for the pole. At ss_bcs_wcs_1v14_0c it keeps 0.12 deg above 49 deg. The switch's well on out is not in the extraction or the device models, and the kit's deep-well figures put it near 5 fF, which at about 0.03 deg per fF on out would take most of that margin, so the margin at that crossing is unproven. The largest in-band gain error of range_high reads up to 0.66 dB at the hot crossings with the second lead, against 0.8 dB.
 
 ## Earlier crossing results
+
+Before the stack was reworked, `make crossings` found the supply ripple at code 15 in range_low at 3.12 uA/V at ss_bcs_1v14_0c and 3.63 uA/V at ss_bcs_wcs_1v14_0c, against 3 uA/V, and the whole macro at 48.93 and 48.96 deg in range_high at ss_bcs_wcs_1v14_0c and ss_bcs_1v14_85c. Earlier runs on the drawn blocks found the gain cell's operating point at ff_wcs_1v26_85c, the ripple at code 15 at ss_bcs_wcs_1v14_0c with 1 pF on biasf, and the in-band phase with the 20 fF lead, and doc/design_notes.md keeps each with its cause and fix.
 
 The first transistor cut was run at ss, 1.14 V and 85 C in its review, where the servo lost regulation (loop gain at 1 kHz of 5.3 dB with typical passives and -0.6 dB with res bcs, a code-0 tuning error of +3.2 and +5.7 %). The servo was widened, and the case is kept as the row loop_gain_hot of the sign-off, which reads 46 to 47 dB there.
