@@ -21,7 +21,7 @@ so the phase falls from 180 degrees through 90 degrees at f_o to 0 degrees, with
 
 ## Results
 
-The figures below come from `signoff run signoff/timephase.toml --release` on the committed design, on the whole circuit with all four blocks (allpass core, PTAT source, gain cell and DAC) simulated from their extracted layouts, and from the release runs of the other configurations named in the tables. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
+The figures below come from `signoff run signoff/timephase.toml --release` on the committed design, on the whole circuit with all four blocks (allpass core, PTAT source, gain cell and DAC) simulated from their extracted layouts, and from the release runs of the other configurations named in the tables. That run was made before the whole-circuit fixture took its gmin of 1e-13. `make test` with it, from a clean clone, repeats every figure below to the digits shown, except that sample 25 of the mismatch run then gives no value in its transient as well. The worst corner of each row is given. Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 
 | configuration | what it signs off | `signoff run` |
 |---|---|---|
@@ -138,7 +138,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Testbenches
 
-Every testbench is a plain ngspice deck in benches/. The input is a signal current in parallel with 100 MOhm and 30 fF, the load is a copy of the follower biased by 1.3 uA, ibias is drawn by a 1.3 uA sink in parallel with 10 MOhm, and the code and range pins are driven through 1 kOhm. The ripple, loop and start-up testbenches also run at the band ends (parameter band): range_low at code 0, and range_high at the lowest code whose f_o reaches 4 MHz at the corner, which benches/band_end.spice finds from the phase at 4 MHz. The power testbench also runs in range_low and range_high over codes 0 to 15. The fixture sets a starting guess for the PTAT cell's operating point, since at fast_hot the operating point otherwise fails after a reset at some codes. Each AC testbench reads the integrator bias from a replica of Q4g, four npn13G2 units held at Q4g's base and collector voltages, since the extracted gain cell renames its devices, and checks that it is up before it writes any record. In a nominal run with the gain cell from its schematic, where Q4g can be probed, the replica read 1.41847 uA against 1.41846 uA at Q4g. Records are turned into figures by the measurement package in measure/, which has its own tests in tests/.
+Every testbench is a plain ngspice deck in benches/. The input is a signal current in parallel with 100 MOhm and 30 fF, the load is a copy of the follower biased by 1.3 uA, ibias is drawn by a 1.3 uA sink in parallel with 10 MOhm, and the code and range pins are driven through 1 kOhm. The ripple, loop and start-up testbenches also run at the band ends (parameter band): range_low at code 0, and range_high at the lowest code whose f_o reaches 4 MHz at the corner, which benches/band_end.spice finds from the phase at 4 MHz. The power testbench also runs in range_low and range_high over codes 0 to 15. The fixture sets a starting guess for the PTAT cell's operating point, since at fast_hot the operating point otherwise fails after a reset at some codes, and gmin at a tenth of its default, since at the hot crossings the operating point otherwise fails at some settings. Each AC testbench reads the integrator bias from a replica of Q4g, four npn13G2 units held at Q4g's base and collector voltages, since the extracted gain cell renames its devices, and checks that it is up before it writes any record. In a nominal run with the gain cell from its schematic, where Q4g can be probed, the replica read 1.41847 uA against 1.41846 uA at Q4g. Records are turned into figures by the measurement package in measure/, which has its own tests in tests/.
 
 | testbench | figures |
 |---|---|

@@ -4,9 +4,9 @@ The corners of the sign-off (tt, slow_cold and fast_hot) pair slow devices with 
 
     make crossings
 
-which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each testbench at each crossing, then `signoff sim benches/blocks/macro_crossings.toml macro_tuning --corner CORNER`, and leaves each log in build/crossings/. Every block is simulated from its extracted layout, and the macro's sweep from the whole extracted macro with its straps. Each block is loaded by a copy of its next stage. The tables below are from the committed design, with the common-gate bias stack reworked for 1.14 V, the cascode filter and the switched range_high lead in place. The PTAT source, DAC, gain cell and core tables come from one run of `make crossings`. The whole-circuit and macro tables come from the same commands run six at a time, each with an output folder of its own (`--out`), after the whole-circuit fixture had its 1 TOhm shunt added. In the run of `make crossings` the core testbench gave no value at ff_wcs_bcs_1v26_85c, because its operating point stopped on a singular matrix in the load follower. The testbench now sets a starting guess at in and at the load (doc/design_notes.md, section Margins at 1.14 V), and that case was run again with `signoff sim benches/blocks/crossings.toml core_ac --corner ff_wcs_bcs_1v26_85c`.
+which runs `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each testbench at each crossing, then `signoff sim benches/blocks/macro_crossings.toml macro_tuning --corner CORNER`, and leaves each log in build/crossings/. Every block is simulated from its extracted layout, and the macro's sweep from the whole extracted macro with its straps. Each block is loaded by a copy of its next stage. The tables below are from the committed design, with the common-gate bias stack reworked for 1.14 V, the cascode filter and the switched range_high lead in place. The PTAT source, DAC, gain cell and core tables come from one run of `make crossings`. The whole-circuit and macro tables come from the same commands run five or six at a time, each with an output folder of its own (`--out`), the whole-circuit ones with the fixture's gmin of 1e-13. In the run of `make crossings` the core testbench gave no value at ff_wcs_bcs_1v26_85c, because its operating point stopped on a singular matrix in the load follower, and the tuning testbench none at ff_1v14_85c, because its operating point failed in the gain cell at one setting. The core testbench now sets a starting guess at in and at the load, and the whole-circuit fixture a lower gmin (doc/design_notes.md, section Margins at 1.14 V), and both cases were run again.
 
-Two kinds of failure stand. The section's ripple at 20 MHz (whole_section_ripple_20meg, 1.3 uA/V) reads 1.43 to 1.60 uA/V, like its row at the sign-off corners, and stands on the pending list (crossing_section_ripple_20meg). The tuning testbench gave no value at ss_1v14_85c and ss_bcs_1v14_85c, because the operating point failed at some of the 48 settings, with a singular matrix in the gain cell and the PTAT source, and stands on the pending list too (crossing_tuning_85c). Every other row was met at every crossing. The supply ripple at code 15 in range_low, which read 3.12 and 3.63 uA/V at ss MOS with bcs passives at 1.14 V and 0 C before the stack was reworked, now reads 1.58 and 1.60 uA/V there. The whole macro holds 49 deg in band in range_high at every crossing, with 0.12 deg to spare at ss_bcs_wcs_1v14_0c, while the stretch figure of 49.5 deg that the three corners meet is not reached at the cold crossings with bcs passives.
+Every row was met at every crossing except the section's ripple at 20 MHz (whole_section_ripple_20meg, 1.3 uA/V), which reads 1.43 to 1.60 uA/V, like its row at the sign-off corners, and stands on the pending list (crossing_section_ripple_20meg). The supply ripple at code 15 in range_low, which read 3.12 and 3.63 uA/V at ss MOS with bcs passives at 1.14 V and 0 C before the stack was reworked, now reads 1.58 and 1.60 uA/V there. The whole macro holds 49 deg in band in range_high at every crossing, with 0.12 deg to spare at ss_bcs_wcs_1v14_0c, while the stretch figure of 49.5 deg that the three corners meet is not reached at the cold crossings with bcs passives.
 
 ## Crossing corners
 
@@ -100,11 +100,11 @@ benches/tuning.sp runs the whole circuit at the 48 settings (16 codes in 3 range
 | corner | lowest f_o (MHz) | highest f_o (MHz) | lowest in-band phase at 2 f_o (deg) | highest in-band phase (deg) | largest in-band gain error (dB) | rows |
 |---|---|---|---|---|---|---|
 | ss_1v14_0c | 0.630 | 5.98 | 49.70 | 51.65 | 0.359 | met |
-| ss_1v26_0c | 0.640 | 6.07 | 49.72 | 51.65 | 0.297 | met |
+| ss_1v26_0c | 0.641 | 6.07 | 49.72 | 51.65 | 0.297 | met |
 | ff_1v14_85c | 0.632 | 5.81 | 49.80 | 51.55 | 0.600 | met |
-| ss_1v14_85c | | | | | | no value |
+| ss_1v14_85c | 0.625 | 5.79 | 49.80 | 51.56 | 0.646 | met |
 | ss_bcs_1v14_0c | 0.773 | 7.19 | 49.37 | 51.51 | 0.333 | met |
-| ss_bcs_1v14_85c | | | | | | no value |
+| ss_bcs_1v14_85c | 0.767 | 6.95 | 49.47 | 51.45 | 0.473 | met |
 | ff_wcs_1v26_0c | 0.539 | 5.17 | 49.96 | 51.72 | 0.437 | met |
 | ff_wcs_1v26_85c | 0.530 | 4.96 | 50.08 | 51.68 | 0.637 | met |
 | ss_bcs_wcs_1v14_0c | 0.761 | 7.09 | 49.22 | 51.45 | 0.379 | met |
@@ -136,11 +136,11 @@ benches/startup.sp ramps the supply over 10 us at code 15, the code with the mos
 | corner | settling at code 15 (us) | row |
 |---|---|---|
 | ss_1v14_0c | 10.97 | met |
-| ss_1v26_0c | 11.26 | met |
+| ss_1v26_0c | 11.27 | met |
 | ff_1v14_85c | 11.04 | met |
-| ss_1v14_85c | 11.53 | met |
+| ss_1v14_85c | 11.54 | met |
 | ss_bcs_1v14_0c | 12.18 | met |
-| ss_bcs_1v14_85c | 11.63 | met |
+| ss_bcs_1v14_85c | 11.62 | met |
 | ff_wcs_1v26_0c | 10.64 | met |
 | ff_wcs_1v26_85c | 10.55 | met |
 | ss_bcs_wcs_1v14_0c | 12.04 | met |

@@ -105,6 +105,8 @@ Every figure below names the run that printed it, by the label in the first colu
 | R5 | `signoff run signoff/ptat_source.toml --release`, the same for signoff/gain_cell.toml and signoff/bias_dac.toml | each bias block alone, extracted, with its next stage as load, and its DRC and LVS |
 | R6 | `signoff run signoff/macro.toml --release` | the whole macro extracted with its straps, and its DRC, LVS and LEF |
 
+R1 was run before the whole-circuit fixture took its gmin of 1e-13. `make test` with it, from a clean clone, gives the same figures to the digits shown, except that sample 25 of the mismatch run then gives no value in its transient as well.
+
 The source column of the tables reads "extracted" for the whole circuit with the four extracted blocks of R1 and R3, "extracted core" for the core alone, "extracted block" for a bias block alone and "extracted macro" for R6. Figures marked "model" come from the real-number model (model/timephase.sv) with the parameters that the model testbench (benches/model.py) took from the block runs of R1 at the same corner.
 
 ## Electrical characteristics

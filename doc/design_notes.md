@@ -146,6 +146,7 @@ Figures in this section are from the extracted layouts, by the run named in each
 | the whole macro's operating point failed at 3 of the 16 codes of range_high at ss MOS, 1.14 V and 85 C, and the testbench's bias check passed on the previous code's current (design review) | the macro's testbenches had no starting guess for the PTAT cell, which the whole-circuit fixture gives | benches/macro_tuning.sp and benches/macro_ac.sp carry the guess by the flat macro's net names, and the supply current is set to -1 before each operating point |
 | the release run of signoff/timephase.toml lost the operating point in the band-end search at tt (ripple and startup testbenches), and a 1 TOhm shunt on every node moved the failure to the drift testbench at slow_cold | outside range_high, lead_high was held only by the off switch's leakage, 4.4 pS at ss and 0 C. A 1 GOhm resistor from lead_high to out, added to the extracted netlists of both failing runs, cured both | xleadshort, a 0.3/0.13 um PMOS in the switch's well with its gate on lead_on, shorts the capacitor outside range_high. in reaches it on Metal5 from the capacitor's bottom plate. Drift at slow_cold and ripple and start-up at tt converge, and the whole macro keeps 49.12 deg at ss_bcs_wcs_1v14_0c |
 | after the short switch was added, the core testbench of signoff/allpass_core.toml stopped at fast_hot, and at ff MOS, wcs passives and bcs npn at 1.26 V and 85 C in `make crossings`, on a singular matrix in the load follower | the operating point from zero sat on a knife's edge, and a 1 GOhm resistor added at any of eight core nodes let it converge | benches/blocks/core_ac.sp sets a starting guess of 0.65 V at in and at the load's input, one VBE up like the fixture's guess for the PTAT cell |
+| the whole-circuit tuning testbench lost its operating point in the gain cell at one setting at ff MOS, 1.14 V and 85 C in the crossings, and with a 1 TOhm shunt on every node added to the fixture it failed instead at six settings at ss MOS, 1.14 V and 85 C | the operating points from zero of the gain cell and the PTAT source sit close to a singular matrix at the hot crossings, and small changes move the failure between settings | the fixture sets gmin to 1e-13, which converged at both crossings with every setting, and the crossings and the sign-off were run again with it |
 
 ## Attempts on unmet limits
 
