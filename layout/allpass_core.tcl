@@ -16,7 +16,7 @@ array set size {
     inverter_w 0.3  inverter_l 0.13
     c_bias 25.8     c_bias2_w 22    c_bias2_l 30.3
     filter_w 0.3    filter_l 2
-    cascode_filter_w 0.3    cascode_filter_l 10     cascode_filter_parts 2
+    cascode_filter_w 0.3    cascode_filter_l 10
     cascode_pfilter_w 0.3   cascode_pfilter_l 2
     c_cascode 18.3
     c_lead 5.11

@@ -160,7 +160,7 @@ Every testbench is a plain ngspice deck in benches/. The input is a signal curre
 | blocks/dac | the DAC alone into the gain cell's input diodes, IB1/IB2 against 0.5 + 0.1 code, for signoff/bias_dac.toml and the crossings |
 | blocks/gain | the gain cell alone at codes 0, 5 and 15, for the crossings |
 | resistor (benches/resistor.py) | r_error_pct, the R between two nets of a block's extracted netlist against its schematic, by an operating point of both with the kit's models |
-| macro_ac | the whole extracted macro, with its straps, at code 5 in the nominal range and in range_high: f_o, the gain error and the phase at 2 f_o, for signoff/macro.toml. It takes its source, load and pin drive from benches/pins.spice, the part of the fixture that reaches no node inside a block |
+| macro_ac | the whole extracted macro, with its straps, at code 5 in the nominal range and in range_high: f_o, the gain error and the phase at 2 f_o, for signoff/macro.toml. It takes its source, load and pin drive from benches/pins.spice, the part of the fixture that reaches no node inside a block, and the starting guess for the PTAT cell by the flat macro's net names, both through benches/macro_fixture.spice |
 | macro_tuning | the whole extracted macro at the 16 codes of range_high: f_o at each code and, over the codes with f_o from 1 to 4 MHz, the lowest and highest phase at 2 f_o and the largest gain error, for signoff/macro.toml and the crossings. Like macro_ac it sets the fixture's starting guess for the PTAT cell by the flat macro's net names, and it stops when the supply current shows the bias down or an operating point failed |
 | blocks/ripple_path | the whole circuit with each block on a supply of its own, so that the supply ripple at out, Io, IB1, IB2 and I_PTAT can be read for each block's supply alone, at code 15. A diagnostic without rows, run by hand at a crossing |
 

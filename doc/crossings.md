@@ -23,7 +23,7 @@ Every row was met at every crossing except the section's ripple at 20 MHz (whole
 | ss_bcs_wcs_1v14_0c | ss | 1.14 V | 0 C | bcs | wcs |
 | ff_wcs_bcs_1v26_85c | ff | 1.26 V | 85 C | wcs | bcs |
 
-benches/blocks/macro_crossings.toml, a configuration of kind analog for the whole macro, carries the same ten corners and a typical corner, which its kind asks for and `make crossings` does not run.
+benches/blocks/crossing_corners.toml holds these corners for both benches/blocks/crossings.toml and benches/blocks/macro_crossings.toml, a configuration of kind analog for the whole macro, which adds a typical corner that its kind asks for and `make crossings` does not run.
 
 ## PTAT source
 
