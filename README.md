@@ -45,7 +45,7 @@ signoff/timephase.toml ends in SIGNOFF OPEN, not SIGNOFF PASS. Four rows fail th
 | THD at f_o, 0.1 uA peak | at most 3 % | 1.92 % | slow_cold | met |
 | f_o at code 0 against half of code 5 | within 8 % | +1.77 % | tt | met |
 | f_o at code 15 against twice code 5 | within 8 % | -2.86 % | tt | met |
-| power over codes 0 to 15 | at most 80 uW | 47.3 uW | tt | met |
+| power of the testbench supply (load follower copy and its 1.3 uA bias included) over codes 0 to 15 | at most 80 uW | 47.3 uW | tt | met |
 | phase at a 2.0 MHz carrier (main_corners) | 65 to 115 deg | 77.6 to 101.9 deg | slow_cold, fast_hot | met |
 | servo phase margin, codes 0 and 15 | at least 45 deg | 76.5 deg | fast_hot | met |
 | start-up, the core's copies of Io within 2 % from the start of a 10 us ramp | at most 20 us | 13.3 us | slow_cold | met |
@@ -72,14 +72,14 @@ The project's own rows, from the same runs, are in the table below. The range ro
 | servo loop gain at 1 kHz at the band ends | at least 20 dB | 48.4 dB | slow_cold | met |
 | servo phase margin at the band ends | at least 45 deg | 76.5 deg | fast_hot | met |
 | start-up at the band ends | at most 20 us | 13.4 us | slow_cold, range_high | met |
-| power over codes 0 to 15 in range_low and in range_high | at most 80 uW | 47.3 uW | tt | met |
+| power of the testbench supply (load follower copy and its 1.3 uA bias included) over codes 0 to 15 in range_low and in range_high | at most 80 uW | 47.3 uW | tt | met |
 | phase at 2 f_o at codes 0, 5 and 15 of the nominal range, stretch | 51 to 55 deg | 49.84 deg at code 15 (8 of 9 outside) | fast_hot | missed, pending |
 | f_o at codes 1, 2, 4 and 8 against (0.5 + 0.1 code) times f_o at code 5 | within 8 % | +1.39 % at code 1 | tt | met |
 | start-up at codes 0 and 15 | at most 20 us | 13.2 us at code 0 | slow_cold | met |
-| supply current with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.38 | slow_cold | met |
-| supply current with ibias open, over that in operation | at most 1 | 0.35 | slow_cold | met |
-| supply current at 0.5 IB2, over that in operation | at most 1 | 0.93 | fast_hot | met |
-| peak supply current while IB2 ramps from zero in 10 us, over that in operation | at most 2 | 1.56 | tt | met |
+| testbench supply current (load follower copy and its 1.3 uA bias included) with the host sink off and its 10 MOhm left on ibias, over that in operation | at most 0.5 | 0.38 | slow_cold | met |
+| testbench supply current (load follower copy and its 1.3 uA bias included) with ibias open, over that in operation | at most 1 | 0.35 | slow_cold | met |
+| testbench supply current (load follower copy and its 1.3 uA bias included) at 0.5 IB2, over that in operation | at most 1 | 0.93 | fast_hot | met |
+| peak testbench supply current (load follower copy and its 1.3 uA bias included) while IB2 ramps from zero in 10 us, over that in operation | at most 2 | 1.56 | tt | met |
 | the same for a 100 us ramp | at most 2 | 1.00 | every corner | met |
 | servo loop gain at 1 kHz, codes 0 and 15 | at least 20 dB | 48.4 dB | slow_cold | met |
 | the same at ss, 1.14 V and 85 C | at least 20 dB | 46.9 dB | slow_cold at 85 C | met |

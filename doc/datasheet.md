@@ -149,8 +149,8 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 | code 15 against twice code 5, range_high | | -7.79 | -6.36 | -5.38 | % | not judged | extracted | R1 tuning |
 | integrator bias Io | | 1.204 | 1.473 | 1.968 | uA | | extracted | R1 ac |
 | DC output current | no mismatch | 21.6 | 25.1 | 33.1 | nA | | extracted | R1 ac |
-| supply current | | 22.26 | 25.56 | 31.58 | uA | | extracted | R1 bias_fault |
-| power, largest over codes 0 to 15 | code 15 | | 47.3 | | uW | at most 80 at tt | extracted | R1 power |
+| supply current | testbench supply, including the load follower copy and its 1.3 uA bias | 22.26 | 25.56 | 31.58 | uA | | extracted | R1 bias_fault |
+| power, largest over codes 0 to 15 | code 15, testbench supply, including the load follower copy and its 1.3 uA bias | | 47.3 | | uW | at most 80 at tt | extracted | R1 power |
 | servo phase margin | codes 0 and 15 | 76.50 | 76.71 | 77.32 | deg | at least 45 | extracted | R1 loop |
 | servo loop gain at 1 kHz | codes 0 and 15 | 48.45 | 49.57 | 49.57 | dB | at least 20 (project) | extracted | R1 loop |
 | servo loop gain at 1 kHz, ss, 1.14 V, 85 C | codes 0 and 15 | | 46.88 | | dB | at least 20 (project) | extracted | R1 loop |
@@ -165,11 +165,11 @@ Unless stated, the code is 5, the input and load are those of the operating cond
 | f_o of the real-number model | code 5, sine at its own 2 f_o | | 1.994 | | MHz | 1.90 to 2.10 at tt (project) | model | R1 model, model_fo |
 | model against transistors, phase at 2 f_o | code 5, absolute difference | 0.0061 | 0.0095 | 0.0156 | deg | at most 3 | model against extracted | R1 model, model_agreement |
 
-The power is run at tt alone, where the specification holds it. At tt it rises with the code from 22.2 uW at code 0 to 47.3 uW at code 15, and range_low and range_high give 47.3 uW at code 15 as well.
+The power is that of the testbench supply, which also feeds the load follower copy and its 1.3 uA bias. It is run at tt alone, where the specification holds it. At tt it rises with the code from 22.2 uW at code 0 to 47.3 uW at code 15, and range_low and range_high give 47.3 uW at code 15 as well.
 
 ### Bias faults
 
-The ratios are the supply current in each case over the supply current in operation, from R1 bias_fault on the whole circuit with the four blocks extracted. All limits are the project's.
+The supply current is that of the testbench supply, which also feeds the load follower copy and its 1.3 uA bias. The ratios are the supply current in each case over the supply current in operation, from R1 bias_fault on the whole circuit with the four blocks extracted. All limits are the project's.
 
 | case | min | typ | max | limit |
 |---|---|---|---|---|
